@@ -1,0 +1,30 @@
+* easel-front evaluation board: ports, gate coil, reference and tester drive
+
+* RF input: board DC block and the off-chip gate coil
+.subckt board_input PORT RFIN
+cdc PORT GATE 10p
+xlg GATE RFIN coil l=9n q=30
+.ends board_input
+
+* 100 uA bench reference
+* A 1 Mohm output resistance and the cable's 20 pF, so the mirror sees a real
+* source and not an ideal one
+.subckt reference IREF VDD
+iref VDD IREF 100u
+rout VDD IREF 1meg
+ccable IREF 0 20p
+.ends reference
+
+* static control pin through the tester's 1 kohm driver
+.subckt pin_low PIN
+rdrive PIN 0 1k
+.ends pin_low
+.subckt pin_high PIN VDD
+rdrive PIN VDD 1k
+.ends pin_high
+
+* tester tone: 50 ohm source, 0 V DC, amplitude and on/off set by ENV (volts = peak EMF)
+.subckt tester_tone TONE ENV
+btone EMF 0 v = v(ENV) * sin(6.283185307e0 * 2.44e9 * time)
+rsource EMF TONE 50
+.ends tester_tone

@@ -1,0 +1,40 @@
+"""Reading helpers shared by the bench file readers."""
+
+import math
+import re
+from pathlib import Path
+
+from rf.errors import MeasurementError
+
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+NON_FINITE = {"nan", "-nan", "+nan", "inf", "-inf", "+inf", "infinity", "-infinity", "+infinity"}
+
+
+def read_lines(path):
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="ascii")
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: file not found") from None
+    except UnicodeDecodeError:
+        raise MeasurementError(f"{path}: not a text file") from None
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
+    if not text.strip():
+        raise MeasurementError(f"{path}: file is empty")
+    return text.splitlines()
+
+
+def parse_number(token, where):
+    # float() alone would accept nan, inf and 1_000
+    if NUMBER.fullmatch(token):
+        return float(token)
+    if token.lower() in NON_FINITE:
+        raise MeasurementError(f"{where}: non-finite value {token!r}")
+    raise MeasurementError(f"{where}: garbled number {token!r}")
+
+
+def require_finite(value, what):
+    if not math.isfinite(value):
+        raise MeasurementError(f"{what} is not finite ({value})")
+    return value

@@ -1,0 +1,45 @@
+* easel-front top level: core, buffer, test blocks and the passives around them
+.subckt easel_front VDD VSS RFIN RFOUT IREF TEST_TONE TEST_EN TEST_ENB SEL_IN SEL_OUT
++ VDETP VDETN B2
+
+* blocks
+xcore RFIN LS DRN VG2 B2 IREF VBN IDET VDD VSS lna_core
+xbuf DRN RFOUT VBN VDD VSS sf_buffer
+xsw TEST_TONE RFIN RFOUT DET TEST_EN TEST_ENB SEL_IN SEL_OUT VDD VSS test_switch
+xdet DET IDET TEST_EN VDETP VDETN VDD VSS env_detector
+
+* source degeneration
+* sets Re(Zin) = wT Ls near 50 ohm with M1's fT of about 40 GHz
+xls LS VSS coil l=0.6n q=10
+
+* load tank
+* Ld resonates DRN at 2.44 GHz; Rt in parallel sets the tank near 130 ohm,
+* for about 17 dB of S21 and a low, resistive source for the follower
+xld DRN VDD coil l=6.5n q=10
+xrt DRN VDD VSS sky130_fd_pr__res_high_po w=10 l=3.3
+
+* cascode gate
+* 36 kohm divider at 50 uA puts VG2 near 0.75 VDD, which leaves M1 and M2
+* each 100 mV above VDSAT at ss_cold and 1.71 V
+xrg2top VDD VG2 VSS sky130_fd_pr__res_high_po w=0.35 l=8.7
+xrg2bot VG2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=28
+xcg2 VG2 VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* bias decap
+xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* supply decap
+xcdd VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* p-well to deep n-well junction of M2
+* Magic does not extract it, so it stands here, sized from M2's p-well
+xdpw B2 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=300 perim=70
+
+* wire-load estimates
+cw_rfin RFIN VSS 30f
+cw_ls LS VSS 10f
+cw_drn DRN VSS 25f
+cw_vg2 VG2 VSS 10f
+cw_out RFOUT VSS 30f
+cw_det DET VSS 10f
+.ends easel_front

@@ -1,0 +1,35 @@
+* easel-front amplifier core: floating-body cascode and bias mirror
+.subckt lna_core RFG LS DRN VG2 B2 IREF VBN IDET VDD VSS
+
+* input device
+* 72 x 4.2 um at 3.6 mA: 12 uA/um puts fT near 40 GHz and Cgs near 0.22 pF,
+* so the gate coil stays near 12 nH and the real part of Zin is set by a small Ls
+xm1 MID RFG LS VSS sky130_fd_pr__nfet_01v8 w=302.4 l=0.15 nf=72
++ ad=43.848 as=45.066 pd=323.28 ps=332.26
+
+* cascode in its own p-well over deep n-well
+* same size as M1, so its drain and source junctions are large enough for the
+* body to follow the drain swing when B2 floats
+xm2 DRN VG2 MID B2 sky130_fd_pr__nfet_01v8 w=302.4 l=0.15 nf=72
++ ad=43.848 as=45.066 pd=323.28 ps=332.26
+
+* body return
+* a few kilohm is open at 2.44 GHz against Cjd2 and Cjs2 but holds B2 at 0 V DC
+xrb B2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3.3
+
+* gate feed
+* 40 kohm keeps its noise and the mirror's under 0.1 dB of NF
+xrfeed VBN RFG VSS sky130_fd_pr__res_high_po w=0.35 l=42
+
+* mirror diode and detector leg, 2 x 4.2 um each: M1 and the follower sink
+* are 36 units each, so 100 uA in gives 3.6 mA in both
+xmb IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=2
++ ad=1.218 as=2.436 pd=8.98 ps=17.96
+xmdet IDET VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=2
++ ad=1.218 as=2.436 pd=8.98 ps=17.96
+
+* bias filter
+* with the VBN decap this keeps the diode's and the reference's noise out of
+* the sink and M1; it sits outside the diode's own loop, which stays one pole
+xrfilt IREF VBN VSS sky130_fd_pr__res_high_po w=0.35 l=9.8
+.ends lna_core
