@@ -9,18 +9,19 @@ xsw TEST_TONE RFIN RFOUT DET TEST_EN TEST_ENB SEL_IN SEL_OUT VDD VSS test_switch
 xdet DET IDET TEST_EN VDETP VDETN VDD VSS env_detector
 
 * source degeneration
-* sets Re(Zin) = wT Ls near 50 ohm with M1's fT of about 40 GHz
+* sets Re(Zin) = gm Ls / Cin near 50 ohm; Cc and the wiring at RFG lower the
+* effective fT, so it is larger than M1 alone would need
 xls LS VSS coil l=0.6n q=10
 
 * load tank
-* Ld resonates DRN at 2.44 GHz; Rt in parallel sets the tank near 130 ohm,
-* for about 17 dB of S21 and a low, resistive source for the follower
+* Ld resonates DRN at 2.44 GHz; Rt (about 150 ohm) in parallel sets the tank near
+* 130 ohm, for about 17.7 dB of S21 and a low, resistive source for the follower
 xld DRN VDD coil l=6.5n q=10
 xrt DRN VDD VSS sky130_fd_pr__res_high_po w=10 l=3.3
 
 * cascode gate
-* 36 kohm divider at 50 uA puts VG2 near 0.75 VDD, which leaves M1 and M2
-* each 100 mV above VDSAT at ss_cold and 1.71 V
+* 36 kohm divider at 50 uA puts VG2 near 0.75 VDD; at ss_cold and 1.71 V M1 still
+* has 0.35 V above VDSAT and M2 1.2 V
 xrg2top VDD VG2 VSS sky130_fd_pr__res_high_po w=0.35 l=8.7
 xrg2bot VG2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=28
 xcg2 VG2 VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
@@ -32,7 +33,8 @@ xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdd VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * p-well to deep n-well junction of M2
-* Magic does not extract it, so it stands here, sized from M2's p-well
+* Magic does not extract it, so it stands here; sized from an estimate of M2's
+* p-well (300 um2, 70 um) until the core is drawn
 xdpw B2 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=300 perim=70
 
 * wire-load estimates

@@ -2,8 +2,9 @@
 .subckt lna_core RFG LS DRN VG2 B2 IREF VBN IDET VDD VSS
 
 * input device
-* 72 x 4.2 um at 3.6 mA: 12 uA/um puts fT near 40 GHz and Cgs near 0.22 pF,
-* so the gate coil stays near 12 nH and the real part of Zin is set by a small Ls
+* 72 x 4.2 um (36 mirror units) at about 10 uA/um keeps Cgs near 0.22 pF, so the
+* gate coil stays under 10 nH; it carries 3.0 mA at tt, not 3.6 mA, because
+* its VDS of 0.55 V is well under the diode's 0.77 V
 xm1 MID RFG LS VSS sky130_fd_pr__nfet_01v8 w=302.4 l=0.15 nf=72
 + ad=43.848 as=45.066 pd=323.28 ps=332.26
 
@@ -21,8 +22,8 @@ xrb B2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3.3
 * 40 kohm keeps its noise and the mirror's under 0.1 dB of NF
 xrfeed VBN RFG VSS sky130_fd_pr__res_high_po w=0.35 l=42
 
-* mirror diode and detector leg, 2 x 4.2 um each: M1 and the follower sink
-* are 36 units each, so 100 uA in gives 3.6 mA in both
+* mirror diode and detector leg, 2 x 4.2 um each
+* M1 and the follower sink are 36 units each
 xmb IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=2
 + ad=1.218 as=2.436 pd=8.98 ps=17.96
 xmdet IDET VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=2

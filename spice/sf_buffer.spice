@@ -2,13 +2,13 @@
 .subckt sf_buffer IN OUT VBN VDD VSS
 
 * follower
-* 64 x 4.2 um at 3.6 mA gives about 1/(gm+gmb) = 20 ohm, so the 50 ohm port
+* 64 x 4.2 um gives about 20 ohm of output resistance, so the 50 ohm port
 * costs under 6 dB and the load on the tank stays near 0.1 pF
 xmf VDD IN SRC VSS sky130_fd_pr__nfet_01v8 w=268.8 l=0.15 nf=64
 + ad=38.976 as=40.194 pd=287.36 ps=296.34
 
 * sink, 36 mirror units
-* 3.6 mA rather than 3.2 mA buys 0.9 dB of IIP3 for 0.7 mW
+* 4.0 mA at tt (its VDS is 0.9 V); 32 units read 0.9 dB less IIP3 for 0.7 mW less
 xms SRC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=302.4 l=0.15 nf=72
 + ad=43.848 as=45.066 pd=323.28 ps=332.26
 

@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading and hand calculation only. The table
+keeps each failing case that was shown, how it was fixed, and the run that now covers it. All
+results are from the schematic; "signoff run" is ``make test`` (``signoff run
+signoff/easel_front.toml``) at tt, ss_hot, ss_cold and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R1
+     - RFOUT and TEST_TONE sit at 0 V DC and the selects pass DC, so an nfet squaring pair
+       driven directly has VGS = 0 and both detector steps are zero.
+     - blocks test_gain
+     - The detector input is AC-coupled (50 fF, 80 kohm) and the pair and its replica share one
+       res_high_po-fed gate bias.
+     - testmode (signoff run): dD_in from 4.1 mV (ss_hot) to 6.7 mV (ss_cold). Pair currents
+       from bench/detector_block.spice, run at tt as committed and at the other corners from
+       copies with the corner header: 53.2 uA tt, 53.8 ss_hot, 43.6 ss_cold (-13%), 52.0
+       ff_cold against 50 uA, every device saturated with at least 150 mV to spare.
+   * - R2
+     - RFG settles with RB times the board's DC block (0.4 us), so a short run from power-up
+       reads M1 near zero current, a gain near -30 dB and a falsely low power.
+     - blocks function
+     - Transient benches start from the DC operating point and print V(RFG) and V(VG2) in their
+       window against time zero. Power-up settling stays outside CI.
+     - func (signoff run, every corner): V(RFG) moves 0.014 mV at most and V(VG2) 0.051 mV
+       between time zero and the tone window. power (tt): no drift.
+   * - R3
+     - A 90 fF coupler on RFG costs about 0.4 dB of NF and leaves under 0.1 dB at ss_hot.
+     - loses NF margin
+     - Cc of 40 fF (4.3 um square MIM), and the tone tap balanced by a 150 fF over 350 fF MIM
+       divider instead.
+     - noise at ss_hot (signoff run), with the final test_switch: 1.67 dB.
+   * - R4
+     - The normal-mode shunt cannot be an nfet on TEST_EN; a pfet to VDD steps RFG by 29 mV
+       at each mode change, and a floating far end retunes the input.
+     - blocks test_gain as planned
+     - A TEST_ENB pin drives an nfet shunt to VSS, so the far end is at 0 V DC in both modes.
+     - testmode (signoff run) leaves and re-enters test mode at 400 and 450 ns: V(RFG) moves
+       0.03 mV at most. sp_testmode (``make sim B=sp_testmode``, tt and ff_cold): S11 -13.7 and
+       -15.2 dB, mu 1.19 and 1.11 in test mode.
+   * - R5
+     - The coupler's cap corner passes straight into the test gain: -1.25 dB at cap low, +1.18
+       dB at cap high.
+     - loses margin
+     - 1.3 dB of the 2 dB window goes to Cc. The tone (0.3 V EMF) keeps both steps above 1 mV
+       and RFOUT under 0.2 V peak.
+     - testmode (signoff run): -1.23 dB at ff_cold (cap low) to +1.13 dB at ss_cold (cap high);
+       RFOUT peak 0.13 V at most. The crossings with ff transistors at cap high and ss at cap
+       low are not run yet and stand in signoff/pending.
+   * - R6
+     - With no tank resistor the Q 10 coil leaves the tank near 1 kohm; below resonance the
+       follower sees an inductive source and |S22| exceeds 1, so mu falls under 1.
+     - blocks mu and stable
+     - res_high_po Rt across Ld sets the tank near 130 ohm and S21 near 17.5 dB.
+     - sp (signoff run): mu at least 1.11 (ff_cold), S21 at least 17.7 dB. The planted fault
+       tests/faults/no_tank_resistor.patch removes Rt and gives mu 0.39 at 3.2 GHz.
+   * - R7
+     - A 2.6 mA follower into 50 ohm limits IIP3 to about -12.8 dBm at 20 dB of gain.
+     - loses the stretch row
+     - The follower runs at 3.6 mA (36 mirror units) with S21 near 17.7 dB.
+     - iip3 at tt (signoff run): -11.3 dBm. At 3.2 mA it read -12.1 dBm.
+   * - R8
+     - A matched pad reads the same with its ports swapped, and a Touchstone file cut after a
+       whole line is a valid shorter network.
+     - blocks the proof of the reduction code
+     - Each sp deck writes its ports and sweep into the Touchstone header and the reader checks
+       both.
+     - pytest: the asymmetric two-port read with swapped ports fails, a file cut at 6 GHz fails,
+       and the 3 dB pad gives S21 -3.01 dB and NF 3.01 dB.
+   * - R9
+     - At 0.1 GHz mu equals 1/abs(S22); a 5 pF output cap gives mu of 1.03 there, so mu_min
+       always reports the sweep's edge.
+     - hides stability margin
+     - Cout of 20 pF, and the sp bench prints the frequency of mu_min.
+     - sp at ff_cold (signoff run): mu_min 1.11 at 0.1 GHz. Above 0.5 GHz the least mu is 1.48
+       (ff_cold) and 1.77 (tt), read from the same Touchstone files with ``rf.sp --span``.
+   * - S1
+     - The func bench left the kick and the quiet window to ngspice's free step, which can stride
+       over a growing 5 GHz mode and report it quiet.
+     - hides an oscillation
+     - func runs with a 5 ps step limit and trapezoidal integration from time zero.
+     - func (signoff run): idle peak-to-peak at most 1.8 uV (ff_cold).
+   * - S2
+     - Rt holds the tank near 130 ohm, so the body's feedback, a fraction of a millisiemens at
+       most, cannot add 1 dB of S21 over the grounded-body twin.
+     - loses the stretch row
+     - None yet. Three attempts, including a 550 ohm tank with a MIM tap into the follower, are in
+       design_notes.md; the best gave +0.56 dB at the cost of S11 margin.
+     - twin at tt (signoff run): -0.24 dB, printed as unmet and listed in signoff/pending.

@@ -1,0 +1,74 @@
+# Design notes
+
+Each note is a failure met while designing, with its cause and the fix. Figures are from the
+schematic. "Scratch" runs used plain ngspice with the kit's combined library at tt and are not
+committed; every other figure names its bench.
+
+## Input resonance at 2.07 GHz
+
+The first sp run with the planned 12 nH gate coil and 0.25 nH source coil put the input
+resonance at 2.07 GHz, with S11 no better than -6.7 dB. That resonance implies about 0.48 pF
+at RFG: M1's Cgs, Cc, the wiring estimate and M1's Miller part, more than the plan's 12 nH
+allows for. The real part was low as well, so Ls had to grow. A scratch sweep settled on Lg = 9 nH and Ls = 0.6 nH, which
+gives S11 of -13.4 dB at tt and -12.8 dB at ss_hot over the band (sp bench).
+
+## ngspice crashes on meas of an sp plot
+
+`meas sp ...` after an `sp` analysis ends ngspice 45 with a segmentation fault, after the
+analysis itself has finished. Every S-parameter figure is therefore reduced in Python from the
+Touchstone file (rf/sp.py), and no deck measures an sp plot.
+
+## wrs2p needs Rbase and cannot take a header
+
+`wrs2p` refuses to write without a vector named Rbase, and ngspice's own redirection swallows a
+`>>` inside a `shell` command. The decks set `let Rbase = 50`, write the port and sweep lines to
+sp.head with `echo`, and insert them after the first line with `shell sed -i 1rsp.head FILE`.
+
+## Mirror filter inside the diode loop
+
+A first version put the bias filter resistor between MB's drain and its gate. With the
+reference's 1 Mohm output resistance that makes a two-pole loop with a gain of about 1000, which
+would ring near 300 MHz. The filter now sits after the diode (IREF to VBN) and the diode loop
+keeps one pole.
+
+## mu of 1.07 at 0.1 GHz
+
+With a 10.4 pF output cap, mu_min at tt was 1.07 at 0.1 GHz, where the amplifier is unilateral
+and mu is 1/|S22|. Its reactance there (153 ohm) dwarfs the 50 ohm port. Cout is now 20 pF
+(100 um square), which gives mu_min of 1.19 at tt and 1.11 at ff_cold (sp bench).
+
+## IIP3 short of the stretch row
+
+With the follower sink at 32 units (3.2 mA) the iip3 bench read -12.1 dBm at tt. A sink of 40
+units gave -10.5 dBm, and lowering the tank with a shorter Rt gave -11.1 dBm at 1.1 dB less
+gain. The sink is now 36 units (3.6 mA): -11.3 dBm at 12.6 mW (iip3 and power benches, tt).
+
+## Detector tail below 100 uA
+
+The IDET leg is an L = 0.15 um device with 10 to 14 kohm of output resistance, and the detector's
+pfet diode leaves it at 0.45 to 0.67 V, so it delivers 80 to 95 uA instead of 100 uA. The tail
+reference takes 6 of the 10 pfet units to land each tail near 50 uA (bench/detector_block.spice:
+53.2 uA at tt, 43.6 uA at ss_cold).
+
+## S21 over the grounded-body twin
+
+The stretch row asks for 1 dB more S21 with B2 open than with B2 at VSS. The body's feedback acts
+on M2's drain admittance. A scratch AC run of the core alone at 2.44 GHz read its conductance as
+0.39 mS with B2 on its 4 kohm Rb and 0.38 mS with B2 at VSS, for minimum (0.29 um) drain and
+source strips. With 1 um strips, which triple Cjd2 and Cjs2, it read 0.31 mS against 0.59 mS.
+A larger Rb lowers it further (0.29 mS at 8 kohm). Against a tank of 130 ohm (7.7 mS) even the
+best of these is under 0.3 dB, and the floated body also moves the input match. Three attempts
+were made:
+
+| Attempt | Change | Float less ground at tt | Cost |
+|---|---|---|---|
+| 1 | the circuit as built: Rt tank near 130 ohm, minimum strips, Rb 4 kohm | -0.24 dB (twin bench) | none |
+| 2 | Rt of 1 kohm, tank near 550 ohm, follower fed from a MIM tap (0.30 pF over 0.73 pF) and biased from VDD through 20 kohm, Ld 8 nH | -0.71 dB (scratch sp) | S11 of -7.3 dB floated |
+| 3 | attempt 2 with 1 um strips on M2 and the input retuned (Lg 8 nH) | +0.56 dB (scratch sp) | S11 of -7.2 dB, S21 down to 16.0 dB |
+
+The floated body's main effect in the kit's models is a smaller drain capacitance and a changed
+input match, not the negative conductance of the cited letter (Cha, Kim and Lee, "Small-Signal
+Substrate Resistance Effect in RF CMOS Cascode Amplifier", section II). That letter measured its
+gain against a substrate resistance of 435 ohm in a 0.35 um process and reports maximum available
+gain, not S21 into a fixed match. None of the attempts reached 1 dB, and the best one gave up most
+of the S11 margin, so the circuit stays at attempt 1 and the row stands unmet in signoff/pending.
