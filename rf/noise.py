@@ -9,7 +9,7 @@ import numpy as np
 from rf.cli import run, run_file
 from rf.errors import MeasurementError
 from rf.sparams import F0, point_index
-from rf.textio import parse_number, read_lines
+from rf.textio import read_wrdata
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -18,23 +18,9 @@ HEADER = ["frequency", "inoise_spectrum"]
 
 def read_inoise(path):
     """Return frequency and input-referred noise density (V/sqrt(Hz)) from a wrdata file."""
-    lines = read_lines(path)
-    if lines[0].split() != HEADER:
-        raise MeasurementError(f"{path}: header is not '{' '.join(HEADER)}'")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        where = f"{path}:{number}"
-        values = line.split()
-        if len(values) != 2:
-            raise MeasurementError(f"{where}: {len(values)} columns, expected 2")
-        rows.append([parse_number(value, where) for value in values])
-    if not rows:
+    data = read_wrdata(path, HEADER)
+    if not len(data):
         raise MeasurementError(f"{path}: no data rows")
-
-    data = np.array(rows)
     return data[:, 0], data[:, 1]
 
 

@@ -4,6 +4,8 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
+
 from rf.errors import MeasurementError
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
@@ -23,6 +25,24 @@ def read_lines(path):
     if not text.strip():
         raise MeasurementError(f"{path}: file is empty")
     return text.splitlines()
+
+
+def read_wrdata(path, header):
+    """Rows of a two-column ngspice wrdata file written with wr_vecnames, as an array."""
+    lines = read_lines(path)
+    if lines[0].split() != header:
+        raise MeasurementError(f"{path}: header is not '{' '.join(header)}'")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        where = f"{path}:{number}"
+        values = line.split()
+        if len(values) != len(header):
+            raise MeasurementError(f"{where}: {len(values)} columns, expected {len(header)}")
+        rows.append([parse_number(value, where) for value in values])
+    return np.array(rows).reshape(-1, len(header))
 
 
 def parse_number(token, where):

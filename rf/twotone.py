@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from rf.errors import MeasurementError
-from rf.textio import parse_number, read_lines
+from rf.textio import read_wrdata
 
 STEP_TOLERANCE = 1e-3
 
@@ -23,23 +23,9 @@ class Side:
 
 
 def read_waveform(path, vector="v(rfout)"):
-    lines = read_lines(path)
-    if lines[0].split() != ["time", vector]:
-        raise MeasurementError(f"{path}: header is not 'time {vector}'")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        where = f"{path}:{number}"
-        values = line.split()
-        if len(values) != 2:
-            raise MeasurementError(f"{where}: {len(values)} columns, expected 2")
-        rows.append([parse_number(value, where) for value in values])
-    if len(rows) < 3:
-        raise MeasurementError(f"{path}: {len(rows)} rows, too few for a spectrum")
-
-    data = np.array(rows)
+    data = read_wrdata(path, ["time", vector])
+    if len(data) < 3:
+        raise MeasurementError(f"{path}: {len(data)} rows, too few for a spectrum")
     return data[:, 0], data[:, 1]
 
 

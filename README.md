@@ -70,7 +70,7 @@ pending list):
     make test
 
 `.ci/run` installs numpy, scikit-rf and pytest into `build/venv` and then calls `make test`. A
-whole CI run took 2 min 10 s on 8 cores.
+whole CI run from a clean clone took 64 s on 8 cores, 36 s of it in the spec check.
 
 Other targets: `make sim B=noise C=ss_hot` runs one bench at one corner, and `make cal` renews the
 one-point test-gain calibration in `tester/calibration.toml` from the testmode bench at tt.
