@@ -28,7 +28,7 @@ def read_lines(path):
 
 
 def read_wrdata(path, header):
-    """Rows of a two-column ngspice wrdata file written with wr_vecnames, as an array."""
+    """Rows of an ngspice wrdata file written with wr_vecnames, as an array."""
     lines = read_lines(path)
     if lines[0].split() != header:
         raise MeasurementError(f"{path}: header is not '{' '.join(header)}'")

@@ -2,8 +2,8 @@
 .subckt sf_buffer IN OUT VBN VDD VSS
 
 * follower
-* 64 x 4.2 um gives about 20 ohm of output resistance, so the 50 ohm port
-* costs under 6 dB and the load on the tank stays near 0.1 pF
+* 64 x 4.2 um, a little smaller than the sink, keeps the output resistance
+* well under the 50 ohm port while its gate loads the tank only lightly
 xmf VDD IN SRC VSS sky130_fd_pr__nfet_01v8 w=268.8 l=0.15 nf=64
 + ad=38.976 as=40.194 pd=287.36 ps=296.34
 
