@@ -1,6 +1,6 @@
 # easel-front: benches, tests and sign-off
 CONFIG := signoff/easel_front.toml
-BENCHES := sp noise power func testmode twin iip3 sp_testmode
+BENCHES := sp noise power func testmode twin iip3 sp_testmode detector
 B ?= sp
 C ?= tt
 PYTHON ?= python3

@@ -1,0 +1,39 @@
+* lna_core noise figure at 2.44 GHz, core alone between its coils and tank
+.include ../spice/coil.spice
+.include ../spice/lna_core.spice
+.include board.spice
+
+vdd vdd 0 {vdd}
+xref iref vdd reference
+
+* source
+* Noiseless, so inoise at vsrc holds only the core's own noise and
+* F = 1 + inoise^2 / (4 k 290 K 50 ohm) at any corner temperature
+vsrc src 0 dc 0 ac 1
+rsource src p1 50 noisy=0
+xin p1 rfg board_input
+
+* passives of the top level around the core
+xls ls 0 coil l=0.6n q=10
+xld drn vdd coil l=6.5n q=10
+xrt drn vdd 0 sky130_fd_pr__res_high_po w=10 l=3.3
+xrg2top vdd vg2 0 sky130_fd_pr__res_high_po w=0.35 l=8.7
+xrg2bot vg2 0 0 sky130_fd_pr__res_high_po w=0.35 l=28
+xcg2 vg2 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcbn vbn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdpw b2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=300 perim=70
+
+* follower gate stand-in
+* The follower loads DRN with about 0.21 pF at 2.44 GHz (AC run of sf_buffer at tt)
+xcfollow drn 0 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+
+* detector leg held at VSS, as the off detector holds it in normal mode
+xcore rfg ls drn vg2 b2 iref vbn 0 vdd 0 lna_core
+
+.control
+noise v(drn) vsrc lin 1 2.44e9 2.44e9
+setplot noise1
+set wr_vecnames
+wrdata noise.dat inoise_spectrum
+.endc
+.end

@@ -47,8 +47,8 @@ gain. The sink is now 36 units (3.6 mA): -11.3 dBm at 12.6 mW (iip3 and power be
 
 The IDET leg is an L = 0.15 um device with 10 to 14 kohm of output resistance, and the detector's
 pfet diode leaves it at 0.45 to 0.67 V, so it delivers 80 to 95 uA instead of 100 uA. The tail
-reference takes 6 of the 10 pfet units to land each tail near 50 uA (bench/detector_block.spice:
-53.2 uA at tt, 43.6 uA at ss_cold).
+reference takes 6 of the 10 pfet units to land each tail near 50 uA (detector bench:
+52.4 uA at tt, 43.3 uA at ss_cold, schematic).
 
 ## S21 over the grounded-body twin
 
