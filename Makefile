@@ -5,18 +5,32 @@ B ?= sp
 C ?= tt
 PYTHON ?= python3
 
-.PHONY: test pytest signoff typical sim cal
+.PHONY: test pytest signoff typical sim cal layout layout-png extract
 
 # what CI runs
-test: pytest signoff
+test: extract pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	signoff run signoff/lna_core.toml
 	signoff run $(CONFIG)
 	@echo "--- signoff/pending: rows not met and parts not built ---"
 	@cat signoff/pending
+
+# the drawn core in build/gds/lna_core.gds
+layout:
+	$(PYTHON) layout/lna_core.py
+
+layout-png: layout
+	$(PYTHON) layout/plot.py
+
+# Magic's netlist of the core, then ours without the p-well overlap that the pw2dn diode carries
+extract: layout
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) -m layout.pwell_junction build/gds/lna_core.gds build/extracted/lna_core.spice \
+		build/extracted/lna_core.own.spice
 
 # every bench at the typical corner, no mismatch
 typical:
@@ -31,3 +45,13 @@ sim:
 # one-point test-gain calibration at tt, written to tester/calibration.toml
 cal:
 	$(PYTHON) tester/calibrate.py
+
+# records outside CI, written to doc/
+# The benches' post scripts need scikit-rf, so run these with PYTHON=build/venv/bin/python.
+.PHONY: crossings mismatch
+
+crossings:
+	$(PYTHON) -m sweeps.crossings
+
+mismatch:
+	$(PYTHON) -m sweeps.mismatch

@@ -21,7 +21,7 @@ xrg2top vdd vg2 0 sky130_fd_pr__res_high_po w=0.35 l=8.7
 xrg2bot vg2 0 0 sky130_fd_pr__res_high_po w=0.35 l=28
 xcg2 vg2 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xcbn vbn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdpw b2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=300 perim=70
+xdpw b2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=177.06 perim=54.94
 
 * follower gate stand-in
 * The follower loads DRN with about 0.21 pF at 2.44 GHz (AC run of sf_buffer at tt)

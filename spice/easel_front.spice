@@ -33,15 +33,15 @@ xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdd VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * p-well to deep n-well junction of M2
-* Magic does not extract it, so it stands here; sized from an estimate of M2's
-* p-well (300 um2, 70 um) until the core is drawn
-xdpw B2 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=300 perim=70
+* Magic does not extract it as a device, so it stands here with the drawn tub's
+* area and perimeter. The core's own extraction drops Magic's overlap capacitance
+* from B2 to VDD, so the junction is counted once.
+xdpw B2 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=177.06 perim=54.94
 
-* wire-load estimates
+* wire-load estimates between blocks
+* LS and VG2 reach only the drawn core and its passives; their wiring is extracted
 cw_rfin RFIN VSS 30f
-cw_ls LS VSS 10f
 cw_drn DRN VSS 25f
-cw_vg2 VG2 VSS 10f
 cw_out RFOUT VSS 30f
 cw_det DET VSS 10f
 .ends easel_front

@@ -6,13 +6,13 @@
 * gate coil stays under 10 nH; it carries 3.0 mA at tt, not 3.6 mA, because
 * its VDS of 0.55 V is well under the diode's 0.77 V
 xm1 MID RFG LS VSS sky130_fd_pr__nfet_01v8 w=302.4 l=0.15 nf=72
-+ ad=43.848 as=45.066 pd=323.28 ps=332.26
++ ad=42.336 as=44.688 pd=322.56 ps=340.48
 
 * cascode in its own p-well over deep n-well
 * same size as M1, so its drain and source junctions are large enough for the
 * body to follow the drain swing when B2 floats
 xm2 DRN VG2 MID B2 sky130_fd_pr__nfet_01v8 w=302.4 l=0.15 nf=72
-+ ad=43.848 as=45.066 pd=323.28 ps=332.26
++ ad=42.336 as=44.688 pd=322.56 ps=340.48
 
 * body return
 * a few kilohm is open at 2.44 GHz against Cjd2 and Cjs2 but holds B2 at 0 V DC
@@ -24,10 +24,12 @@ xrfeed VBN RFG VSS sky130_fd_pr__res_high_po w=0.35 l=42
 
 * mirror diode and detector leg, 2 x 4.2 um each
 * M1 and the follower sink are 36 units each
+* drawn interleaved, the two share their source strips and the diode's drains
+* are the outer strips
 xmb IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=2
-+ ad=1.218 as=2.436 pd=8.98 ps=17.96
++ ad=2.352 as=1.176 pd=17.92 ps=8.96
 xmdet IDET VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=2
-+ ad=1.218 as=2.436 pd=8.98 ps=17.96
++ ad=1.176 as=1.176 pd=8.96 ps=8.96
 
 * bias filter
 * with the VBN decap this keeps the diode's and the reference's noise out of

@@ -1,0 +1,150 @@
+"""M2's p-well to deep n-well junction: its drawn size, and the extracted netlist without it."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+# Magic's "defaultoverlap pwell well dnwell dwell 120" in sky130A.tech, aF/um2
+OVERLAP_F_PER_UM2 = 0.12e-15
+
+# GDS layers
+DNWELL = (64, 18)
+NWELL = (64, 20)
+
+BODY = "B2"
+SUPPLY = "VDD"
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
+VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)")
+
+
+class JunctionError(Exception):
+    pass
+
+
+def tub_geometry(gds_path, top="lna_core"):
+    """Area (um2) and perimeter (um) of the p-well inside the deep n-well, from the drawing."""
+    import klayout.db as db
+
+    path = Path(gds_path)
+    if not path.is_file():
+        raise JunctionError(f"{path}: layout not found (run make layout)")
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(top)
+    if cell is None:
+        raise JunctionError(f"{path}: no top cell {top}")
+
+    def region(layer):
+        index = layout.find_layer(*layer)
+        if index is None:
+            return db.Region()
+        return db.Region(cell.begin_shapes_rec(index)).merged()
+
+    tub = region(DNWELL) - region(NWELL)
+    if tub.is_empty():
+        raise JunctionError(f"{path}: no p-well inside a deep n-well")
+    unit = layout.dbu
+    return tub.area() * unit * unit, tub.perimeter() * unit
+
+
+def parse_value(token, where):
+    match = VALUE.fullmatch(token)
+    if not match:
+        raise JunctionError(f"{where}: garbled value {token!r}")
+    number, suffix = match.groups()
+    suffix = suffix.lower()
+    if suffix.startswith("meg"):
+        scale = 1e6
+    elif suffix == "":
+        scale = 1.0
+    elif suffix[0] in SUFFIX:
+        scale = SUFFIX[suffix[0]]
+    else:
+        raise JunctionError(f"{where}: unknown unit in {token!r}")
+    return float(number) * scale
+
+
+def is_pair(nodes, first, second):
+    return {node.upper() for node in nodes} == {first.upper(), second.upper()}
+
+
+def body_supply_capacitance(text, where="netlist", required=True):
+    """Sum of the capacitors between B2 and VDD in a flat netlist, in farads."""
+    total = 0.0
+    found = False
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words or not words[0][0] in "cC":
+            continue
+        if len(words) < 4:
+            raise JunctionError(f"{where}:{number}: capacitor line too short")
+        if is_pair(words[1:3], BODY, SUPPLY):
+            total += parse_value(words[3], f"{where}:{number}")
+            found = True
+    if required and not found:
+        raise JunctionError(f"{where}: no capacitor between {BODY} and {SUPPLY}")
+    return total
+
+
+def drop_overlap(text, area_um2, where="netlist"):
+    """The netlist with the p-well over deep n-well overlap taken from its B2 to VDD capacitors.
+
+    The kit's pw2dn diode at the level above carries the whole junction, so the overlap
+    must not stay here too. Capacitors are lowered in their order until the overlap is gone.
+    """
+    overlap = area_um2 * OVERLAP_F_PER_UM2
+    if not overlap > 0:
+        raise JunctionError(f"overlap must be positive, got {overlap}")
+    available = body_supply_capacitance(text, where)
+    if available < 0.95 * overlap:
+        raise JunctionError(
+            f"{where}: {available * 1e15:.2f} fF between {BODY} and {SUPPLY}, less than the"
+            f" {overlap * 1e15:.2f} fF overlap of the drawing"
+        )
+
+    remaining = overlap
+    lines = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if remaining > 0 and words and words[0][0] in "cC" and is_pair(words[1:3], BODY, SUPPLY):
+            value = parse_value(words[3], f"{where}:{number}")
+            taken = min(value, remaining)
+            remaining -= taken
+            if value - taken <= 0:
+                line = f"* {words[0]} {BODY} {SUPPLY} dropped: p-well over deep n-well overlap"
+            else:
+                line = " ".join([words[0], words[1], words[2], f"{value - taken:.6g}"] + words[4:])
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="layout.pwell_junction", description=__doc__)
+    parser.add_argument("gds")
+    parser.add_argument("extracted", help="Magic's netlist from signoff extract")
+    parser.add_argument("output", help="the netlist that the configurations simulate")
+    parser.add_argument("--top", default="lna_core")
+    args = parser.parse_args(argv)
+
+    try:
+        area, perimeter = tub_geometry(args.gds, args.top)
+        source = Path(args.extracted)
+        if not source.is_file():
+            raise JunctionError(f"{source}: extracted netlist not found")
+        text = drop_overlap(source.read_text(), area, where=str(source))
+    except JunctionError as error:
+        print(f"pwell_junction: error: {error}", file=sys.stderr)
+        return 2
+
+    header = f"* generated by layout/pwell_junction.py from {args.extracted}\n"
+    Path(args.output).write_text(header + text)
+    print(f"tub_area_um2 = {area:.3f}")
+    print(f"tub_perimeter_um = {perimeter:.3f}")
+    print(f"overlap_dropped_ff = {area * OVERLAP_F_PER_UM2 * 1e15:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
