@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation only. The table
-keeps each failing case that was shown, how it was fixed, and the run that now covers it. All
-results are from the schematic; "signoff run" is ``make test`` (``signoff run
-signoff/easel_front.toml``) at tt, ss_hot, ss_cold and ff_cold.
+The plan was reviewed twice before design work and once more before the core was drawn, by
+reading and hand calculation only. The table keeps each failing case that was shown, how it was
+fixed, and the run that now covers it. "signoff run" is ``make test``, which runs ``signoff run
+signoff/lna_core.toml`` and ``signoff run signoff/easel_front.toml`` at tt, ss_hot, ss_cold and
+ff_cold. Its figures are from the extracted core (``make extract``) with the other blocks as
+schematics, unless a row says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -21,10 +23,10 @@ signoff/easel_front.toml``) at tt, ss_hot, ss_cold and ff_cold.
      - blocks test_gain
      - The detector input is AC-coupled (50 fF, 80 kohm) and the pair and its replica share one
        res_high_po-fed gate bias.
-     - testmode (signoff run): dD_in from 4.1 mV (ss_hot) to 6.7 mV (ss_cold). Pair currents
-       from bench/detector_block.spice, run at tt as committed and at the other corners from
-       copies with the corner header: 53.2 uA tt, 53.8 ss_hot, 43.6 ss_cold (-13%), 52.0
-       ff_cold against 50 uA, every device saturated with at least 150 mV to spare.
+     - detector (signoff run, rows square_law_in and square_law_out): pair currents 52.4 uA
+       tt, 53.1 ss_hot, 43.3 ss_cold (-13%), 51.7 ff_cold against 50 uA, tails saturated with
+       at least 157 mV to spare. The full-tone step over the half-tone step reads 5.97 to
+       6.08 dB on both inputs, against 6.02 +/- 0.2 dB.
    * - R2
      - RFG settles with RB times the board's DC block (0.4 us), so a short run from power-up
        reads M1 near zero current, a gain near -30 dB and a falsely low power.
@@ -45,8 +47,8 @@ signoff/easel_front.toml``) at tt, ss_hot, ss_cold and ff_cold.
      - blocks test_gain as planned
      - A TEST_ENB pin drives an nfet shunt to VSS, so the far end is at 0 V DC in both modes.
      - testmode (signoff run) leaves and re-enters test mode at 400 and 450 ns: V(RFG) moves
-       0.03 mV at most. sp_testmode (``make sim B=sp_testmode``, tt and ff_cold): S11 -13.7 and
-       -15.2 dB, mu 1.19 and 1.11 in test mode.
+       0.03 mV at most. sp_testmode (signoff run, row mu_testmode): mu in test mode at least
+       1.11 (ff_cold).
    * - R5
      - The coupler's cap corner passes straight into the test gain: -1.25 dB at cap low, +1.18
        dB at cap high.
@@ -54,8 +56,8 @@ signoff/easel_front.toml``) at tt, ss_hot, ss_cold and ff_cold.
      - 1.3 dB of the 2 dB window goes to Cc. The tone (0.3 V EMF) keeps both steps above 1 mV
        and RFOUT under 0.2 V peak.
      - testmode (signoff run): -1.23 dB at ff_cold (cap low) to +1.13 dB at ss_cold (cap high);
-       RFOUT peak 0.13 V at most. The crossings with ff transistors at cap high and ss at cap
-       low are not run yet and stand in signoff/pending.
+       RFOUT peak 0.13 V at most (schematic). The crossings with ff transistors at cap high and
+       ss at cap low are in doc/crossings.md (``make crossings``).
    * - R6
      - With no tank resistor the Q 10 coil leaves the tank near 1 kohm; below resonance the
        follower sees an inductive source and |S22| exceeds 1, so mu falls under 1.
@@ -96,3 +98,39 @@ signoff/easel_front.toml``) at tt, ss_hot, ss_cold and ff_cold.
      - None yet. Three attempts, including a 550 ohm tank with a MIM tap into the follower, are in
        design_notes.md; the best gave +0.56 dB at the cost of S11 margin.
      - twin at tt (signoff run): -0.24 dB, printed as unmet and listed in signoff/pending.
+   * - L1
+     - Magic carries the p-well over deep n-well overlap (0.12 fF/um2) from B2 to VDD, and the
+       pw2dn diode at the top level adds the whole junction again, so B2 is about 15% too heavy
+       and a test that compares areas alone still passes.
+     - hides a fault
+     - ``make extract`` writes the core's own netlist, Magic's less the overlap (21.2 fF of its
+       23.7 fF from B2 to VDD), and the diode carries the drawn tub (177.06 um2, 54.94 um).
+     - pytest (tests/test_pwell_junction.py) reads the GDS and both netlists and fails when B2
+       carries both, or when a diode's area or perimeter is more than 5% off the drawing.
+   * - L2
+     - model_s21 is a difference of two figures refitted from the same block runs, so a slip
+       inside a block moves both and cannot fail it.
+     - blocks CI
+     - The model-moving fault is a wrong connection between blocks in easel_front.spice.
+     - Not built yet. The model and that fault stand in signoff/pending.
+   * - L3
+     - A linear model shows no compression, an infinite IIP3 and a flat test error against tone
+       level.
+     - hides a fault
+     - Third-order terms of the core and the follower from one-tone block sweeps, the detector's
+       step kept as a curve, and the model's IIP3 within 1 dB of the iip3 bench before a record
+       uses it.
+     - Not built yet, in signoff/pending with the model.
+   * - L4
+     - An input network and noise fitted to the whole circuit's runs match S11 and NF by
+       construction, so an error in the drive to M1's gate never shows.
+     - hides a fault
+     - The impedance at RFG and the input-referred noise come from a run of the core between its
+       coils, and the model bench prints the model's S11 and NF beside s21_err_db.
+     - Not built yet, in signoff/pending with the model.
+   * - L5
+     - ABBA on one diffusion puts MB's drain (IREF) on both outer strips, so end dummies on the
+       same diffusion are devices from IREF to VSS that LVS keeps.
+     - blocks LVS
+     - Each dummy of the mirror pair has a diffusion of its own with every terminal on VSS.
+     - signoff run signoff/lna_core.toml: LVS match, 7 devices and 10 ports.

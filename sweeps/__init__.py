@@ -1,0 +1,1 @@
+"""Sweeps run outside CI with signoff sim, and the records they write under doc/."""

@@ -72,3 +72,39 @@ Substrate Resistance Effect in RF CMOS Cascode Amplifier", section II). That let
 gain against a substrate resistance of 435 ohm in a 0.35 um process and reports maximum available
 gain, not S21 into a fixed match. None of the attempts reached 1 dB, and the best one gave up most
 of the S11 margin, so the circuit stays at attempt 1 and the row stands unmet in signoff/pending.
+
+## Strips of the drawn core
+
+The schematic assumed 0.29 um source and drain strips. The narrowest strip that the rules allow is
+0.28 um (a 0.17 um contact with 0.055 um to each gate), and a trial at 0.27 um gave thousands of
+contact-to-gate errors in Magic. The core is drawn at 0.28 um, and spice/lna_core.spice now
+carries the drawn ad, as, pd and ps: two rows of 36 fingers with sources outside give M1 and M2
+38 source strips and 36 drain strips. The twin attempts above were made with the older 0.29 um
+figures.
+
+## res_high_po length in Magic
+
+Magic reports a res_high_po's length as the resistor region plus 0.16 um unless the poly resistor
+marker (66/13) is drawn at exactly l with the contact slots starting at its edges. The layout
+script draws it that way, so LVS sees the schematic's l for Rb, RB and Rfilt.
+
+## Double count of the tub junction
+
+Magic's extraction puts 23.7 fF from B2 to VDD, of which 21.2 fF is the p-well over deep n-well
+overlap of the drawn tub (177.06 um2 at 0.12 fF/um2). The pw2dn diode at the top level models the
+same junction, so with both B2 would carry it twice. `make extract` now writes the core's own
+netlist without that overlap (layout/pwell_junction.py), both configurations simulate it, and
+the diode carries the drawn area and perimeter (177.06 um2, 54.94 um, not the 300 um2 estimate).
+
+## Extracted core against the schematic
+
+On the extracted core S11 at tt moved from -13.4 dB to -11.3 dB, and to -10.7 dB at ss_hot, while
+S21 moved by 0.07 dB at most and NF by 0.04 dB at most (signoff runs of easel_front on the
+schematic, which still had the 0.29 um strips and the 300 um2 diode, and on the extracted core).
+The extraction adds about 67 fF between the MID strap and each of the LS and DRN bands on met2, and
+8.5 fF from LS to RFG. We have not separated their shares of the S11 change. Every row keeps its
+margin, so the layout stays as drawn.
+
+The extracted core holds each finger as a device of its own, 144 in M1 and M2, so the whole
+signoff run of easel_front takes about 230 s instead of 35 s on 8 cores. The longest bench,
+testmode, takes 110 s at one corner.
