@@ -28,8 +28,9 @@ layout-png: layout
 
 # Magic's netlist of the core, then ours without the p-well overlap that the pw2dn diode carries
 extract: layout
-	signoff extract signoff/lna_core.toml lna_core
-	$(PYTHON) -m layout.pwell_junction build/gds/lna_core.gds build/extracted/lna_core.spice \
+	signoff extract signoff/lna_core.toml lna_core -D own_netlist= --out build/extract \
+		--to build/extracted/magic
+	$(PYTHON) -m layout.pwell_junction build/gds/lna_core.gds build/extracted/magic/lna_core.spice \
 		build/extracted/lna_core.own.spice
 
 # every bench at the typical corner, no mismatch

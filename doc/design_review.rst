@@ -26,28 +26,29 @@ schematics, unless a row says schematic.
      - detector (signoff run, rows square_law_in and square_law_out): pair currents 52.4 uA
        tt, 53.1 ss_hot, 43.3 ss_cold (-13%), 51.7 ff_cold against 50 uA, tails saturated with
        at least 157 mV to spare. The full-tone step over the half-tone step reads 5.97 to
-       6.08 dB on both inputs, against 6.02 +/- 0.2 dB.
+       6.08 dB on both inputs, against 6.02 +/- 0.2 dB. testmode (signoff run): dD_in from
+       4.1 mV (ss_hot) to 6.7 mV (ss_cold).
    * - R2
      - RFG settles with RB times the board's DC block (0.4 us), so a short run from power-up
        reads M1 near zero current, a gain near -30 dB and a falsely low power.
      - blocks function
      - Transient benches start from the DC operating point and print V(RFG) and V(VG2) in their
        window against time zero. Power-up settling stays outside CI.
-     - func (signoff run, every corner): V(RFG) moves 0.014 mV at most and V(VG2) 0.051 mV
+     - func (signoff run, every corner): V(RFG) moves 0.015 mV at most and V(VG2) 0.054 mV
        between time zero and the tone window. power (tt): no drift.
    * - R3
      - A 90 fF coupler on RFG costs about 0.4 dB of NF and leaves under 0.1 dB at ss_hot.
      - loses NF margin
      - Cc of 40 fF (4.3 um square MIM), and the tone tap balanced by a 150 fF over 350 fF MIM
        divider instead.
-     - noise at ss_hot (signoff run), with the final test_switch: 1.67 dB.
+     - noise at ss_hot (signoff run), with the final test_switch: 1.70 dB.
    * - R4
      - The normal-mode shunt cannot be an nfet on TEST_EN; a pfet to VDD steps RFG by 29 mV
        at each mode change, and a floating far end retunes the input.
      - blocks test_gain as planned
      - A TEST_ENB pin drives an nfet shunt to VSS, so the far end is at 0 V DC in both modes.
      - testmode (signoff run) leaves and re-enters test mode at 400 and 450 ns: V(RFG) moves
-       0.03 mV at most. sp_testmode (signoff run, row mu_testmode): mu in test mode at least
+       0.04 mV at most. sp_testmode (signoff run, row mu_testmode): mu in test mode at least
        1.11 (ff_cold).
    * - R5
      - The coupler's cap corner passes straight into the test gain: -1.25 dB at cap low, +1.18
@@ -55,21 +56,22 @@ schematics, unless a row says schematic.
      - loses margin
      - 1.3 dB of the 2 dB window goes to Cc. The tone (0.3 V EMF) keeps both steps above 1 mV
        and RFOUT under 0.2 V peak.
-     - testmode (signoff run): -1.23 dB at ff_cold (cap low) to +1.13 dB at ss_cold (cap high);
-       RFOUT peak 0.13 V at most (schematic). The crossings with ff transistors at cap high and
+     - testmode (signoff run): -1.25 dB at ff_cold (cap low) to +1.15 dB at ss_cold (cap high);
+       RFOUT peak 0.13 V at most. The crossings with ff transistors at cap high and
        ss at cap low are in doc/crossings.md (``make crossings``).
    * - R6
      - With no tank resistor the Q 10 coil leaves the tank near 1 kohm; below resonance the
        follower sees an inductive source and |S22| exceeds 1, so mu falls under 1.
      - blocks mu and stable
      - res_high_po Rt across Ld sets the tank near 130 ohm and S21 near 17.5 dB.
-     - sp (signoff run): mu at least 1.11 (ff_cold), S21 at least 17.7 dB. The planted fault
-       tests/faults/no_tank_resistor.patch removes Rt and gives mu 0.39 at 3.2 GHz.
+     - sp (signoff run): mu at least 1.11 (ff_cold), S21 at least 17.6 dB. The planted fault
+       tests/faults/no_tank_resistor.patch removes Rt and gives mu 0.39 at 3.2 GHz
+       (schematic), and signoff run catches it on every landing.
    * - R7
      - A 2.6 mA follower into 50 ohm limits IIP3 to about -12.8 dBm at 20 dB of gain.
      - loses the stretch row
      - The follower runs at 3.6 mA (36 mirror units) with S21 near 17.7 dB.
-     - iip3 at tt (signoff run): -11.3 dBm. At 3.2 mA it read -12.1 dBm.
+     - iip3 at tt (signoff run): -11.0 dBm. At 3.2 mA it read -12.1 dBm (schematic).
    * - R8
      - A matched pad reads the same with its ports swapped, and a Touchstone file cut after a
        whole line is a valid shorter network.
@@ -84,7 +86,8 @@ schematics, unless a row says schematic.
      - hides stability margin
      - Cout of 20 pF, and the sp bench prints the frequency of mu_min.
      - sp at ff_cold (signoff run): mu_min 1.11 at 0.1 GHz. Above 0.5 GHz the least mu is 1.48
-       (ff_cold) and 1.77 (tt), read from the same Touchstone files with ``rf.sp --span``.
+       (ff_cold) and 1.77 (tt), read from the schematic's Touchstone files with ``rf.sp
+       --span``.
    * - S1
      - The func bench left the kick and the quiet window to ngspice's free step, which can stride
        over a growing 5 GHz mode and report it quiet.
@@ -97,7 +100,8 @@ schematics, unless a row says schematic.
      - loses the stretch row
      - None yet. Three attempts, including a 550 ohm tank with a MIM tap into the follower, are in
        design_notes.md; the best gave +0.56 dB at the cost of S11 margin.
-     - twin at tt (signoff run): -0.24 dB, printed as unmet and listed in signoff/pending.
+     - twin at tt (signoff run): -0.35 dB (-0.24 dB on the schematic), printed as unmet, out
+       of reach in the lock and listed in signoff/pending.
    * - L1
      - Magic carries the p-well over deep n-well overlap (0.12 fF/um2) from B2 to VDD, and the
        pw2dn diode at the top level adds the whole junction again, so B2 is about 15% too heavy

@@ -12,7 +12,7 @@ from layout.pwell_junction import (
 from conftest import ROOT
 
 GDS = ROOT / "build/gds/lna_core.gds"
-MAGIC = ROOT / "build/extracted/lna_core.spice"
+MAGIC = ROOT / "build/extracted/magic/lna_core.spice"
 OWN = ROOT / "build/extracted/lna_core.own.spice"
 DIODE_HOLDERS = ["spice/easel_front.spice", "bench/core_noise.spice"]
 

@@ -31,27 +31,59 @@ ratio. It runs from 1.71 to 1.89 V over -40 to 85 C.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by
-`signoff run signoff/easel_front.toml` (what `make test` runs) at the four locked corners, with
-8 fixed-seed mismatch samples for the test-gain row. The typical column is also what
-`make typical` prints.
+The core (lna_core) is drawn, and every row of the whole circuit runs on its extracted netlist
+with the other blocks as schematics. Each cell of the table gives the schematic figure, then the
+extracted one. The schematic figures come from `signoff run signoff/easel_front.toml` at commit
+9dd6bf4, before lna_core had its layout key. The extracted figures come from `make test` on the
+tree that holds this README, which runs `signoff run` on signoff/lna_core.toml and then on
+signoff/easel_front.toml, with the test-gain calibration renewed on the extracted core. Both
+take the figures from each run's spec/values.csv. Note that signoff labels a row "on the
+schematic" while any block of the run is still a schematic.
 
-| Row | Limit | tt | Worst corner |
-|---|---|---|---|
-| S21 at 2.44 GHz | at least 10 dB | 17.7 dB | 17.7 dB (tt) |
-| NF at 2.44 GHz | at most 4.5 dB | 1.32 dB | 1.67 dB (ss_hot) |
-| S11, 2.40 to 2.48 GHz | at most -6 dB | -13.4 dB | -12.8 dB (ss_hot) |
-| mu, 0.1 to 10 GHz | above 1 | 1.19 | 1.11 (ff_cold, at 0.1 GHz) |
-| Normal-mode supply power | at most 15 mW (tt) | 12.6 mW | |
-| Test gain less S21, after calibration | within 2 dB | 0.0 dB | -1.23 dB (ff_cold) |
-| Test gain less S21, mismatch, 8 samples | within 2 dB | -0.03 to 0.02 dB | |
-| Tone gain in transient (function) | at least 10 dB | 17.7 dB | 17.7 dB (tt) |
-| Idle output peak-to-peak after a kick (stable) | at most 1 mV | 1.4 uV | 1.8 uV (ff_cold) |
-| S21 over the grounded-body twin (stretch) | at least 1 dB | -0.24 dB, unmet | |
-| IIP3 (stretch) | at least -12 dBm | -11.3 dBm | |
-| Verilog-A model S21 against the transistors | within 0.5 dB | not built | |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| S21 at 2.44 GHz (dB) | at least 10 | 17.68 / 17.65 | 17.83 / 17.79 | 18.54 / 18.47 | 18.54 / 18.56 |
+| NF at 2.44 GHz (dB) | at most 4.5 | 1.32 / 1.32 | 1.67 / 1.70 | 1.02 / 1.04 | 0.88 / 0.86 |
+| S11, 2.40 to 2.48 GHz (dB) | at most -6 | -13.4 / -11.3 | -12.8 / -10.7 | -13.6 / -11.2 | -14.9 / -13.9 |
+| mu, 0.1 to 10 GHz | above 1 | 1.19 / 1.19 | 1.27 / 1.27 | 1.23 / 1.22 | 1.11 / 1.11 |
+| Normal-mode supply power (mW) | at most 15, tt | 12.56 / 12.56 | | | |
+| Test gain less S21, after calibration (dB) | within 2 | 0.00 / 0.00 | 1.07 / 1.09 | 1.13 / 1.15 | -1.23 / -1.25 |
+| Test gain less S21, 8 mismatch samples (dB) | within 2 | -0.03 to 0.02 / -0.03 to 0.03 | | | |
+| Tone gain in transient, function (dB) | at least 10 | 17.68 / 17.65 | 17.82 / 17.79 | 18.53 / 18.47 | 18.53 / 18.56 |
+| Idle output peak-to-peak after a kick (uV) | at most 1000 | 1.4 / 1.3 | 1.0 / 1.0 | 1.1 / 1.1 | 1.8 / 1.8 |
+| mu in test mode (own row) | above 1 | 1.19 / 1.19 | 1.27 / 1.27 | 1.23 / 1.22 | 1.11 / 1.11 |
+| Detector square law, tone tap (dB, own row) | 6.02 +/- 0.2 | 6.05 | 6.01 | 5.99 | 6.06 |
+| Detector square law, RFOUT (dB, own row) | 6.02 +/- 0.2 | 6.08 | 6.04 | 5.97 | 6.07 |
+| S21 over the grounded-body twin (stretch, dB) | at least 1 | -0.24 / -0.35, unmet | | | |
+| IIP3 (stretch, dBm) | at least -12 | -11.27 / -10.99 | | | |
+| Core alone, NF (lna_core, dB) | at most 4.5 | 1.24 / 1.22 | 1.56 extracted | 0.95 extracted | 0.81 extracted |
+| Verilog-A model S21 against the transistors (dB) | within 0.5 | not built | | | |
+
+The detector rows run test_switch and env_detector alone, so they have only a schematic figure.
+The core-alone row is signoff/lna_core.toml's core_nf (bench core_noise); its schematic figure is
+from `signoff sim signoff/lna_core.toml core_noise --corner tt --schematic`. The grounded-body
+row is out of reach after three recorded attempts (doc/design_notes.md) and is printed as unmet.
+
+The corners were also crossed once outside CI (slow and cold with low passives, fast and hot at
+1.71 V, fast and cold with high passives, slow and hot with low passives), and every row held on
+the extracted core. The closest figure there is S11 of -9.2 dB, fast and hot at 1.71 V. The
+record is doc/crossings.md (`make crossings`). A 30-sample mismatch run of the test mode at tt
+gave a test error from -0.03 to +0.03 dB and S21 from 16.8 to 18.1 dB, extracted core
+(doc/mismatch.md, `make mismatch`).
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+
+## Layout
+
+![lna_core layout](doc/layout.png)
+
+layout/lna_core.py draws lna_core with klayout.db (46.6 um by 25.8 um). M1 is two rows of 36
+fingers in the substrate, and M2 has the same pattern directly above it in its own p-well over
+deep n-well, joined to M1 by a short, wide MID strap. The mirror diode and the detector leg are
+interleaved beside M1 with dummies on their own diffusion, and the three res_high_po bars lie
+outside the tub. The core passes DRC in Magic and in the kit's KLayout deck and LVS in netgen
+(`signoff run signoff/lna_core.toml`). Extraction is capacitance only, so gate resistance and
+strap inductance are in no figure. layout/README.md gives the floorplan, the ports and the tub.
 
 ## Using it
 
@@ -64,16 +96,28 @@ Run every bench at the typical corner and print its figures and rows:
 
     make typical
 
-Run the tests, as CI does (pytest of the measurement code, then `signoff run` whole, then the
-pending list):
+Run the tests, as CI does (the layout and its extraction, pytest of the measurement and layout
+code, `signoff run` whole on both configurations, then the pending list):
 
     make test
 
-`.ci/run` installs numpy, scikit-rf and pytest into `build/venv` and then calls `make test`. A
-whole CI run from a clean clone took 64 s on 8 cores, 36 s of it in the spec check.
+`.ci/run` installs numpy, scikit-rf, pytest and klayout into `build/venv` and then calls
+`make test`. A whole CI run from a clean clone took CI_TIME on 8 cores.
 
-Other targets: `make sim B=noise C=ss_hot` runs one bench at one corner, and `make cal` renews the
-one-point test-gain calibration in `tester/calibration.toml` from the testmode bench at tt.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make sim B=noise C=ss_hot` | one bench at one corner |
+| `make layout` | draws build/gds/lna_core.gds |
+| `make layout-png` | renders doc/layout.png from the GDS |
+| `make extract` | the layout, Magic's extraction and the core's own netlist in build/extracted/ |
+| `make cal` | renews the one-point test-gain calibration in tester/calibration.toml from the testmode bench at tt |
+| `make crossings` | every bench with a binding row at the four crossings, written to doc/crossings.md (about 5 minutes) |
+| `make mismatch` | the testmode bench at tt with 30 fixed seeds, written to doc/mismatch.md (about 14 minutes) |
+
+The two records run the benches' post scripts, so they need the venv's Python
+(`make crossings PYTHON=build/venv/bin/python`).
 
 ## Layout of the repository
 
@@ -82,22 +126,26 @@ one-point test-gain calibration in `tester/calibration.toml` from the testmode b
 | spice/ | one block a file (lna_core, sf_buffer, test_switch, env_detector), the top level easel_front.spice and the coil model |
 | bench/ | plain ngspice testbenches and board.spice (ports, gate coil, reference, tester drive) |
 | rf/ | measurement code: Touchstone reduction, NF, detector ratio, two-tone IIP3 |
+| layout/ | the klayout.db script of the core, its PNG renderer and the p-well junction step of the extraction |
+| sweeps/ | the generators of the crossings and mismatch records |
 | tester/ | the calibration generator and its output |
-| signoff/ | the locked limits copy, the configuration and the pending list |
+| signoff/ | the locked limits copies, the configurations of the whole circuit and of the core, and the pending list |
 | tests/ | pytest, with cases/ and faults/ (planted bugs as patches) |
-| doc/ | design notes and the design review |
+| doc/ | design notes, the design review, the crossings and mismatch records and the layout PNG |
 
 ## Testbenches
 
 | Bench | What it runs | Prints |
 |---|---|---|
 | sp | .sp from 0.1 to 10 GHz, normal mode | s21_db, s11_db, mu_min, mu_min_ghz |
-| sp_testmode | the same in test mode, for the review | s21_db, s11_db, mu_min, mu_min_ghz |
+| sp_testmode | the same in test mode | s21_db, s11_db, mu_min, mu_min_ghz |
 | noise | .noise at 2.44 GHz, source and load noiseless | nf_db |
 | power | .tran from the operating point | power_mw, V(RFG), V(VG2) and their drift |
 | func | .tran: a kick, a quiet window, then a -40 dBm tone, 5 ps step throughout | idle_vpp_v, gain_db, V(RFG), V(VG2) |
 | testmode | .tran through the four tester readings, then .sp in normal mode | gain_err_db and the detector steps |
 | twin | .sp with B2 open and with B2 at VSS | delta_db |
 | iip3 | .tran with two -30 dBm tones 10 MHz apart | iip3_dbm |
+| detector | test_switch and env_detector alone, with a second 50 ohm tone source on RFOUT: .op, then off, full and half tone on each input | pair currents, steps, law_in_db, law_out_db |
+| core_noise | lna_core alone between its coils, with the tank and a MIM stand-in for the follower's gate, .noise at 2.44 GHz (signoff/lna_core.toml) | nf_db |
 
 The package names are those of the specification; all of them are served by PyPI.

@@ -65,11 +65,15 @@ the extracted core), so a pw2dn diode on B2 at the level above must not count th
 ## Checks
 
 ```
-make layout
-signoff extract signoff/lna_core.toml lna_core
+make extract
 signoff run signoff/lna_core.toml --only drc,lvs
 signoff run signoff/lna_core.toml
 ```
+
+`make extract` draws the core, has Magic extract it (`signoff extract` with the project's own
+netlist switched off, into build/extracted/magic/) and writes build/extracted/lna_core.own.spice
+without the p-well overlap. Both configurations simulate that netlist. Note that a plain
+`signoff extract signoff/lna_core.toml lna_core` only copies the project's netlist.
 
 The fault `tests/faults/b2_link_on_vss_end.patch` draws the B2 link at Rb's VSS end, and LVS must
 report B2 shorted to VSS.
