@@ -17,14 +17,18 @@ SHOWN = {(64, 18), (64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (66, 44), (
 
 
 def main():
-    properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+    if not os.path.isfile(GDS):
+        sys.exit(f"plot: {GDS} is missing (make layout)")
+    properties = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech",
+                              "sky130A.lyp")
+    if not os.path.isfile(properties):
+        sys.exit(f"plot: the kit's layer colours {properties} are missing")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.load_layout(GDS, True)
-    if os.path.exists(properties):
-        view.load_layer_props(properties)
+    view.load_layer_props(properties)
     layout = view.cellview(0).layout()
     for node in view.each_layer():
         info = layout.get_info(node.layer_index()) if node.layer_index() >= 0 else None
