@@ -1,6 +1,7 @@
 * lna_core noise figure at 2.44 GHz, core alone between its coils and tank
 .include ../spice/coil.spice
 .include ../spice/lna_core.spice
+.include ../spice/easel_front.spice
 .include board.spice
 
 vdd vdd 0 {vdd}
@@ -14,14 +15,7 @@ rsource src p1 50 noisy=0
 xin p1 rfg board_input
 
 * passives of the top level around the core
-xls ls 0 coil l=0.6n q=10
-xld drn vdd coil l=6.5n q=10
-xrt drn vdd 0 sky130_fd_pr__res_high_po w=10 l=3.3
-xrg2top vdd vg2 0 sky130_fd_pr__res_high_po w=0.35 l=8.7
-xrg2bot vg2 0 0 sky130_fd_pr__res_high_po w=0.35 l=28
-xcg2 vg2 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xcbn vbn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdpw b2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=177.06 perim=54.94
+xpass ls drn vg2 vbn b2 vdd 0 core_passives
 
 * follower gate stand-in
 * The follower loads DRN with about 0.21 pF at 2.44 GHz (AC run of sf_buffer at tt)

@@ -1,12 +1,8 @@
 * easel-front top level: core, buffer, test blocks and the passives around them
-.subckt easel_front VDD VSS RFIN RFOUT IREF TEST_TONE TEST_EN TEST_ENB SEL_IN SEL_OUT
-+ VDETP VDETN B2
 
-* blocks
-xcore RFIN LS DRN VG2 B2 IREF VBN IDET VDD VSS lna_core
-xbuf DRN RFOUT VBN VDD VSS sf_buffer
-xsw TEST_TONE RFIN RFOUT DET TEST_EN TEST_ENB SEL_IN SEL_OUT VDD VSS test_switch
-xdet DET IDET TEST_EN VDETP VDETN VDD VSS env_detector
+* Ls, the load tank, the cascode-gate divider, the decaps and the tub junction
+* The core's own benches use this subcircuit too, so they see the same passives.
+.subckt core_passives LS DRN VG2 VBN B2 VDD VSS
 
 * source degeneration
 * sets Re(Zin) = gm Ls / Cin near 50 ohm; Cc and the wiring at RFG lower the
@@ -29,14 +25,27 @@ xcg2 VG2 VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * bias decap
 xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* supply decap
-xcdd VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-
 * p-well to deep n-well junction of M2
 * Magic does not extract it as a device, so it stands here with the drawn tub's
 * area and perimeter. The core's own extraction drops Magic's overlap capacitance
 * from B2 to VDD, so the junction is counted once.
 xdpw B2 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=177.06 perim=54.94
+.ends core_passives
+
+.subckt easel_front VDD VSS RFIN RFOUT IREF TEST_TONE TEST_EN TEST_ENB SEL_IN SEL_OUT
++ VDETP VDETN B2
+
+* blocks
+xcore RFIN LS DRN VG2 B2 IREF VBN IDET VDD VSS lna_core
+xbuf DRN RFOUT VBN VDD VSS sf_buffer
+xsw TEST_TONE RFIN RFOUT DET TEST_EN TEST_ENB SEL_IN SEL_OUT VDD VSS test_switch
+xdet DET IDET TEST_EN VDETP VDETN VDD VSS env_detector
+
+* passives around the core
+xpass LS DRN VG2 VBN B2 VDD VSS core_passives
+
+* supply decap
+xcdd VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * wire-load estimates between blocks
 * LS and VG2 reach only the drawn core and its passives; their wiring is extracted

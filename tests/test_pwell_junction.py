@@ -14,7 +14,7 @@ from conftest import ROOT
 GDS = ROOT / "build/gds/lna_core.gds"
 MAGIC = ROOT / "build/extracted/magic/lna_core.spice"
 OWN = ROOT / "build/extracted/lna_core.own.spice"
-DIODE_HOLDERS = ["spice/easel_front.spice", "bench/core_noise.spice"]
+DIODE_HOLDERS = ["spice/easel_front.spice"]
 
 NETLIST = """\
 .subckt lna_core RFG LS DRN VG2 B2 IREF VBN IDET VDD VSS
