@@ -102,7 +102,7 @@ code, `signoff run` whole on both configurations, then the pending list):
     make test
 
 `.ci/run` installs numpy, scikit-rf, pytest and klayout into `build/venv` and then calls `make
-test`. A whole CI run from a clean clone took 4 min 17 s on 8 cores, 3 min 36 s of it in the spec
+test`. A whole CI run from a clean clone took 4 min 8 s on 8 cores, 3 min 33 s of it in the spec
 check of easel_front, where every bench runs on the extracted core.
 
 Other targets:
