@@ -1,14 +1,14 @@
 # easel-front: benches, tests and sign-off
 CONFIG := signoff/easel_front.toml
-BENCHES := sp noise power func testmode twin iip3 sp_testmode detector
+BENCHES := sp noise power func testmode twin iip3 sp_testmode detector model
 B ?= sp
 C ?= tt
 PYTHON ?= python3
 
-.PHONY: test pytest signoff typical sim cal layout layout-png extract
+.PHONY: test pytest signoff typical sim cal layout layout-png extract model
 
 # what CI runs
-test: extract pytest signoff
+test: extract model pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -33,6 +33,11 @@ extract: layout
 	$(PYTHON) -m layout.pwell_junction build/gds/lna_core.gds build/extracted/magic/lna_core.spice \
 		build/extracted/lna_core.own.spice
 
+# the Verilog-A model, compiled from source
+model:
+	mkdir -p build/model
+	openvaf model/easel_front.va -o build/model/easel_front.osdi
+
 # every bench at the typical corner, no mismatch
 typical:
 	@for bench in $(BENCHES); do \
@@ -49,10 +54,20 @@ cal:
 
 # records outside CI, written to doc/
 # The benches' post scripts need scikit-rf, so run these with PYTHON=build/venv/bin/python.
-.PHONY: crossings mismatch
+.PHONY: crossings mismatch plots datasheet
 
 crossings:
 	$(PYTHON) -m sweeps.crossings
 
 mismatch:
 	$(PYTHON) -m sweeps.mismatch
+
+# every bench at the four corners on the extracted core, then doc/*.png (about 6 minutes)
+# The test-error plot also reads the samples that make mismatch leaves in build/mismatch.
+plots:
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) -m doc.plots
+
+# the schematic run, then the results table in doc/datasheet.md from it and from make plots
+datasheet:
+	$(PYTHON) -m doc.results

@@ -1,0 +1,160 @@
+"""Model parameters from block runs: network fits at one frequency, cubic terms, detector curve."""
+
+import math
+
+import numpy as np
+
+from rf.errors import MeasurementError
+
+
+def _finite(value, what):
+    if not np.all(np.isfinite(value)):
+        raise MeasurementError(f"{what} is not finite ({value})")
+    return value
+
+
+def series_rc(impedance, omega):
+    """Series resistance and capacitance with the same impedance at omega."""
+    _finite(impedance, "impedance")
+    if impedance.real <= 0:
+        raise MeasurementError(f"series resistance is not positive ({impedance.real:.4g} ohm)")
+    if impedance.imag >= 0:
+        raise MeasurementError(f"impedance is not capacitive ({impedance.imag:.4g} ohm)")
+    return impedance.real, -1 / (omega * impedance.imag)
+
+
+def lagged_gain(value, omega):
+    """Magnitude and one-pole lag tau of a complex gain at omega.
+
+    A lead (positive phase) cannot be a lag, so it is kept as tau = 0 with the same magnitude.
+    """
+    _finite(value, "gain")
+    if abs(value) == 0:
+        raise MeasurementError("gain is zero")
+    phase = math.atan2(value.imag, value.real)
+    if abs(phase) >= math.pi / 2:
+        raise MeasurementError(f"gain phase {math.degrees(phase):.1f} degrees is beyond 90")
+    tau = max(-math.tan(phase), 0.0) / omega
+    return abs(value) * math.hypot(1.0, omega * tau), tau
+
+
+def parallel_tank(frequency, admittance, f0):
+    """Conductance, capacitance and inductance of a parallel RLC with the same admittance and
+    the same susceptance slope at f0.
+
+    A coil's series loss alone gives a capacitance of a few fF below zero, so its sign is free.
+    """
+    _finite(admittance, "admittance")
+    index = int(np.argmin(abs(frequency - f0)))
+    if index == 0 or index == len(frequency) - 1:
+        raise MeasurementError(f"{f0:.4g} Hz is not inside the sweep")
+    if abs(frequency[index] - f0) > 1e-6 * f0:
+        raise MeasurementError(f"{f0:.4g} Hz is not a point of the sweep")
+    omega = 2 * math.pi * f0
+    below, above = index - 1, index + 1
+    slope = (admittance[above].imag - admittance[below].imag) \
+        / (2 * math.pi * (frequency[above] - frequency[below]))
+    susceptance = admittance[index].imag
+    capacitance = (susceptance + omega * slope) / (2 * omega)
+    inverse_inductance = omega * (omega * slope - susceptance) / 2
+    conductance = admittance[index].real
+    if conductance <= 0:
+        raise MeasurementError(f"tank conductance is not positive ({conductance:.4g} S)")
+    if inverse_inductance <= 0:
+        raise MeasurementError("tank susceptance has no inductive part")
+    return conductance, capacitance, 1 / inverse_inductance
+
+
+def output_impedance(impedance, omega):
+    """Series resistance, and a series capacitance or inductance, with that impedance at omega.
+
+    Returns (r, c, l); exactly one of c and l is used, the other is 0.
+    """
+    _finite(impedance, "impedance")
+    if impedance.real <= 0:
+        raise MeasurementError(f"output resistance is not positive ({impedance.real:.4g} ohm)")
+    if impedance.imag < 0:
+        return impedance.real, -1 / (omega * impedance.imag), 0.0
+    return impedance.real, 0.0, impedance.imag / omega
+
+
+def odd_terms(amplitude, gain):
+    """k3 and k5 of y = g (x + k3 x^3 + k5 x^5) from the complex fundamental gain against the
+    input's peak amplitude A, whose law is g (1 + 3/4 k3 A^2 + 5/8 k5 A^4).
+
+    Both come out complex: the imaginary parts are the AM-PM that the quadrature terms of the
+    model carry.
+    """
+    amplitude = np.asarray(amplitude, float)
+    gain = np.asarray(gain, complex)
+    _finite(amplitude, "amplitudes")
+    _finite(gain, "gains")
+    if amplitude.shape != gain.shape or len(amplitude) < 4:
+        raise MeasurementError("need at least four levels with a gain each")
+    if np.any(amplitude <= 0) or np.any(np.diff(amplitude) <= 0):
+        raise MeasurementError("levels must be positive and rise")
+    if np.any(np.abs(gain) == 0):
+        raise MeasurementError("gains must not be zero")
+    square = amplitude**2
+    matrix = np.vstack([np.ones_like(square), square, square**2]).T.astype(complex)
+    small, second, fourth = np.linalg.lstsq(matrix, gain, rcond=None)[0]
+    if abs(small) == 0:
+        raise MeasurementError("small-signal gain of the fit is zero")
+    return complex(4 * second / (3 * small)), complex(8 * fourth / (5 * small))
+
+
+def detector_curve(peak, step):
+    """step1..step3 of step = x (step1 + x (step2 + x step3)), x the squared peak at DET."""
+    peak = np.asarray(peak, float)
+    step = np.asarray(step, float)
+    _finite(peak, "peaks")
+    _finite(step, "steps")
+    if peak.shape != step.shape or len(peak) < 4:
+        raise MeasurementError("need at least four levels with a step each")
+    if np.any(peak <= 0) or np.any(step <= 0):
+        raise MeasurementError("peaks and steps must be positive")
+    square = peak**2
+    matrix = np.vstack([square, square**2, square**3]).T
+    coefficients = np.linalg.lstsq(matrix, step, rcond=None)[0]
+    return tuple(float(value) for value in coefficients)
+
+
+def noise_source(target, without, with_unit, unit):
+    """Density of a noise source from three input-referred densities (V/sqrt(Hz)): the
+    transistors' (target), the model's without the source, and with the source at unit (V2/Hz).
+    """
+    for value, what in ((target, "target"), (without, "model without"), (with_unit, "model with")):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasurementError(f"{what} noise must be positive, got {value}")
+    share = (with_unit**2 - without**2) / unit
+    if share <= 0:
+        raise MeasurementError("the noise source does not reach the input")
+    excess = target**2 - without**2
+    if excess < 0:
+        raise MeasurementError(f"the model is noisier than the transistors without its source "
+                               f"({without:.4g} against {target:.4g} V/sqrt(Hz))")
+    return excess / share
+
+
+def dft_phasor(time, value, frequency, start, periods):
+    """Complex peak amplitude at frequency over whole periods from start, on a uniform grid
+    that holds a whole number of samples a period."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    if time.shape != value.shape or len(time) < 2:
+        raise MeasurementError("time and value must be equal, non-trivial vectors")
+    step = np.diff(time)
+    mean_step = step.mean()
+    if np.any(step <= 0) or np.ptp(step) > 1e-4 * mean_step:
+        raise MeasurementError("time grid is not uniform (linearize the vectors)")
+    per_period = 1 / (frequency * mean_step)
+    if abs(per_period - round(per_period)) > 1e-3 or round(per_period) < 16:
+        raise MeasurementError(f"{per_period:.4f} samples a period, not a whole number of 16 "
+                               "or more")
+    first = int(np.searchsorted(time, start - 1e-3 * mean_step))
+    count = int(round(per_period)) * periods
+    if first + count > len(time):
+        raise MeasurementError(f"{periods} periods from {start:.4g} s run past the end")
+    window = slice(first, first + count)
+    phase = np.exp(-2j * math.pi * frequency * time[window])
+    return 2 * np.mean(value[window] * phase)

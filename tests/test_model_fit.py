@@ -1,0 +1,238 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import blocks, fit
+from model.spice import read_table
+from rf.errors import MeasurementError
+
+F0 = 2.44e9
+OMEGA = 2 * math.pi * F0
+
+
+# input network and output impedance
+
+def test_series_rc_known_answer():
+    capacitance = 0.43e-12
+    r, c = fit.series_rc(43 - 1j / (OMEGA * capacitance), OMEGA)
+    assert r == pytest.approx(43, rel=1e-9)
+    assert c == pytest.approx(capacitance, rel=1e-9)
+
+
+@pytest.mark.parametrize("impedance", [43 + 150j, -5 - 150j, complex("nan")])
+def test_series_rc_rejects_what_is_not_a_series_rc(impedance):
+    with pytest.raises(MeasurementError):
+        fit.series_rc(impedance, OMEGA)
+
+
+def test_output_impedance_picks_capacitor_or_inductor_by_sign():
+    r, c, l = fit.output_impedance(16 - 5j, OMEGA)
+    assert (r, l) == (16, 0.0) and c == pytest.approx(1 / (OMEGA * 5))
+    r, c, l = fit.output_impedance(16 + 5j, OMEGA)
+    assert (r, c) == (16, 0.0) and l == pytest.approx(5 / OMEGA)
+
+
+# transconductance lag
+
+def test_lagged_gain_recovers_a_one_pole_lag():
+    gm, tau = 0.039, 24e-12
+    value = gm / (1 + 1j * OMEGA * tau)
+    assert fit.lagged_gain(value, OMEGA) == pytest.approx((gm, tau), rel=1e-9)
+
+
+def test_lagged_gain_keeps_a_lead_as_no_lag():
+    gm, tau = fit.lagged_gain(0.03 + 0.01j, OMEGA)
+    assert tau == 0 and gm == pytest.approx(abs(0.03 + 0.01j))
+
+
+@pytest.mark.parametrize("value", [-0.03 + 0.001j, 0j])
+def test_lagged_gain_rejects_an_inverted_or_zero_gain(value):
+    with pytest.raises(MeasurementError):
+        fit.lagged_gain(value, OMEGA)
+
+
+# tank
+
+def tank(frequency, g, c, l):
+    omega = 2 * np.pi * frequency
+    return g + 1j * omega * c + 1 / (1j * omega * l)
+
+
+def test_parallel_tank_recovers_g_c_and_l():
+    frequency = np.linspace(1e8, 1e10, 991)
+    values = fit.parallel_tank(frequency, tank(frequency, 7.7e-3, 0.2e-12, 6.6e-9), F0)
+    assert values == pytest.approx((7.7e-3, 0.2e-12, 6.6e-9), rel=1e-3)
+
+
+def test_parallel_tank_needs_f0_on_the_grid():
+    frequency = np.linspace(1e8, 1e10, 990)
+    with pytest.raises(MeasurementError, match="not a point"):
+        fit.parallel_tank(frequency, tank(frequency, 7.7e-3, 0.2e-12, 6.6e-9), F0)
+
+
+def test_parallel_tank_rejects_a_negative_conductance():
+    frequency = np.linspace(1e8, 1e10, 991)
+    with pytest.raises(MeasurementError, match="conductance"):
+        fit.parallel_tank(frequency, tank(frequency, -1e-3, 0.2e-12, 6.6e-9), F0)
+
+
+# third- and fifth-order terms
+
+def fundamental_gain(amplitude, k3, k5=0.0, g=0.8):
+    return g * (1 + 0.75 * k3 * amplitude**2 + 0.625 * k5 * amplitude**4)
+
+
+def test_odd_terms_recover_k3_and_k5_with_their_signs():
+    amplitude = np.linspace(0.02, 0.3, 6)
+    k3, k5 = fit.odd_terms(amplitude, fundamental_gain(amplitude, -0.7 + 0.2j, k5=0.4))
+    assert k3 == pytest.approx(-0.7 + 0.2j, rel=1e-6)
+    assert k5 == pytest.approx(0.4, rel=1e-6)
+    k3, _ = fit.odd_terms(amplitude, fundamental_gain(amplitude, 0.7))
+    assert k3 == pytest.approx(0.7, rel=1e-6)
+
+
+def test_odd_terms_need_rising_levels():
+    amplitude = np.linspace(0.3, 0.02, 6)
+    with pytest.raises(MeasurementError, match="rise"):
+        fit.odd_terms(amplitude, fundamental_gain(amplitude, -0.7))
+
+
+def test_odd_terms_reject_a_garbled_gain():
+    amplitude = np.linspace(0.02, 0.3, 6)
+    gain = fundamental_gain(amplitude, -0.7).astype(complex)
+    gain[2] = np.nan
+    with pytest.raises(MeasurementError):
+        fit.odd_terms(amplitude, gain)
+
+
+# detector curve
+
+def test_detector_curve_recovers_its_coefficients():
+    peak = np.linspace(0.02, 0.16, 8)
+    square = peak**2
+    step = square * (0.35 + square * (0.9 + square * -20))
+    assert fit.detector_curve(peak, step) == pytest.approx((0.35, 0.9, -20), rel=1e-6)
+
+
+def test_detector_curve_rejects_a_negative_step():
+    peak = np.linspace(0.02, 0.16, 8)
+    step = 0.35 * peak**2
+    step[0] = -step[0]
+    with pytest.raises(MeasurementError):
+        fit.detector_curve(peak, step)
+
+
+# input-referred noise
+
+def test_noise_source_solves_the_share_of_the_source():
+    share, unit, without = 0.97, 1e-18, 3.4e-10
+    en2 = 1.46e-19
+    target = math.sqrt(without**2 + share * en2)
+    with_unit = math.sqrt(without**2 + share * unit)
+    assert fit.noise_source(target, without, with_unit, unit) == pytest.approx(en2, rel=1e-9)
+
+
+def test_noise_source_fails_when_the_model_is_already_noisier():
+    with pytest.raises(MeasurementError, match="noisier"):
+        fit.noise_source(3e-10, 3.4e-10, 1e-9, 1e-18)
+
+
+# fundamental by DFT
+
+def sampled(periods, per_period=64, amplitude=0.1, phase=0.7):
+    time = np.arange(periods * per_period) / (per_period * F0)
+    return time, amplitude * np.cos(2 * np.pi * F0 * time + phase) + 0.05
+
+
+def test_dft_phasor_gives_peak_and_phase():
+    time, value = sampled(40)
+    phasor = fit.dft_phasor(time, value, F0, 10 / F0, 16)
+    assert abs(phasor) == pytest.approx(0.1, rel=1e-9)
+    assert np.angle(phasor) == pytest.approx(0.7, abs=1e-9)
+
+
+def test_dft_phasor_rejects_a_grid_of_partial_periods():
+    time = np.arange(40 * 50) / (50.5 * F0)
+    value = np.cos(2 * np.pi * F0 * time)
+    with pytest.raises(MeasurementError, match="samples a period"):
+        fit.dft_phasor(time, value, F0, 0, 16)
+
+
+def test_dft_phasor_rejects_a_window_past_the_end():
+    time, value = sampled(20)
+    with pytest.raises(MeasurementError, match="past the end"):
+        fit.dft_phasor(time, value, F0, 10 / F0, 16)
+
+
+# readers of the bench's own files
+
+def test_read_table_reads_complex_columns(tmp_path):
+    path = tmp_path / "y.dat"
+    path.write_text(" frequency y11 y11\n 1.0e9 2.0e-3 -4.0e-3\n 2.0e9 1.0e-3 5.0e-3\n")
+    frequency, columns = read_table(path, ["y11"], complex_values=True)
+    assert list(frequency) == [1e9, 2e9]
+    assert list(columns["y11"]) == [2e-3 - 4e-3j, 1e-3 + 5e-3j]
+
+
+@pytest.mark.parametrize("text", [
+    " frequency y12 y12\n 1.0e9 2.0e-3 -4.0e-3\n",
+    " frequency y11 y11\n 1.0e9 2.0e-3\n",
+    " frequency y11 y11\n 1.0e9 2.0e-3 -4,0e-3\n",
+    " frequency y11 y11\n",
+])
+def test_read_table_rejects_garbled_files(tmp_path, text):
+    path = tmp_path / "y.dat"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        read_table(path, ["y11"], complex_values=True)
+
+
+def test_read_table_rejects_a_missing_file(tmp_path):
+    with pytest.raises(MeasurementError, match="not found"):
+        read_table(tmp_path / "none.dat", ["y11"])
+
+
+@pytest.mark.parametrize("text, value", [("30f", 30e-15), ("1meg", 1e6), ("2.5K", 2.5e3),
+                                         ("1e-12", 1e-12)])
+def test_spice_value(text, value):
+    assert blocks.spice_value(text) == pytest.approx(value)
+
+
+def test_spice_value_rejects_a_garbled_number():
+    with pytest.raises(MeasurementError):
+        blocks.spice_value("30 fF")
+
+
+def test_wire_loads_need_every_net(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice/easel_front.spice").write_text(
+        "cw_rfin RFIN VSS 30f\ncw_drn DRN VSS 25f\ncw_out RFOUT VSS 30f\n")
+    with pytest.raises(MeasurementError, match="DET"):
+        blocks.wire_loads(tmp_path)
+
+
+def context(tmp_path):
+    return blocks.Context(root=tmp_path, folder=tmp_path / "run", header=Path("/h.spice"),
+                          netlist=Path("/cells.spice"), vdd=1.8)
+
+
+def test_bench_deck_swaps_the_cells_for_the_model(tmp_path):
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench/x.spice").write_text(
+        "* title\n.include ../spice/lna_core.spice\n.include ../spice/easel_front.spice\n"
+        ".include board.spice\nr1 a 0 50\n")
+    transistors = blocks.bench_deck(context(tmp_path), "x", model=False)
+    model = blocks.bench_deck(context(tmp_path), "x", model=True)
+    assert "lna_core.spice" not in transistors and "/cells.spice" in transistors
+    assert str(tmp_path / "spice/easel_front.spice") in transistors
+    assert "/cells.spice" not in model and "easel_front_model.spice" in model
+    assert "model_cards.spice" in model and model.splitlines()[0] == "* title"
+
+
+def test_bench_deck_rejects_an_unknown_include(tmp_path):
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench/x.spice").write_text("* title\n.include other.spice\n")
+    with pytest.raises(MeasurementError, match="unexpected include"):
+        blocks.bench_deck(context(tmp_path), "x", model=False)
