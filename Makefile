@@ -54,7 +54,7 @@ cal:
 
 # records outside CI, written to doc/
 # The benches' post scripts need scikit-rf, so run these with PYTHON=build/venv/bin/python.
-.PHONY: crossings mismatch plots datasheet
+.PHONY: crossings mismatch plots datasheet records
 
 crossings:
 	$(PYTHON) -m sweeps.crossings
@@ -68,6 +68,13 @@ plots:
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) -m doc.plots
 
-# the schematic run, then the results table in doc/datasheet.md from it and from make plots
+# the model bench at the four corners and the iip3 bench at tt, then the model's sweeps in
+# doc/records.md and doc/records_*.png (about 4 minutes)
+records: model
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) -m model.records
+
+# the schematic run, then the results table in doc/datasheet.md from it and from what
+# make plots, make mismatch and make records leave
 datasheet:
 	$(PYTHON) -m doc.results

@@ -115,8 +115,10 @@ schematics, unless a row says schematic.
      - model_s21 is a difference of two figures refitted from the same block runs, so a slip
        inside a block moves both and cannot fail it.
      - blocks CI
-     - The model-moving fault is a wrong connection between blocks in easel_front.spice.
-     - Not built yet. The model and that fault stand in signoff/pending.
+     - The model-moving fault is a wrong connection between blocks in easel_front.spice: the
+       follower's drain on DRN in place of VDD (tests/faults/follower_drain_on_tank.patch).
+     - signoff run, faults: caught by model_s21 at every corner, s21_err_db from +8.10 to
+       +8.45 dB, while the same row reads -0.20 to -0.07 dB without the fault.
    * - L3
      - A linear model shows no compression, an infinite IIP3 and a flat test error against tone
        level.
@@ -124,14 +126,19 @@ schematics, unless a row says schematic.
      - Third-order terms of the core and the follower from one-tone block sweeps, the detector's
        step kept as a curve, and the model's IIP3 within 1 dB of the iip3 bench before a record
        uses it.
-     - Not built yet, in signoff/pending with the model.
+     - The model bench fits k3 and k5, each with a quadrature part for AM-PM, from one sweep of
+       the core driving the follower, and the detector's step as a polynomial curve in the
+       squared peak (misfit at most 0.04 dB). ``make records`` checks the model's IIP3 against
+       the iip3 bench at tt before it writes the linearity records (doc/records.md).
    * - L4
      - An input network and noise fitted to the whole circuit's runs match S11 and NF by
        construction, so an error in the drive to M1's gate never shows.
      - hides a fault
      - The impedance at RFG and the input-referred noise come from a run of the core between its
        coils, and the model bench prints the model's S11 and NF beside s21_err_db.
-     - Not built yet, in signoff/pending with the model.
+     - signoff run, bench model: the core's Y matrix, the tank and the input-referred noise come
+       from runs of the core between its coils. At tt the model reads S11 -12.2 dB against
+       -11.3 dB and NF 1.25 dB against 1.32 dB (doc/design_notes.md, "Model").
    * - L5
      - ABBA on one diffusion puts MB's drain (IREF) on both outer strips, so end dummies on the
        same diffusion are devices from IREF to VSS that LVS keeps.

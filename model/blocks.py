@@ -19,7 +19,7 @@ SWEEP = "lin 991 1e8 1e10"
 PERIOD = 1 / F0
 SAMPLES_PER_PERIOD = 64
 
-# one-tone levels, peak EMF of the 50 ohm source (-39.0 to -21.4 dBm available)
+# one-tone levels, peak EMF of the 50 ohm source (-42.0 to -20.5 dBm available)
 TONE_LEVELS = [0.005, 0.01, 0.02, 0.03, 0.045, 0.06]
 ONE_TONE_SETTLE = 8e-9
 ONE_TONE_PERIODS = 16
@@ -367,7 +367,7 @@ def detector_steps(context, op, loads):
     levels = len(TAP_LEVELS)
     if len(OUT_LEVELS) != levels:
         raise MeasurementError("tap and output sweeps must have as many levels")
-    # Two windows with the tone off lead each side, and the second is the baseline: the
+    # Two windows with the tone off begin each side, and the second is the baseline: the
     # first still carries the select switch's step.
     half = (levels + 2) * DETECTOR_WINDOW
     step = PERIOD / SAMPLES_PER_PERIOD

@@ -11,7 +11,7 @@
 module easel_front_core(rfin, drn, vss);
     inout rfin, drn, vss;
     electrical rfin, drn, vss;
-    electrical gate, vgs, lagged;
+    electrical gate, lagged;
 
     parameter real r_in = 43 from (0:inf);
     parameter real c_in = 0.43e-12 from (0:inf);
@@ -28,6 +28,7 @@ module easel_front_core(rfin, drn, vss);
     parameter real g_tank = 7.7e-3 from (0:inf);
     parameter real c_tank = 0;
     parameter real l_tank = 6.5e-9 from (0:inf);
+    // input-referred noise, V2/Hz on the controlling voltage
     parameter real en2 = 0 from [0:inf);
     parameter real g_dc = 1e-9 from (0:inf);
 
@@ -61,8 +62,8 @@ module easel_front_core(rfin, drn, vss);
     end
 endmodule
 
-// Source follower into the 50 ohm port: open-circuit gain with a cubic term behind its
-// output impedance (r_out with c_out in series, or l_out when the output is inductive).
+// Source follower into the 50 ohm port: open-circuit gain with third- and fifth-order terms
+// behind its output impedance (r_out with c_out in series, or l_out when it is inductive).
 module easel_front_follower(in, out, vss);
     inout in, out, vss;
     electrical in, out, vss;

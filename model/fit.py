@@ -26,7 +26,7 @@ def series_rc(impedance, omega):
 def lagged_gain(value, omega):
     """Magnitude and one-pole lag tau of a complex gain at omega.
 
-    A lead (positive phase) cannot be a lag, so it is kept as tau = 0 with the same magnitude.
+    A phase advance cannot be a lag, so it is kept as tau = 0 with the same magnitude.
     """
     _finite(value, "gain")
     if abs(value) == 0:

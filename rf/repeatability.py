@@ -1,17 +1,8 @@
-"""Repeatability of the tester's detector readings, from the detector output noise.
+"""Noise of the tester's detector steps and test gain, from the detector's output noise.
 
-A reading is the average of the detector output over T seconds, a filter of
-|H(f)|^2 = sinc^2(f T). A step is a reading with the tone on less one with it off, and a
-weighted sum of readings whose windows start at t_k with weights w_k has
-|H(f)|^2 = sinc^2(f T) |sum_k w_k exp(-j 2 pi f t_k)|^2. For a step of two readings D apart
-the second factor is 4 sin^2(pi f D), a high-pass that takes out flicker noise and drift
-slower than the pair. The rms noise of the sum is the square root of the integral of the
-one-sided output noise density (V^2/Hz) times that filter.
-
-The test gain is 10 log10(dD_out / dD_in) + K = 10 / ln(10) (ln dD_out - ln dD_in) + K, so its
-noise in dB is that of the sum of the four readings weighted by 10 / ln(10) times +1/dD_in and
--1/dD_in (tap off, tap on) and +1/dD_out and -1/dD_out (output on, output off). The one sum
-keeps the correlation between the two steps.
+A reading averages over T (sinc^2(f T)), and a weighted sum of readings starting at t_k adds
+|sum_k w_k exp(-j 2 pi f t_k)|^2, a high-pass for a step. The test gain's weights are
+10 / ln(10) times +-1/dD_in and +-1/dD_out, which keeps the two steps' correlation.
 """
 
 import argparse

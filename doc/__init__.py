@@ -1,0 +1,1 @@
+"""Generators of the datasheet's plots and results table."""

@@ -1,0 +1,935 @@
+"""doc/records.md and doc/records_*.png are generated here (make records)."""
+
+import argparse
+import math
+import os
+import re
+import shlex
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model import blocks, fit
+from model.spice import SimulationError, printed, read_table, run_deck
+from rf import iip3 as iip3_post
+from rf import testmode
+from rf.detector import MIN_STEP
+from rf.errors import MeasurementError
+from rf.sparams import F0, point_index, s21_db
+from rf.textio import parse_number
+from rf.touchstone import read_s2p
+from sweeps.markdown import table
+from sweeps.project import CONFIG, ROOT, SweepError, describe_netlists, load, state_words
+from sweeps.signoff_sim import read_post_figures
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+CALIBRATION_CORNER = "tt"
+CORES = 2
+MODEL_OUT = Path("build/records/model")
+IIP3_OUT = Path("build/records/iip3")
+RUNS = Path("build/records/runs")
+OSDI = Path("build/model/easel_front.osdi")
+RECORD = Path("doc/records.md")
+INPUTS = ["bench", "spice", "rf", "model", "tester", "signoff/*.toml", "layout"]
+
+MODEL_COMMAND = ["signoff", "sim", CONFIG, "model", "--corner", ",".join(CORNERS), "-j", str(CORES),
+                 "--out", str(MODEL_OUT)]
+IIP3_COMMAND = ["signoff", "sim", CONFIG, "iip3", "--corner", CALIBRATION_CORNER, "--samples", "0",
+                "--out", str(IIP3_OUT)]
+
+IIP3_AGREEMENT_DB = 1.0
+SOURCE_RESISTANCE = 50.0
+
+# the one-tone fit's top level, and the tap tone's top level in the detector fit
+FIT_EMF = max(blocks.TONE_LEVELS)
+TAP_FIT_EMF = max(blocks.TAP_LEVELS)
+
+# one-tone staircase, available power
+REFERENCE_DBM = -50.0
+ONE_TONE_DBM = [-40.0, -35.0, -30.0, -27.0, -25.0, -23.0, -22.0, -21.0]
+BEYOND_DBM = [-19.5, -18.5, -17.5]
+# At 64 points a period the trapezoidal steps alone move the gain by about 0.02 dB.
+POINTS_PER_PERIOD = 128
+SMALL_SIGNAL_TOLERANCE_DB = 0.05
+
+# two tones, available power of each
+TWO_TONE_DBM = [-45.0, -40.0, -36.0, -33.0, -30.0, -28.0]
+TWO_TONE_BEYOND_DBM = [-24.0, -22.0]
+
+# test-mode tone levels, peak EMF
+TONE_EMF = [0.2, 0.25, 0.3, 0.35, 0.4, 0.45]
+
+SIZE = (8, 5)
+DPI = 100
+COLOURS = dict(zip(CORNERS, ["tab:blue", "tab:red", "tab:purple", "tab:green"]))
+LINEARITY_PLOTS = ["records_compression.png", "records_iip3.png"]
+
+HEADER_PARAMETER = r"^\.param {name}=(\S+)[ \t]*$"
+TONE_LINE = r"^\.param test_mode=1 tone_emf=(\S+)[ \t]*$"
+TWO_TONE_LINE = r"^(vtone[12] \S+ \S+ dc 0 sin\(0 )(\S+)( \S+\))[ \t]*$"
+CONTROL = r"^\.control\s*$.*?^\.endc\s*$"
+COUPLER_CARD = r"^(\.model ef_switch easel_front_switch .*\bc_c=)(\S+)"
+COUPLER_INSTANCE = r"^xcouple\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)[ \t]*$"
+MIM_PARAMETER = re.compile(r"^\.param sw_cap_mim_(ca|dw) = \{(\S+?)\+corner_factor\*(\S+?)\}",
+                           re.M)
+KIT_PARAMETERS = "sky130A/libs.tech/combined/continuous/parameters_cap_{corner}.spice"
+CAP_CORNERS = ["low", "nom", "high"]
+
+
+class RecordError(Exception):
+    """A run, file or figure that the record cannot do without; the record must fail."""
+
+
+def relative(path):
+    try:
+        return str(Path(path).relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+# power and levels
+
+def available_dbm(emf, resistance=SOURCE_RESISTANCE):
+    """Available power of a source of this peak EMF."""
+    if not (math.isfinite(emf) and emf > 0):
+        raise RecordError(f"source EMF must be positive, got {emf}")
+    return 10 * math.log10(emf**2 / (8 * resistance) / 1e-3)
+
+
+def source_emf(dbm, resistance=SOURCE_RESISTANCE):
+    if not math.isfinite(dbm):
+        raise RecordError(f"source power is not finite ({dbm})")
+    return math.sqrt(8 * resistance * 1e-3 * 10 ** (dbm / 10))
+
+
+# reductions
+
+def window_gains(time_points, output, emfs, window, settle, periods):
+    """Transducer gain (dB) in each window of a one-tone staircase, 50 ohm at both ports."""
+    gains = []
+    for index, emf in enumerate(emfs):
+        if not emf > 0:
+            raise RecordError(f"window {index} has a source EMF of {emf}")
+        phasor = fit.dft_phasor(time_points, output, F0, index * window + settle, periods)
+        if abs(phasor) == 0:
+            raise RecordError(f"window {index} has no output at {F0:.4g} Hz")
+        gains.append(20 * math.log10(2 * abs(phasor) / emf))
+    return np.array(gains)
+
+
+def compression_point(power_dbm, gain_db, small_signal_db, drop_db=1.0):
+    """Input power at which the gain has fallen drop_db under small_signal_db, interpolated
+    between sweep points, or None when the sweep ends first."""
+    power = np.asarray(power_dbm, float)
+    gain = np.asarray(gain_db, float)
+    if power.shape != gain.shape or power.ndim != 1 or len(power) < 2:
+        raise RecordError("need two or more input powers with a gain each")
+    if not (np.all(np.isfinite(power)) and np.all(np.isfinite(gain))
+            and math.isfinite(small_signal_db)):
+        raise RecordError("input powers and gains must be finite")
+    if np.any(np.diff(power) <= 0):
+        raise RecordError("input powers must rise")
+    if not drop_db > 0:
+        raise RecordError(f"compression must be positive, got {drop_db}")
+
+    fall = small_signal_db - gain
+    if fall[0] >= drop_db:
+        raise RecordError(f"the gain is already {fall[0]:.3f} dB down at {power[0]:g} dBm")
+    beyond = np.nonzero(fall >= drop_db)[0]
+    if not len(beyond):
+        return None
+    index = beyond[0]
+    share = (drop_db - fall[index - 1]) / (fall[index] - fall[index - 1])
+    return float(power[index - 1] + share * (power[index] - power[index - 1]))
+
+
+def largest_error(errors):
+    """The (name, value) of the error farthest from zero."""
+    if not errors:
+        raise RecordError("no errors to compare")
+    for name, value in errors.items():
+        if not math.isfinite(value):
+            raise RecordError(f"error of {name} is not finite ({value})")
+    return max(errors.items(), key=lambda item: abs(item[1]))
+
+
+# the kit's MIM spread
+
+def mim_parameters(text, corner_factor, where):
+    """Capacitance per area (F/um2) and edge bias (m) of cap_mim_m3_1 in a kit parameter file."""
+    found = {}
+    for name, base, step in MIM_PARAMETER.findall(text):
+        if name in found:
+            raise RecordError(f"{where}: sw_cap_mim_{name} given twice")
+        found[name] = parse_number(base, where) + corner_factor * parse_number(step, where)
+    missing = [f"sw_cap_mim_{name}" for name in ("ca", "dw") if name not in found]
+    if missing:
+        raise RecordError(f"{where}: no {' or '.join(missing)}")
+    return found["ca"], found["dw"]
+
+
+def mim_capacitance(area_capacitance, edge_bias, width, length):
+    """Capacitance of a w x l (um) cap_mim_m3_1 as the kit's subcircuit computes it."""
+    capacitance = area_capacitance * (width + edge_bias * 1e6) * (length + edge_bias * 1e6)
+    if not (math.isfinite(capacitance) and capacitance > 0):
+        raise RecordError(f"MIM capacitance is not positive ({capacitance})")
+    return capacitance
+
+
+# decks
+
+def replace_line(text, pattern, replacement, where, flags=re.M):
+    """text with the one match of pattern replaced; none or several must fail."""
+    result, count = re.subn(pattern, replacement, text, flags=flags)
+    if count != 1:
+        raise RecordError(f"{where}: {count} matches of {pattern!r}, expected one")
+    return result
+
+
+def single_match(text, pattern, where):
+    found = re.findall(pattern, text, re.M)
+    if len(found) != 1:
+        raise RecordError(f"{where}: {len(found)} matches of {pattern!r}, expected one")
+    return found[0]
+
+
+def retitle(text, title):
+    return f"* {title}\n" + text.split("\n", 1)[1]
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    folder: Path
+    vdd: float
+    corner_factor: float
+    model_s21_db: float
+    figures: dict
+
+    def context(self, cards=None):
+        """The model bench's context for this corner, with the cards of folder cards if given."""
+        return blocks.Context(root=ROOT, folder=cards or self.folder,
+                              header=self.folder / "header.spice",
+                              netlist=self.folder / "cells.spice", vdd=self.vdd)
+
+
+def read_corner(name):
+    folder = ROOT / MODEL_OUT / "spec" / "model" / name
+    for file in ("header.spice", "model_cards.spice", "model/sp.s2p", "command.log"):
+        if not (folder / file).is_file():
+            raise RecordError(f"{relative(folder / file)}: not found")
+    header = (folder / "header.spice").read_text()
+    where = relative(folder / "header.spice")
+    vdd = parse_number(single_match(header, HEADER_PARAMETER.format(name="vdd"), where), where)
+    factor = parse_number(single_match(header, HEADER_PARAMETER.format(name="corner_factor"),
+                                       where), where)
+    try:
+        figures = read_post_figures(folder / "command.log")
+        model_s21 = s21_db(read_s2p(folder / "model/sp.s2p"))
+    except (SweepError, MeasurementError) as error:
+        raise RecordError(str(error)) from None
+    if "s21_err_db" not in figures:
+        raise RecordError(f"{relative(folder / 'command.log')}: no s21_err_db")
+    return Corner(name, folder, vdd, factor, model_s21, figures)
+
+
+@dataclass(frozen=True)
+class Deck:
+    folder: Path
+    name: str
+    text: str
+
+
+def run_decks(decks):
+    osdi = ROOT / OSDI
+    if not osdi.is_file():
+        raise RecordError(f"{OSDI}: not found (make model)")
+    with ThreadPoolExecutor(CORES) as pool:
+        list(pool.map(lambda deck: run_deck(deck.folder, deck.name, deck.text, osdi=osdi), decks))
+
+
+def iip3_settings():
+    """The iip3 bench's post arguments, from the sign-off configuration."""
+    benches = [bench for bench in load(CONFIG).get("bench", []) if bench.get("name") == "iip3"]
+    if len(benches) != 1 or "post" not in benches[0]:
+        raise RecordError(f"{CONFIG}: expected one iip3 bench with a post script")
+    words = shlex.split(benches[0]["post"])
+    if words[:3] != ["python3", "-m", "rf.iip3"]:
+        raise RecordError(f"{CONFIG}: the iip3 post is not rf.iip3 ({benches[0]['post']})")
+    try:
+        return iip3_post.build_parser().parse_args(words[3:])
+    except SystemExit:
+        raise RecordError(f"{CONFIG}: cannot read the iip3 post's arguments") from None
+
+
+def read_iip3(folder, settings, pin_dbm):
+    args = iip3_post.build_parser().parse_args([
+        str(folder / "twotone.dat"), "--f1", repr(settings.f1), "--f2", repr(settings.f2),
+        "--pin-dbm", repr(pin_dbm), "--rload", repr(settings.rload)])
+    return dict(iip3_post.measure(args))["iip3_dbm"]
+
+
+def two_tone_deck(context, settings, tone_dbm):
+    text = blocks.bench_deck(context, "iip3", model=True)
+    found = re.findall(TWO_TONE_LINE, text, re.M)
+    if len(found) != 2:
+        raise RecordError(f"bench/iip3.spice: {len(found)} tone sources, expected two")
+    bench_dbm = available_dbm(blocks.spice_value(found[0][1]))
+    if abs(bench_dbm - settings.pin_dbm) > 0.01:
+        raise RecordError(f"bench/iip3.spice: tones of {bench_dbm:.2f} dBm, its post says "
+                          f"{settings.pin_dbm:g} dBm")
+    emf = source_emf(tone_dbm)
+    text = re.sub(TWO_TONE_LINE, lambda match: f"{match.group(1)}{emf:.6e}{match.group(3)}",
+                  text, flags=re.M)
+    return retitle(text, f"easel-front model, two tones of {tone_dbm:g} dBm each")
+
+
+def one_tone_deck(context, emfs):
+    """bench/iip3.spice with one tone at F0 in a staircase of levels, written by wrdata."""
+    window = blocks.ONE_TONE_SETTLE + blocks.ONE_TONE_PERIODS / F0
+    step = 1 / (F0 * POINTS_PER_PERIOD)
+    points = ["0 0"]
+    for index, emf in enumerate(emfs):
+        points.append(f"{index * window + 0.1e-9:.6e} {emf:.6e}")
+        points.append(f"{(index + 1) * window:.6e} {emf:.6e}")
+    text = blocks.bench_deck(context, "iip3", model=True)
+    where = "bench/iip3.spice"
+    text = replace_line(text, r"^vtone1 src mid .*?$",
+                        f"venv env 0 pwl({' '.join(points)})\n"
+                        f"btone src 0 v = v(env) * sin(6.283185307e0 * {F0:.6e} * time)", where)
+    text = replace_line(text, r"^vtone2 mid 0 .*?$\n", "", where)
+    text = replace_line(text, CONTROL, f""".control
+tran {step:.6e} {window * len(emfs):.6e} 0 {step:.6e}
+linearize v(rfout)
+let out = v(rfout)
+set wr_vecnames
+set wr_singlescale
+wrdata tone.dat out
+.endc""", where, flags=re.M | re.S)
+    return retitle(text, "easel-front model, one tone at 2.44 GHz, stepped levels"), window
+
+
+def testmode_deck(context, tone_emf):
+    text = blocks.bench_deck(context, "testmode", model=True)
+    text = replace_line(text, TONE_LINE, f".param test_mode=1 tone_emf={tone_emf:g}",
+                        "bench/testmode.spice")
+    return retitle(text, f"easel-front model, production test with a {tone_emf:g} V tone")
+
+
+def bench_tone_emf(root=ROOT):
+    text = (root / "bench/testmode.spice").read_text()
+    return parse_number(single_match(text, TONE_LINE, "bench/testmode.spice"),
+                        "bench/testmode.spice")
+
+
+def coupler_cards(corner, capacitance, fitted, folder):
+    """The corner's cards with c_c scaled to capacitance, written into folder."""
+    path = corner.folder / "model_cards.spice"
+    text = path.read_text()
+    value = parse_number(single_match(text, COUPLER_CARD, relative(path))[1], relative(path))
+    if abs(value - fitted) > 1e-6 * fitted:
+        raise RecordError(f"{relative(path)}: c_c is {value:g}, not {fitted:g}")
+    text = replace_line(text, COUPLER_CARD, rf"\g<1>{capacitance:.8g}", relative(path))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "model_cards.spice").write_text(text)
+    return folder
+
+
+# test-mode readings
+
+def reduce_testmode(folder, calibration=None):
+    """rf.testmode's figures for a run folder, or k_db alone without a calibration."""
+    words = [str(folder / "readings.txt"), str(folder / "testmode.s2p")]
+    words += ["--calibration", str(calibration)] if calibration else ["--calibrate"]
+    return dict(testmode.measure(testmode.build_parser().parse_args(words)))
+
+
+def equivalent_source_dbm(folder):
+    """The available source power at RFIN that gives the run's RFOUT peak in normal mode."""
+    log = (folder / "testmode.log").read_text()
+    peak = printed(log, "rfout_peak_v")
+    network = read_s2p(folder / "testmode.s2p")
+    gain = abs(network.s[point_index(network.f, F0), 1, 0])
+    return available_dbm(2 * peak / gain)
+
+
+# signoff runs
+
+def run_signoff(command, out):
+    """Run one signoff sim call into a fresh out folder and keep what it printed beside it."""
+    shutil.rmtree(ROOT / out, ignore_errors=True)
+    # The benches call python3 by name, so this interpreter's folder goes first on PATH.
+    path = os.pathsep.join([str(Path(sys.executable).parent), os.environ.get("PATH", "")])
+    started = time.monotonic()
+    try:
+        result = subprocess.run(command, cwd=ROOT, env=dict(os.environ, PATH=path),
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise RecordError("signoff is not on PATH") from None
+    said = (result.stdout + result.stderr).strip()
+    print(f"records: {' '.join(command)} ({time.monotonic() - started:.0f} s)\n{said}")
+    if result.returncode not in (0, 1):
+        raise RecordError(f"{' '.join(command)} exited {result.returncode}")
+    (ROOT / f"{out}.txt").write_text(result.stdout)
+
+
+def verdicts(out):
+    path = ROOT / f"{out}.txt"
+    if not path.is_file():
+        raise RecordError(f"{relative(path)}: not found (run without --reuse)")
+    rows = [line.removeprefix("row ") for line in path.read_text().splitlines()
+            if line.startswith("row ")]
+    if not rows:
+        raise RecordError(f"{relative(path)}: no row verdict")
+    return rows
+
+
+def netlist_words(out):
+    folder = ROOT / out / "netlists"
+    cells = sorted(path.name.split(".")[0] for path in folder.glob("*.spice")
+                   if not path.name.endswith(".schematic.spice"))
+    if not cells and not list(folder.glob("*.spice")):
+        raise RecordError(f"{relative(folder)}: no netlist of any cell")
+    return describe_netlists(load(CONFIG), cells)
+
+
+def source_state():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                              capture_output=True, text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=all", "--",
+                                 *INPUTS], cwd=ROOT, capture_output=True, text=True,
+                                check=True).stdout
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RecordError(f"cannot read the commit: {error}") from None
+    changed = sorted(line[3:] for line in status.splitlines() if line.strip())
+    if not changed:
+        return f"commit {head}, with no change to {', '.join(INPUTS)}"
+    return f"commit {head} with these files changed or added: {', '.join(changed)}"
+
+
+def spec_limits(name):
+    rows = [row for row in load(CONFIG).get("spec", []) if row.get("name") == name]
+    if len(rows) != 1 or "min" not in rows[0] or "max" not in rows[0]:
+        raise RecordError(f"{CONFIG}: expected one row {name} with min and max")
+    return rows[0]["min"], rows[0]["max"]
+
+
+# plots
+
+def figure(title):
+    from matplotlib.figure import Figure
+
+    fig = Figure(figsize=SIZE, dpi=DPI)
+    axes = fig.subplots()
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, alpha=0.3)
+    return fig, axes
+
+
+def save(fig, name):
+    fig.tight_layout()
+    path = ROOT / "doc" / name
+    fig.savefig(path, dpi=DPI, metadata={"Software": None})
+    if not path.is_file():
+        raise RecordError(f"doc/{name}: not written")
+    print(f"records: wrote doc/{name} ({path.stat().st_size // 1024} kB)")
+
+
+def shade_beyond(axes, edge, label):
+    low, high = axes.get_xlim()
+    axes.axvspan(edge, high, color="0.9", zorder=0, label=label)
+    axes.set_xlim(low, high)
+
+
+def plot_compression(compression, edge_dbm):
+    fig, axes = figure("Gain compression against input power, model at each corner "
+                       "(make records)")
+    for corner, curve in compression.items():
+        inside = curve["power"] <= edge_dbm + 1e-9
+        axes.plot(curve["power"][inside], curve["compression"][inside], "o-", markersize=3,
+                  color=COLOURS[corner], label=corner)
+        last = np.nonzero(inside)[0][-1]
+        axes.plot(curve["power"][last:], curve["compression"][last:], "o--", markersize=3,
+                  color=COLOURS[corner], fillstyle="none")
+    axes.axhline(-1, color="k", linestyle=":", linewidth=1, label="1 dB compression")
+    axes.set_ylim(-4, 0.2)
+    shade_beyond(axes, edge_dbm, "beyond the one-tone fit, extrapolated")
+    axes.set_xlabel("Available input power (dBm)")
+    axes.set_ylabel("Gain less small-signal gain (dB)")
+    axes.legend(fontsize=8, loc="lower left")
+    save(fig, "records_compression.png")
+
+
+def plot_iip3(curves, edge_dbm, transistors_dbm, settings):
+    fig, axes = figure("IIP3 (worse side) against tone power, model at each corner "
+                       "(make records)")
+    for corner, curve in curves.items():
+        inside = curve["power"] <= edge_dbm + 1e-9
+        axes.plot(curve["power"][inside], curve["iip3"][inside], "o-", markersize=3,
+                  color=COLOURS[corner], label=corner)
+        last = np.nonzero(inside)[0][-1]
+        axes.plot(curve["power"][last:], curve["iip3"][last:], "o--", markersize=3,
+                  color=COLOURS[corner], fillstyle="none")
+    axes.plot([settings.pin_dbm], [transistors_dbm], "kx", markersize=8,
+              label=f"transistors, iip3 bench at {CALIBRATION_CORNER}")
+    shade_beyond(axes, edge_dbm, "beyond the one-tone fit, extrapolated")
+    axes.set_xlabel("Available power of each tone (dBm)")
+    axes.set_ylabel("IIP3 (dBm)")
+    axes.legend(fontsize=8, loc="lower left")
+    save(fig, "records_iip3.png")
+
+
+def plot_test_level(errors, calibration_emf, limits):
+    fig, axes = figure("Test error against tone level, model at each corner, calibrated at "
+                       f"{CALIBRATION_CORNER} (make records)")
+    for corner, values in errors.items():
+        levels = np.array(list(values))
+        error = np.array(list(values.values()))
+        inside = levels <= TAP_FIT_EMF + 1e-9
+        axes.plot(levels[inside], error[inside], "o-", markersize=4, color=COLOURS[corner],
+                  label=corner)
+        last = np.nonzero(inside)[0][-1]
+        axes.plot(levels[last:], error[last:], "o--", markersize=4, color=COLOURS[corner],
+                  fillstyle="none")
+    for edge in limits:
+        axes.axhline(edge, color="k", linestyle=":", linewidth=1)
+    axes.axvline(calibration_emf, color="0.5", linewidth=1, label="calibration level")
+    shade_beyond(axes, TAP_FIT_EMF, "tap tone beyond the detector fit")
+    axes.set_ylim(limits[0] - 0.5, limits[1] + 0.5)
+    axes.set_xlabel("Tone level (V peak EMF), test_gain limits dotted")
+    axes.set_ylabel("Test gain less S21 (dB)")
+    axes.legend(fontsize=8, loc="lower left", ncol=2)
+    save(fig, "records_test_level.png")
+
+
+def plot_test_coupler(points):
+    fig, axes = figure(f"Test error against the coupler, model at {CALIBRATION_CORNER} "
+                       "(make records)")
+    capacitance = [point["capacitance"] * 1e15 for point in points]
+    axes.plot(capacitance, [point["error"] for point in points], "o-",
+              color=COLOURS[CALIBRATION_CORNER])
+    for point, value in zip(points, capacitance):
+        if point["cap_corner"]:
+            axes.axvline(value, color="0.5", linestyle=":", linewidth=1)
+            axes.text(value, 0.03, f" cap_{point['cap_corner']}", fontsize=8, ha="left",
+                      va="bottom", transform=axes.get_xaxis_transform())
+    axes.set_xlabel("Coupler Cc (fF), kit cap corners dotted")
+    axes.set_ylabel("Test gain less S21 (dB)")
+    save(fig, "records_test_coupler.png")
+
+
+# sweeps
+
+def tone_levels():
+    """One-tone EMFs (reference first), and the two-tone powers, with the fit's edges."""
+    one_tone = [source_emf(REFERENCE_DBM)] + [source_emf(dbm) for dbm in ONE_TONE_DBM] \
+        + [FIT_EMF] + [source_emf(dbm) for dbm in BEYOND_DBM]
+    two_tone = TWO_TONE_DBM + [available_dbm(FIT_EMF / 2)] + TWO_TONE_BEYOND_DBM
+    return one_tone, two_tone
+
+
+def kit_spread(corner_factor):
+    """The coupler's capacitance at each cap corner of the kit, with the parameters behind it."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise RecordError("PDK_ROOT is not set, so the kit's MIM spread cannot be read")
+    text = (ROOT / "spice/test_switch.spice").read_text()
+    width, length = (blocks.spice_value(value) for value in
+                     single_match(text, COUPLER_INSTANCE, "spice/test_switch.spice"))
+    capacitance, parameters = {}, {}
+    for cap_corner in CAP_CORNERS:
+        where = f"$PDK_ROOT/{KIT_PARAMETERS.format(corner=cap_corner)}"
+        path = Path(pdk) / KIT_PARAMETERS.format(corner=cap_corner)
+        if not path.is_file():
+            raise RecordError(f"{where}: not found")
+        parameters[cap_corner] = mim_parameters(path.read_text(), corner_factor, where)
+        capacitance[cap_corner] = mim_capacitance(*parameters[cap_corner], width, length)
+    return {"width": width, "length": length, "capacitance": capacitance,
+            "parameters": parameters}
+
+
+def fitted_coupler(corner):
+    path = corner.folder / "model_cards.spice"
+    return parse_number(single_match(path.read_text(), COUPLER_CARD, relative(path))[1],
+                        relative(path))
+
+
+def coupler_steps(kit):
+    capacitance = kit["capacitance"]
+    low, high = capacitance["low"] / capacitance["nom"], capacitance["high"] / capacitance["nom"]
+    return [("low", low), ("", (low + 1) / 2), ("nom", 1.0), ("", (high + 1) / 2), ("high", high)]
+
+
+def transistors_iip3():
+    path = ROOT / IIP3_OUT / "spec" / "iip3" / CALIBRATION_CORNER / "post.log"
+    figures = read_post_figures(path)
+    if "iip3_dbm" not in figures:
+        raise RecordError(f"{relative(path)}: no iip3_dbm")
+    return figures["iip3_dbm"]
+
+
+def reduce_compression(corner, emfs, window):
+    folder = ROOT / RUNS / corner.name / "one_tone"
+    time_points, columns = read_table(folder / "tone.dat", ["out"])
+    gains = window_gains(time_points, columns["out"], emfs, window, blocks.ONE_TONE_SETTLE,
+                         blocks.ONE_TONE_PERIODS)
+    small = gains[0]
+    if abs(small - corner.model_s21_db) > SMALL_SIGNAL_TOLERANCE_DB:
+        raise RecordError(f"{relative(folder)}: gain at {REFERENCE_DBM:g} dBm is {small:.3f} dB, "
+                          f"the model's S21 {corner.model_s21_db:.3f} dB")
+    power = np.array([available_dbm(emf) for emf in emfs[1:]])
+    inside = power <= available_dbm(FIT_EMF) + 1e-9
+    return {"power": power, "compression": gains[1:] - small, "small": small,
+            "point": compression_point(power[inside], gains[1:][inside], small)}
+
+
+# record
+
+def paragraph(*parts):
+    return " ".join(parts)
+
+
+def model_words(netlists, corner="each corner"):
+    return (f"the model with the cards that the model bench fitted at {corner} from its block "
+            f"runs, {netlists}")
+
+
+def intro(records):
+    edge = available_dbm(FIT_EMF)
+    return "\n\n".join([
+        "Generated by `make records` (python -m model.records) from the runs named below. "
+        "Do not edit by hand.",
+        "# Model records",
+        paragraph(
+            "easel-front has a Verilog-A model (model/easel_front.va, composed as the subcircuit",
+            "easel_front in model/easel_front_model.spice) that runs a bench in a few seconds.",
+            f"The model bench (`python3 -m model.bench`, bench `model` of {CONFIG}) fits its",
+            "cards at each corner from block runs on the transistors. We use those cards here",
+            "to sweep what the transistor benches check at one point only, which is gain",
+            "compression and IIP3 against input power, and the test error against the tone",
+            "level and the coupler's capacitance. Every figure below is from the model, except",
+            "the transistors' IIP3 in the first check."),
+        paragraph(
+            "The core's and the follower's third- and fifth-order terms are fitted to one-tone",
+            f"runs up to {FIT_EMF:g} V peak EMF from 50 ohm ({edge:.1f} dBm available). Above",
+            "that level the polynomial is an extrapolation, so the tables stop there and the",
+            "plots show the points beyond it dashed, over a shaded band. Two tones of equal EMF",
+            "reach twice one tone's peak, so for IIP3 the range ends at",
+            f"{available_dbm(FIT_EMF / 2):.1f} dBm a tone."),
+    ])
+
+
+def runs_section(records):
+    lines = [
+        ["model bench, four corners", f"`{' '.join(MODEL_COMMAND)}`", records["model_netlists"],
+         "<br>".join(records["model_rows"])],
+        [f"iip3 bench, {CALIBRATION_CORNER}", f"`{' '.join(IIP3_COMMAND)}`",
+         records["iip3_netlists"], "<br>".join(records["iip3_rows"])],
+        ["model decks", "`make records`", "the model, with each corner's cards from the model "
+         "bench run", f"none, decks in {RUNS}"],
+    ]
+    errors = ", ".join(f"{name} {corner.figures['s21_err_db']:+.4f} dB"
+                       for name, corner in records["corners"].items())
+    fresh = ("The two signoff runs were reused as they were (--reuse)." if records["reuse"]
+             else "The two signoff runs were made afresh for this record.")
+    return "\n\n".join([
+        "## Runs",
+        table(["Run", "Command", "Netlists", "Verdicts printed by signoff"], lines),
+        paragraph(
+            "The model decks are bench/iip3.spice and bench/testmode.spice as",
+            "model.blocks.bench_deck turns them into model decks, edited as each section says,",
+            f"and run through model.spice.run_deck with {OSDI}, one ngspice thread each.",
+            fresh, records["state"]),
+        f"The model bench's own check of the model's S21 against the transistors' gave {errors}.",
+    ])
+
+
+def check_section(records):
+    settings = records["settings"]
+    command = " ".join(IIP3_COMMAND)
+    lines = [[f"transistors, iip3 bench (`{command}`)", f"{records['transistors_iip3']:.2f}"],
+             ["model", f"{records['model_iip3']:.2f}"],
+             ["model less transistors", f"{records['difference']:+.2f}"]]
+    verdict = ("The check passed." if records["passed"] else
+               "The check failed, so the linearity records are left out of this record.")
+    return "\n\n".join([
+        f"## IIP3 check at {CALIBRATION_CORNER}",
+        paragraph(
+            "Before the linearity records count, the model's IIP3 must agree with the",
+            f"transistors' within {IIP3_AGREEMENT_DB:g} dB. The model's figure is bench/iip3.spice",
+            f"as it is ({settings.pin_dbm:g} dBm a tone at {settings.f1 / 1e9:g} and",
+            f"{settings.f2 / 1e9:g} GHz), run with the {CALIBRATION_CORNER} cards and reduced by",
+            "rf.iip3 as the iip3 bench does."),
+        table(["Source", "IIP3, worse side (dBm)"], lines),
+        verdict,
+    ])
+
+
+def compression_section(records):
+    compression = records["compression"]
+    edge = available_dbm(FIT_EMF)
+    power = compression[CORNERS[0]]["power"]
+    lines = [[f"{value:.1f}"] + [f"{-compression[name]['compression'][index]:.3f}"
+                                 for name in CORNERS]
+             for index, value in enumerate(power) if value <= edge + 1e-9]
+    lines.append(["small-signal gain (dB)"]
+                 + [f"{compression[name]['small']:.2f}" for name in CORNERS])
+    lines.append(["input at 1 dB compression (dBm)"] + [
+        f"{compression[name]['point']:.1f}" if compression[name]["point"] is not None
+        else f"above {edge:.1f}, beyond the fit" for name in CORNERS])
+    return "\n\n".join([
+        "## Gain compression",
+        paragraph(
+            "One tone at 2.44 GHz steps through the levels below in a single transient of",
+            "bench/iip3.spice, with its two tone sources replaced by one. The gain in each step",
+            f"is read from {blocks.ONE_TONE_PERIODS} whole periods after",
+            f"{blocks.ONE_TONE_SETTLE * 1e9:g} ns of settling, as the model bench's one-tone fit",
+            f"reads them. The small-signal gain is the gain of a first step at {REFERENCE_DBM:g}",
+            "dBm, which must agree with the model's S21 from the model bench's sp run within",
+            f"{SMALL_SIGNAL_TOLERANCE_DB:g} dB. The table gives the gain compression (the",
+            f"small-signal gain less the gain) from {model_words(records['model_netlists'])}.",
+            f"It was made by `make records` from the cards of `{' '.join(MODEL_COMMAND)}`."),
+        table(["Available input power (dBm)"] + [f"{name} (dB)" for name in CORNERS], lines),
+        paragraph(
+            "The 1 dB point is interpolated between the steps inside the fit's range. A corner",
+            f"whose compression stays under 1 dB up to {edge:.1f} dBm has its point beyond the",
+            "fit, and the dashed part of the plot is no estimate of it."),
+        "![Gain compression](records_compression.png)",
+    ])
+
+
+def iip3_section(records):
+    curves = records["iip3_curves"]
+    edge = available_dbm(FIT_EMF / 2)
+    power = curves[CORNERS[0]]["power"]
+    lines = [[f"{value:.1f}"] + [f"{curves[name]['iip3'][index]:.2f}" for name in CORNERS]
+             for index, value in enumerate(power) if value <= edge + 1e-9]
+    return "\n\n".join([
+        "## IIP3 against input power",
+        paragraph(
+            "bench/iip3.spice is run with both tones set to each level and reduced by rf.iip3",
+            f"(the worse of the two sides), from {model_words(records['model_netlists'])}. It",
+            f"was made by `make records` from the cards of `{' '.join(MODEL_COMMAND)}`. The",
+            f"iip3 row ({records['settings'].pin_dbm:g} dBm a tone) is a stretch row that binds",
+            "at tt only."),
+        table(["Power of each tone (dBm)"] + [f"{name} (dBm)" for name in CORNERS], lines),
+        paragraph(
+            "At the lowest levels the IIP3 tends to the intercept of the third-order terms",
+            "alone, and it falls as the fifth-order products start to count."),
+        "![IIP3 against tone power](records_iip3.png)",
+    ])
+
+
+def level_section(records):
+    errors, steps, sources = records["errors"], records["steps"], records["sources"]
+    lines = []
+    for emf in TONE_EMF:
+        label = f"{emf:g}" + (" (tap beyond the detector fit)" if emf > TAP_FIT_EMF + 1e-9 else "")
+        lines.append([label] + [f"{errors[name][emf]:+.2f}" for name in CORNERS]
+                     + [f"{max(sources[name][emf] for name in CORNERS):.1f}"])
+    lowest = TONE_EMF[0]
+    least = min(CORNERS, key=lambda name: steps[name][lowest])
+    least_level = lowest * math.sqrt(MIN_STEP * 1e3 / steps[least][lowest])
+    (worst_corner, worst_emf), worst = records["worst"]
+    highest = max(value for levels in sources.values() for value in levels.values())
+    reach = "inside" if highest <= available_dbm(FIT_EMF) + 1e-9 else "beyond"
+    low, high = records["limits"]
+    return "\n\n".join([
+        "## Test error against tone level",
+        paragraph(
+            "bench/testmode.spice is run with `tone_emf` set to each level, and the readings",
+            "are reduced by rf.testmode as the testmode bench reduces them. The one-point",
+            f"calibration is taken from the model itself, at {CALIBRATION_CORNER} with the",
+            f"bench's {records['calibration_emf']:g} V tone, and gives K = {records['k_db']:.4f}",
+            f"dB. tester/calibration.toml holds {records['tester_k']:.4f} dB from the",
+            f"transistors. The model's own K takes out the model's offset at {CALIBRATION_CORNER},",
+            "so the table shows how the error moves with level and corner. The table is from",
+            f"{model_words(records['model_netlists'])}, made by `make records` from the cards",
+            f"of `{' '.join(MODEL_COMMAND)}`."),
+        table(["Tone (V peak EMF)"] + [f"{name} (dB)" for name in CORNERS]
+              + ["Amplifier input, highest corner (dBm available)"], lines),
+        paragraph(
+            "The last column is the source power at RFIN that would give the same RFOUT peak",
+            f"in normal mode. It reaches {highest:.1f} dBm, which is {reach} the amplifier's",
+            f"one-tone fit ({available_dbm(FIT_EMF):.1f} dBm). The detector curve was fitted",
+            f"with tap tones up to {TAP_FIT_EMF:g} V, and a larger tone reads the curve beyond",
+            "that range. The",
+            f"largest error is {worst:+.2f} dB at {worst_corner} with a {worst_emf:g} V tone,",
+            f"against the test_gain row's limits of {low:g} to {high:g} dB. The sweep starts at",
+            f"{lowest:g} V because the output step falls as the square of the tone, and at",
+            f"{least} it would pass under the {MIN_STEP * 1e3:g} mV that rf/detector.py takes as",
+            f"the least step near {least_level:.2f} V."),
+        "![Test error against tone level](records_test_level.png)",
+    ])
+
+
+def coupler_section(records):
+    kit = records["kit"]
+    capacitance, parameters = kit["capacitance"], kit["parameters"]
+    kit_lines = [[f"cap_{name}", f"{parameters[name][0] * 1e15:.3f}",
+                  f"{parameters[name][1] * 1e6:.3f}", f"{capacitance[name] * 1e15:.2f}",
+                  f"{(capacitance[name] / capacitance['nom'] - 1) * 100:+.1f}"]
+                 for name in CAP_CORNERS]
+    lines = [[f"cap_{point['cap_corner']}" if point["cap_corner"] else "between",
+              f"{point['capacitance'] * 1e15:.2f}", f"{(point['ratio'] - 1) * 100:+.1f}",
+              f"{point['error']:+.2f}"] for point in records["coupler"]]
+    return "\n\n".join([
+        "## Test error against coupler capacitance",
+        paragraph(
+            "The kit sets the spread of sky130_fd_pr__cap_mim_m3_1 in",
+            f"$PDK_ROOT/{KIT_PARAMETERS.format(corner='low')} and",
+            f"$PDK_ROOT/{KIT_PARAMETERS.format(corner='high')} (nominal in",
+            "parameters_cap_nom.spice), through the capacitance per area sw_cap_mim_ca and the",
+            "edge bias sw_cap_mim_dw. They are taken here with corner_factor at",
+            f"{records['corner_factor']:g}, as the corner headers set it. For the coupler's",
+            f"{kit['width']:g} x {kit['length']:g} um plate (spice/test_switch.spice) they give",
+            "the following."),
+        table(["Cap corner", "sw_cap_mim_ca (fF/um2)", "sw_cap_mim_dw (um)", "Cc (fF)",
+               "From nominal (%)"], kit_lines),
+        paragraph(
+            f"The c_c of the ef_switch card (fitted {records['fitted'] * 1e15:.2f} fF at",
+            f"{CALIBRATION_CORNER}) is scaled by the kit's ratio to nominal, and the test error is",
+            f"read with the {records['calibration_emf']:g} V tone and the model's K from",
+            f"{CALIBRATION_CORNER}. Both legs of the tone tap are MIMs built from one unit, so",
+            "their ratio holds over the cap corner and h_tap is kept. The tap's load c_tone is",
+            "kept too, since it loads both readings alike. The table is from",
+            f"{model_words(records['model_netlists'], CALIBRATION_CORNER)}, made by `make",
+            f"records` from the cards of `{' '.join(MODEL_COMMAND)}`. Only Cc moves here, while",
+            "a real cap corner moves every MIM of the part together."),
+        table(["Point", "Cc (fF)", "From nominal (%)", "Test error (dB)"], lines),
+        "![Test error against coupler capacitance](records_test_coupler.png)",
+    ])
+
+
+def write_record(records):
+    sections = [intro(records), runs_section(records), check_section(records)]
+    if records["passed"]:
+        sections += [compression_section(records), iip3_section(records)]
+    sections += [level_section(records), coupler_section(records)]
+    (ROOT / RECORD).write_text("\n\n".join(sections) + "\n")
+    print(f"records: wrote {RECORD}")
+
+
+# main
+
+def main():
+    parser = argparse.ArgumentParser(prog="model.records", description=__doc__)
+    parser.add_argument("--reuse", action="store_true",
+                        help="take the model and iip3 bench runs in build/records as they are")
+    args = parser.parse_args()
+    started = source_state()
+
+    # signoff runs
+    if not args.reuse:
+        run_signoff(MODEL_COMMAND, MODEL_OUT)
+        run_signoff(IIP3_COMMAND, IIP3_OUT)
+    corners = {name: read_corner(name) for name in CORNERS}
+    calibration = corners[CALIBRATION_CORNER]
+    settings = iip3_settings()
+    records = {"reuse": args.reuse, "corners": corners, "settings": settings,
+               "model_rows": verdicts(MODEL_OUT), "iip3_rows": verdicts(IIP3_OUT),
+               "model_netlists": netlist_words(MODEL_OUT),
+               "iip3_netlists": netlist_words(IIP3_OUT),
+               "transistors_iip3": transistors_iip3(), "limits": spec_limits("test_gain"),
+               "tester_k": testmode.read_calibration(ROOT / "tester/calibration.toml"),
+               "calibration_emf": bench_tone_emf(), "corner_factor": calibration.corner_factor}
+    if records["calibration_emf"] not in TONE_EMF:
+        raise RecordError(f"bench/testmode.spice: its {records['calibration_emf']:g} V tone is "
+                          "not one of the levels")
+    shutil.rmtree(ROOT / RUNS, ignore_errors=True)
+
+    # IIP3 check, the bench as it is
+    folder = ROOT / RUNS / CALIBRATION_CORNER / "iip3"
+    run_decks([Deck(folder, "iip3", blocks.bench_deck(calibration.context(), "iip3", True))])
+    records["model_iip3"] = read_iip3(folder, settings, settings.pin_dbm)
+    records["difference"] = records["model_iip3"] - records["transistors_iip3"]
+    records["passed"] = abs(records["difference"]) <= IIP3_AGREEMENT_DB
+
+    # model decks
+    one_tone_emf, two_tone_dbm = tone_levels()
+    decks, window = [], None
+    for name, corner in corners.items():
+        context = corner.context()
+        if records["passed"]:
+            text, window = one_tone_deck(context, one_tone_emf)
+            decks.append(Deck(ROOT / RUNS / name / "one_tone", "one_tone", text))
+            decks += [Deck(ROOT / RUNS / name / f"two_tone_{dbm:g}", "iip3",
+                           two_tone_deck(context, settings, dbm)) for dbm in two_tone_dbm]
+        decks += [Deck(ROOT / RUNS / name / f"testmode_{emf:g}", "testmode",
+                       testmode_deck(context, emf)) for emf in TONE_EMF]
+
+    # coupler over the kit's cap corners
+    records["kit"] = kit_spread(calibration.corner_factor)
+    records["fitted"] = fitted = fitted_coupler(calibration)
+    records["coupler"] = []
+    for index, (cap_corner, ratio) in enumerate(coupler_steps(records["kit"])):
+        folder = ROOT / RUNS / CALIBRATION_CORNER / f"coupler_{index}"
+        cards = coupler_cards(calibration, fitted * ratio, fitted, folder)
+        records["coupler"].append({"cap_corner": cap_corner, "ratio": ratio,
+                                   "capacitance": fitted * ratio, "folder": folder})
+        decks.append(Deck(folder, "testmode",
+                          testmode_deck(calibration.context(cards), records["calibration_emf"])))
+
+    began = time.monotonic()
+    run_decks(decks)
+    print(f"records: {len(decks) + 1} model decks ({time.monotonic() - began:.0f} s)")
+
+    # calibration and test error
+    emf = records["calibration_emf"]
+    calibration_run = ROOT / RUNS / CALIBRATION_CORNER / f"testmode_{emf:g}"
+    records["k_db"] = reduce_testmode(calibration_run)["k_db"]
+    calibration_file = ROOT / RUNS / "calibration.toml"
+    calibration_file.write_text(f"# from the model at {CALIBRATION_CORNER} with the {emf:g} V tone "
+                                f"(make records)\nk_db = {records['k_db']:.6f}\n")
+    for key in ("errors", "steps", "sources"):
+        records[key] = {name: {} for name in CORNERS}
+    for name in CORNERS:
+        for emf in TONE_EMF:
+            folder = ROOT / RUNS / name / f"testmode_{emf:g}"
+            figures = reduce_testmode(folder, calibration_file)
+            records["errors"][name][emf] = figures["gain_err_db"]
+            records["steps"][name][emf] = figures["d_out_mv"]
+            records["sources"][name][emf] = equivalent_source_dbm(folder)
+    for point in records["coupler"]:
+        point["error"] = reduce_testmode(point["folder"], calibration_file)["gain_err_db"]
+    records["worst"] = largest_error({(name, emf): records["errors"][name][emf]
+                                      for name in CORNERS for emf in TONE_EMF})
+
+    # linearity
+    if records["passed"]:
+        records["compression"] = {name: reduce_compression(corner, one_tone_emf, window)
+                                  for name, corner in corners.items()}
+        records["iip3_curves"] = {name: {"power": np.array(two_tone_dbm), "iip3": np.array([
+            read_iip3(ROOT / RUNS / name / f"two_tone_{dbm:g}", settings, dbm)
+            for dbm in two_tone_dbm])} for name in CORNERS}
+        plot_compression(records["compression"], available_dbm(FIT_EMF))
+        plot_iip3(records["iip3_curves"], available_dbm(FIT_EMF / 2),
+                  records["transistors_iip3"], settings)
+    else:
+        for name in LINEARITY_PLOTS:
+            (ROOT / "doc" / name).unlink(missing_ok=True)
+    plot_test_level(records["errors"], records["calibration_emf"], records["limits"])
+    plot_test_coupler(records["coupler"])
+
+    records["state"] = state_words(started, source_state())
+    write_record(records)
+    if not records["passed"]:
+        raise RecordError(f"the model's IIP3 ({records['model_iip3']:.2f} dBm) is "
+                          f"{records['difference']:+.2f} dB from the transistors' "
+                          f"({records['transistors_iip3']:.2f} dBm), beyond "
+                          f"{IIP3_AGREEMENT_DB:g} dB, and {RECORD} says so")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RecordError, MeasurementError, SimulationError, SweepError) as error:
+        sys.exit(f"records: error: {error}")

@@ -88,7 +88,7 @@ strap inductance are in no figure. layout/README.md gives the floorplan, the por
 ## Using it
 
 The project needs `signoff`, the project's sign-off command, installed on the machine, together
-with ngspice 45 and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is
+with ngspice 45, OpenVAF and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
 list.
 
@@ -116,8 +116,12 @@ Other targets:
 | `make cal` | renews the one-point test-gain calibration in tester/calibration.toml from the testmode bench at tt |
 | `make crossings` | every bench with a binding row at the four crossings, written to doc/crossings.md (about 5 minutes) |
 | `make mismatch` | the testmode bench at tt with 30 fixed seeds, written to doc/mismatch.md (about 14 minutes) |
+| `make model` | compiles model/easel_front.va with OpenVAF into build/model/easel_front.osdi |
+| `make records` | the model bench at the four corners, then the model's linearity and test-error records in doc/records.md |
+| `make plots` | every bench at the four corners on the extracted core, then the datasheet's plots in doc/ |
+| `make datasheet` | a schematic run of every bench, then the results table of doc/datasheet.md |
 
-The two records run the benches' post scripts, so they need the venv's Python
+These records run the benches' post scripts, so they need the venv's Python
 (`make crossings PYTHON=build/venv/bin/python`).
 
 ## Layout of the repository
@@ -126,13 +130,14 @@ The two records run the benches' post scripts, so they need the venv's Python
 |---|---|
 | spice/ | one block a file (lna_core, sf_buffer, test_switch, env_detector), the top level easel_front.spice and the coil model |
 | bench/ | plain ngspice testbenches and board.spice (ports, gate coil, reference, tester drive) |
-| rf/ | measurement code: Touchstone reduction, NF, detector ratio, two-tone IIP3 |
+| rf/ | measurement code: Touchstone reduction, NF, detector ratio, two-tone IIP3, reading repeatability |
+| model/ | the Verilog-A model, its drop-in subcircuit, the model bench with its parameter fit, and the records generator |
 | layout/ | the klayout.db script of the core, its PNG renderer and the p-well junction step of the extraction |
 | sweeps/ | the generators of the crossings and mismatch records |
-| tester/ | the calibration generator and its output |
+| tester/ | the production test procedure, the calibration generator and its output |
 | signoff/ | the locked limits copies, the configurations of the whole circuit and of the core, and the pending list |
 | tests/ | pytest, with cases/ and faults/ (planted bugs as patches) |
-| doc/ | design notes, the design review, the crossings and mismatch records and the layout PNG |
+| doc/ | the datasheet and its plots, design notes, the design review, and the crossings, mismatch and model records |
 
 ## Testbenches
 
@@ -147,6 +152,8 @@ The two records run the benches' post scripts, so they need the venv's Python
 | twin | .sp with B2 open and with B2 at VSS | delta_db |
 | iip3 | .tran with two -30 dBm tones 10 MHz apart | iip3_dbm |
 | detector | test_switch and env_detector alone, with a second 50 ohm tone source on RFOUT: .op, then off, full and half tone on each input | pair currents, steps, law_in_db, law_out_db |
+| detector_noise | .noise of the detector output in test mode with the tone off, SEL_IN then SEL_OUT, 0.01 Hz to 10 MHz | the noise of one reading step over the meter's 20 ms average |
+| model | a command (model/bench.py): block runs of the core between its coils, the follower, the test switch and the detector, the parameter fit, then .sp and .noise of the model and of the transistors | s21_err_db, the model's S21, S11 and NF beside the transistors' |
 | core_noise | lna_core alone between its coils, with the tank and a MIM stand-in for the follower's gate, .noise at 2.44 GHz (signoff/lna_core.toml) | nf_db |
 
 The package names are those of the specification; all of them are served by PyPI.

@@ -108,3 +108,58 @@ margin, so the layout stays as drawn.
 The extracted core holds each finger as a device of its own, 144 in M1 and M2, so the whole
 signoff run of easel_front takes about 230 s instead of 35 s on 8 cores. The longest bench,
 testmode, takes 110 s at one corner.
+
+## Model: the tank fit gives a negative capacitance
+
+The model bench fits the load tank as a parallel G, C and L with the admittance and the
+susceptance slope of the core's passives at 2.44 GHz. The coil's series loss alone makes the
+equivalent C come out a few fF below zero (-3.6 fF at tt), and the first fit refused it. The
+sign of c_tank is now free in the fit and in the Verilog-A, and the node still carries the core's
+133 fF of output capacitance beside it.
+
+## Model: RFIN has no DC path
+
+The model's input is a series r_in and c_in, so RFIN was a floating node behind the board's DC
+block and the first noise deck failed its operating point. The real gate is biased through the
+40 kohm feed, which the fit already counts in Y11. The core module now holds RFIN with a
+noiseless 1 nS (g_dc), too small to move S11.
+
+## Model: input-referred noise in the wrong place
+
+With the noise source as a series voltage at RFIN, the model of the core between its coils met
+the transistors' core NF (1.22 dB at tt) by construction, but the whole model read 1.08 dB
+against the transistors' 1.32 dB. The coupler and the wiring at RFIN (about 70 fF) change how a
+source at the pin is referred back to the 50 ohm source, while the real noise is mostly M1's
+drain noise, which follows the gain from the source to the drain. The noise is now a voltage on
+M1's controlling node, so it reaches the output through gm as the drain noise does, and the whole
+model reads 1.25 dB (model bench, tt). The 0.08 dB left is the follower's noise, which the model
+does not carry.
+
+## Model: detector curve off by 1 dB at ss_hot
+
+The first detector sweep took its baseline from the window right after the select switch moved
+from the tap to RFOUT. That reading was still settling, so the lowest RFOUT steps (90 uV at
+ss_hot) read 25% low and the fitted curve missed them by 1.08 dB. Each side of the sweep now
+begins with two windows with the tone off and uses the second as its baseline. The largest
+misfit is 0.04 dB (ss_cold), model bench.
+
+## Model: IIP3 2 dB optimistic
+
+The model's IIP3 must agree with the iip3 bench at tt (-10.99 dBm, extracted core) within 1 dB.
+Scratch runs of bench/iip3.spice with the model at tt gave:
+
+| Third-order terms | Model IIP3 (dBm) |
+|---|---|
+| real k3 of the core and of the follower, each swept alone, the follower from an ideal source | -9.51 |
+| the follower swept where it sits, fed by the core through the tank | -9.99 |
+| as above, with the AM-PM of both kept as quadrature terms | -9.96 |
+| as above, with fifth-order terms beside the third | -10.93 |
+
+The follower's gain falls faster than a cubic near the test level (its current swings most of its
+bias), so a fit of k3 alone, taken where the compression is small, leaves out the fifth-order part
+that two tones at -30 dBm already feel. The model bench now sweeps the core and the follower
+together in one run, fits k3 and k5 with their quadrature parts, and the model reads -10.95 dBm
+with levels up to 0.06 V EMF (-20.5 dBm available). A scratch FFT on the way showed a -38 dBc skirt around
+a single tone that looked like strong intermodulation. It was the scratch script's own leakage,
+from keeping the closing sample of the window. rf/twotone.py drops that sample, so the iip3 bench
+is not affected.
