@@ -18,6 +18,7 @@ from rf.sparams import BAND, F0, mu_factor, point_index
 from rf.touchstone import read_s2p
 from sweeps import mismatch
 from sweeps.project import ROOT, SweepError
+from sweeps.figures import DPI, SIZE, figure, save
 from sweeps.signoff_sim import read_post_figures
 
 SOURCE = "lna_core extracted, other blocks schematic"
@@ -26,8 +27,6 @@ NOISE_POINTS = 91
 NOISE_SPAN = (2.0e9, 2.9e9)
 NOISE_LINE = re.compile(r"^noise (\S+) (\S+) lin 1 (\S+) (\S+)$", re.M)
 INCLUDE = re.compile(r"^\.include (?!/)(\S+)$", re.M)
-SIZE = (8, 5)
-DPI = 100
 COLOURS = dict(zip(CORNERS, ["tab:blue", "tab:red", "tab:purple", "tab:green"]))
 
 
@@ -100,23 +99,6 @@ def noise_sweep(corner):
 
 # figures
 
-def figure(title):
-    fig = Figure(figsize=SIZE, dpi=DPI)
-    axes = fig.subplots()
-    axes.set_title(title, fontsize=11)
-    axes.grid(True, alpha=0.3)
-    return fig, axes
-
-
-def save(fig, name):
-    fig.tight_layout()
-    path = ROOT / "doc" / name
-    fig.savefig(path, dpi=DPI, metadata={"Software": None})
-    if not path.is_file():
-        raise SweepError(f"{path}: not written")
-    print(f"plots: wrote doc/{name} ({path.stat().st_size // 1024} kB)")
-
-
 def band(axes):
     axes.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.85", zorder=0)
 
@@ -139,7 +121,7 @@ def plot_sparameters():
         axes.grid(True, alpha=0.3)
     gain.legend(fontsize=8, ncol=5, loc="lower center")
     match.set_xlabel("Frequency (GHz), 2.40 to 2.48 GHz shaded")
-    save(fig, "sparameters.png")
+    save(fig, "sparameters.png", "plots")
 
 
 def plot_noise_figure():
@@ -156,7 +138,7 @@ def plot_noise_figure():
     axes.set_xlabel("Frequency (GHz), 2.40 to 2.48 GHz shaded")
     axes.set_ylabel("NF (dB)")
     axes.legend(fontsize=8, ncol=5, loc="upper center")
-    save(fig, "noise_figure.png")
+    save(fig, "noise_figure.png", "plots")
 
 
 def plot_stability():
@@ -175,7 +157,7 @@ def plot_stability():
     axes.set_xlabel("Frequency (GHz)")
     axes.set_ylabel("mu")
     axes.legend(fontsize=8, ncol=3)
-    save(fig, "stability.png")
+    save(fig, "stability.png", "plots")
 
 
 def plot_test_error():
@@ -204,7 +186,7 @@ def plot_test_error():
     right.set_ylabel("Test error (dB)")
     for axes in (left, right):
         axes.grid(True, alpha=0.3)
-    save(fig, "test_error.png")
+    save(fig, "test_error.png", "plots")
 
 
 def main():

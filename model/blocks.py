@@ -1,7 +1,6 @@
 """Block runs of the model bench: decks of the core, follower, test switch and detector on the
 transistors that signoff supplies, and what each run measures."""
 
-import math
 import re
 from dataclasses import dataclass
 from pathlib import Path

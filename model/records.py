@@ -24,8 +24,10 @@ from rf.errors import MeasurementError
 from rf.sparams import F0, point_index, s21_db
 from rf.textio import parse_number
 from rf.touchstone import read_s2p
+from sweeps.figures import figure, save
 from sweeps.markdown import table
-from sweeps.project import CONFIG, ROOT, SweepError, describe_netlists, load, state_words
+from sweeps.project import (CONFIG, ROOT, SweepError, describe_netlists, load, source_state,
+                            state_words)
 from sweeps.signoff_sim import read_post_figures
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -65,8 +67,6 @@ TWO_TONE_BEYOND_DBM = [-24.0, -22.0]
 # test-mode tone levels, peak EMF
 TONE_EMF = [0.2, 0.25, 0.3, 0.35, 0.4, 0.45]
 
-SIZE = (8, 5)
-DPI = 100
 COLOURS = dict(zip(CORNERS, ["tab:blue", "tab:red", "tab:purple", "tab:green"]))
 LINEARITY_PLOTS = ["records_compression.png", "records_iip3.png"]
 
@@ -399,21 +399,6 @@ def netlist_words(out):
     return describe_netlists(load(CONFIG), cells)
 
 
-def source_state():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                              capture_output=True, text=True, check=True).stdout.strip()
-        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=all", "--",
-                                 *INPUTS], cwd=ROOT, capture_output=True, text=True,
-                                check=True).stdout
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise RecordError(f"cannot read the commit: {error}") from None
-    changed = sorted(line[3:] for line in status.splitlines() if line.strip())
-    if not changed:
-        return f"commit {head}, with no change to {', '.join(INPUTS)}"
-    return f"commit {head} with these files changed or added: {', '.join(changed)}"
-
-
 def spec_limits(name):
     rows = [row for row in load(CONFIG).get("spec", []) if row.get("name") == name]
     if len(rows) != 1 or "min" not in rows[0] or "max" not in rows[0]:
@@ -423,25 +408,6 @@ def spec_limits(name):
 
 # plots
 
-def figure(title):
-    from matplotlib.figure import Figure
-
-    fig = Figure(figsize=SIZE, dpi=DPI)
-    axes = fig.subplots()
-    axes.set_title(title, fontsize=10)
-    axes.grid(True, alpha=0.3)
-    return fig, axes
-
-
-def save(fig, name):
-    fig.tight_layout()
-    path = ROOT / "doc" / name
-    fig.savefig(path, dpi=DPI, metadata={"Software": None})
-    if not path.is_file():
-        raise RecordError(f"doc/{name}: not written")
-    print(f"records: wrote doc/{name} ({path.stat().st_size // 1024} kB)")
-
-
 def shade_beyond(axes, edge, label):
     low, high = axes.get_xlim()
     axes.axvspan(edge, high, color="0.9", zorder=0, label=label)
@@ -450,7 +416,7 @@ def shade_beyond(axes, edge, label):
 
 def plot_compression(compression, edge_dbm):
     fig, axes = figure("Gain compression against input power, model at each corner "
-                       "(make records)")
+                       "(make records)", fontsize=10)
     for corner, curve in compression.items():
         inside = curve["power"] <= edge_dbm + 1e-9
         axes.plot(curve["power"][inside], curve["compression"][inside], "o-", markersize=3,
@@ -464,12 +430,12 @@ def plot_compression(compression, edge_dbm):
     axes.set_xlabel("Available input power (dBm)")
     axes.set_ylabel("Gain less small-signal gain (dB)")
     axes.legend(fontsize=8, loc="lower left")
-    save(fig, "records_compression.png")
+    save(fig, "records_compression.png", "records")
 
 
 def plot_iip3(curves, edge_dbm, transistors_dbm, settings):
     fig, axes = figure("IIP3 (worse side) against tone power, model at each corner "
-                       "(make records)")
+                       "(make records)", fontsize=10)
     for corner, curve in curves.items():
         inside = curve["power"] <= edge_dbm + 1e-9
         axes.plot(curve["power"][inside], curve["iip3"][inside], "o-", markersize=3,
@@ -483,12 +449,12 @@ def plot_iip3(curves, edge_dbm, transistors_dbm, settings):
     axes.set_xlabel("Available power of each tone (dBm)")
     axes.set_ylabel("IIP3 (dBm)")
     axes.legend(fontsize=8, loc="lower left")
-    save(fig, "records_iip3.png")
+    save(fig, "records_iip3.png", "records")
 
 
 def plot_test_level(errors, calibration_emf, limits):
     fig, axes = figure("Test error against tone level, model at each corner, calibrated at "
-                       f"{CALIBRATION_CORNER} (make records)")
+                       f"{CALIBRATION_CORNER} (make records)", fontsize=10)
     for corner, values in errors.items():
         levels = np.array(list(values))
         error = np.array(list(values.values()))
@@ -506,12 +472,12 @@ def plot_test_level(errors, calibration_emf, limits):
     axes.set_xlabel("Tone level (V peak EMF), test_gain limits dotted")
     axes.set_ylabel("Test gain less S21 (dB)")
     axes.legend(fontsize=8, loc="lower left", ncol=2)
-    save(fig, "records_test_level.png")
+    save(fig, "records_test_level.png", "records")
 
 
 def plot_test_coupler(points):
     fig, axes = figure(f"Test error against the coupler, model at {CALIBRATION_CORNER} "
-                       "(make records)")
+                       "(make records)", fontsize=10)
     capacitance = [point["capacitance"] * 1e15 for point in points]
     axes.plot(capacitance, [point["error"] for point in points], "o-",
               color=COLOURS[CALIBRATION_CORNER])
@@ -522,7 +488,7 @@ def plot_test_coupler(points):
                       va="bottom", transform=axes.get_xaxis_transform())
     axes.set_xlabel("Coupler Cc (fF), kit cap corners dotted")
     axes.set_ylabel("Test gain less S21 (dB)")
-    save(fig, "records_test_coupler.png")
+    save(fig, "records_test_coupler.png", "records")
 
 
 # sweeps
@@ -824,7 +790,7 @@ def main():
     parser.add_argument("--reuse", action="store_true",
                         help="take the model and iip3 bench runs in build/records as they are")
     args = parser.parse_args()
-    started = source_state()
+    started = source_state(INPUTS)
 
     # signoff runs
     if not args.reuse:
@@ -918,7 +884,7 @@ def main():
     plot_test_level(records["errors"], records["calibration_emf"], records["limits"])
     plot_test_coupler(records["coupler"])
 
-    records["state"] = state_words(started, source_state())
+    records["state"] = state_words(started, source_state(INPUTS))
     write_record(records)
     if not records["passed"]:
         raise RecordError(f"the model's IIP3 ({records['model_iip3']:.2f} dBm) is "

@@ -61,20 +61,20 @@ def describe_netlists(settings, other_cells):
     return ", ".join(words) + ", schematic for the rest"
 
 
-def source_state():
+def source_state(inputs=INPUTS):
     """Words naming the commit that a record's runs were made from, and the inputs changed since."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                               capture_output=True, text=True, check=True).stdout.strip()
         status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=all", "--",
-                                 *INPUTS], cwd=ROOT, capture_output=True, text=True,
+                                 *inputs], cwd=ROOT, capture_output=True, text=True,
                                 check=True).stdout
     except (OSError, subprocess.CalledProcessError) as error:
         raise SweepError(f"cannot read the commit of {ROOT}: {error}") from None
 
     changed = sorted(line[3:] for line in status.splitlines() if line.strip())
     if not changed:
-        return f"commit {head}, with no change to {', '.join(INPUTS)}"
+        return f"commit {head}, with no change to {', '.join(inputs)}"
     return f"commit {head} with these files changed or added: {', '.join(changed)}"
 
 

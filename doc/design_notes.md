@@ -163,3 +163,15 @@ with levels up to 0.06 V EMF (-20.5 dBm available). A scratch FFT on the way sho
 a single tone that looked like strong intermodulation. It was the scratch script's own leakage,
 from keeping the closing sample of the window. rf/twotone.py drops that sample, so the iip3 bench
 is not affected.
+
+## Test reading limited by flicker noise
+
+The .noise run of the detector output in test mode (bench detector_noise, extracted core) shows
+a density that falls only as about f^-0.4 from 0.01 Hz to 1 MHz. From 1 to 10 Hz, 83% of it comes
+from the squaring pair and its replica and 17% from the two tails. Averaging longer therefore buys
+little: a step's noise at ss_hot is 41.1 uV with 1 ms readings, 27.3 uV with 20 ms and 23.7 uV
+with 100 ms. At the pass limit the output step is only about 0.5 mV, so the reading's 3 sigma
+(0.68 dB) takes a third of the guard band. tester/procedure.md keeps one 20 ms reading a step and
+gives the tester-side fix, ten alternating pairs of 1 ms readings, which brings the gain noise at
+the limit to 0.083 dB (rf/repeatability.py on the same run). A larger pair would lower the flicker
+noise, but its input coupling capacitor would have to grow with it, and that was not simulated.
