@@ -122,6 +122,31 @@ def _window_phasors(time, columns, names, levels, window, settle, periods, offse
     return {name: np.array(values) for name, values in phasors.items()}
 
 
+def _two_port_sweeps(name, drive1, drive2, sense1, sense2, extra=""):
+    """Control lines of a Y-matrix run: port 1 driven, then port 2, each current sensed."""
+    return f"""set wr_vecnames
+set wr_singlescale
+ac {SWEEP}
+let y11 = i({sense1})
+let y21 = i({sense2})
+wrdata {name}_y1.dat y11 y21
+alter {drive1} acmag=0
+alter {drive2} acmag=1
+ac {SWEEP}
+let y12 = i({sense1})
+let y22 = i({sense2})
+{extra}"""
+
+
+def _read_two_port(folder, name, extra=()):
+    frequency, first = read_table(folder / f"{name}_y1.dat", ["y11", "y21"], complex_values=True)
+    second_frequency, second = read_table(folder / f"{name}_y2.dat", ["y12", "y22", *extra],
+                                          complex_values=True)
+    if not np.array_equal(frequency, second_frequency):
+        raise MeasurementError(f"{name}: the two sweeps differ")
+    return frequency, {**first, **second}
+
+
 # core between its coils
 
 def core_op(context):
@@ -152,6 +177,8 @@ echo "i_core = $&supply"
 
 def core_y(context, op):
     """Y matrix of the core (RFG, DRN) with its passives, and the tank's admittance at DRN."""
+    sweeps = _two_port_sweeps("core", "vg", "vd", "vsense_g", "vsense_d",
+                              "let tank = i(vsense_t)\nwrdata core_y2.dat y12 y22 tank")
     deck = f"""* lna_core two-port between its coils, and its load tank
 {context.includes("spice/coil.spice", "spice/easel_front.spice", "bench/board.spice")}
 vdd vdd 0 {{vdd}}
@@ -164,30 +191,13 @@ vsense_t d drn_tank 0
 xpass ls drn_tank vg2 vbn b2 vdd 0 core_passives
 xcore rfg ls drn vg2 b2 iref vbn 0 vdd 0 lna_core
 .control
-set wr_vecnames
-set wr_singlescale
-ac {SWEEP}
-let y11 = i(vsense_g)
-let y21 = i(vsense_d)
-wrdata core_y1.dat y11 y21
-alter vg acmag=0
-alter vd acmag=1
-ac {SWEEP}
-let y12 = i(vsense_g)
-let y22 = i(vsense_d)
-let tank = i(vsense_t)
-wrdata core_y2.dat y12 y22 tank
+{sweeps}
 .endc
 .end
 """
     folder = context.folder / "blocks"
     run_deck(folder, "core_y", deck)
-    frequency, first = read_table(folder / "core_y1.dat", ["y11", "y21"], complex_values=True)
-    second_frequency, second = read_table(folder / "core_y2.dat", ["y12", "y22", "tank"],
-                                          complex_values=True)
-    if not np.array_equal(frequency, second_frequency):
-        raise MeasurementError("core_y: the two sweeps differ")
-    return frequency, {**first, **second}
+    return _read_two_port(folder, "core", extra=["tank"])
 
 
 def core_noise(context):
@@ -245,6 +255,8 @@ wrdata chain_tone.dat gate drain output
 # follower into 50 ohm
 
 def follower_y(context, op):
+    sweeps = _two_port_sweeps("follower", "vi", "vo", "vsense_i", "vsense_o",
+                              "wrdata follower_y2.dat y12 y22")
     deck = f"""* sf_buffer two-port, gate biased as the core's drain
 {context.includes()}
 vdd vdd 0 {{vdd}}
@@ -258,26 +270,14 @@ xbuf in out vbn vdd 0 sf_buffer
 op
 let supply = -i(vdd)
 echo "i_follower = $&supply"
-set wr_vecnames
-set wr_singlescale
-ac {SWEEP}
-let y11 = i(vsense_i)
-let y21 = i(vsense_o)
-wrdata follower_y1.dat y11 y21
-alter vi acmag=0
-alter vo acmag=1
-ac {SWEEP}
-let y12 = i(vsense_i)
-let y22 = i(vsense_o)
-wrdata follower_y2.dat y12 y22
+{sweeps}
 .endc
 .end
 """
     folder = context.folder / "blocks"
     log = run_deck(folder, "follower_y", deck)
-    frequency, first = read_table(folder / "follower_y1.dat", ["y11", "y21"], complex_values=True)
-    _, second = read_table(folder / "follower_y2.dat", ["y12", "y22"], complex_values=True)
-    return frequency, {**first, **second}, printed(log, "i_follower")
+    frequency, matrix = _read_two_port(folder, "follower")
+    return frequency, matrix, printed(log, "i_follower")
 
 
 # test switch and detector
