@@ -24,7 +24,7 @@ from rf.errors import MeasurementError
 from rf.sparams import F0, point_index, s21_db
 from rf.textio import parse_number
 from rf.touchstone import read_s2p
-from sweeps.figures import figure, save
+from sweeps.figures import DPI, SIZE, figure, save
 from sweeps.markdown import table
 from sweeps.project import (CONFIG, ROOT, SweepError, describe_netlists, load, source_state,
                             state_words)
@@ -774,8 +774,66 @@ def coupler_section(records):
     ])
 
 
+def read_networks():
+    """The model's and the transistors' sp.s2p that the model bench wrote at each corner."""
+    networks = {}
+    for name in CORNERS:
+        folder = ROOT / MODEL_OUT / "spec" / "model" / name
+        networks[name] = {side: read_s2p(folder / side / "sp.s2p")
+                          for side in ("model", "transistors")}
+    return networks
+
+
+def plot_model_against_transistors(networks):
+    from matplotlib.figure import Figure
+
+    fig = Figure(figsize=SIZE, dpi=DPI)
+    gain, match = fig.subplots(2, 1, sharex=True)
+    gain.set_title("S21 and S11, model (dashed) against transistors (solid), model bench "
+                   "(make records)", fontsize=10)
+    for name, sides in networks.items():
+        for side, style in (("transistors", "-"), ("model", "--")):
+            network = sides[side]
+            shown = (network.f >= 0.5e9) & (network.f <= 5e9)
+            frequency = network.f[shown] / 1e9
+            gain.plot(frequency, 20 * np.log10(np.abs(network.s[shown, 1, 0])), style,
+                      color=COLOURS[name], label=name if side == "transistors" else None)
+            match.plot(frequency, 20 * np.log10(np.abs(network.s[shown, 0, 0])), style,
+                       color=COLOURS[name])
+    for axes, label in ((gain, "S21 (dB)"), (match, "S11 (dB)")):
+        axes.axvspan(2.40, 2.48, color="0.85")
+        axes.grid(True, alpha=0.3)
+        axes.set_ylabel(label)
+    gain.legend(fontsize=8, ncol=4, loc="lower center")
+    match.set_xlabel("Frequency (GHz), 2.40 to 2.48 GHz shaded")
+    save(fig, "records_model.png", "records")
+
+
+def model_section(records):
+    rows = []
+    for name in CORNERS:
+        sides = records["networks"][name]
+        model, transistors = (s21_db(sides[side]) for side in ("model", "transistors"))
+        rows.append([name, f"{transistors:.2f}", f"{model:.2f}", f"{model - transistors:+.2f}"])
+    return "\n".join([
+        "## Model against the transistors",
+        "",
+        "The model bench runs bench/sp.spice on the transistors and on the model at each corner. "
+        "The plot shows both from 0.5 to 5 GHz, as the model bench wrote them in "
+        f"{relative(ROOT / MODEL_OUT)}. The model's networks are fitted at 2.44 GHz. Its S11 dips "
+        "1.3 to 1.6 dB deeper at the input resonance, and its S21 falls faster above 3.5 GHz, to "
+        "about 1.8 dB under the transistors at 5 GHz.",
+        "",
+        table(["Corner", "Transistors S21 (dB)", "Model S21 (dB)", "Model less transistors (dB)"],
+              rows),
+        "",
+        "![Model against transistors](records_model.png)",
+    ])
+
+
 def write_record(records):
-    sections = [intro(records), runs_section(records), check_section(records)]
+    sections = [intro(records), runs_section(records), check_section(records),
+                model_section(records)]
     if records["passed"]:
         sections += [compression_section(records), iip3_section(records)]
     sections += [level_section(records), coupler_section(records)]
@@ -881,6 +939,8 @@ def main():
     else:
         for name in LINEARITY_PLOTS:
             (ROOT / "doc" / name).unlink(missing_ok=True)
+    records["networks"] = read_networks()
+    plot_model_against_transistors(records["networks"])
     plot_test_level(records["errors"], records["calibration_emf"], records["limits"])
     plot_test_coupler(records["coupler"])
 
