@@ -14,7 +14,7 @@ The core's and the follower's third- and fifth-order terms are fitted to one-ton
 | iip3 bench, tt | `signoff sim signoff/easel_front.toml iip3 --corner tt --samples 0 --out build/records/iip3` | lna_core extracted layout (build/extracted/lna_core.own.spice), schematic for the rest | iip3, met on the schematic: -10.9938 dBm (at least -12) at tt |
 | model decks | `make records` | the model, with each corner's cards from the model bench run | none, decks in build/records/runs |
 
-The model decks are bench/iip3.spice and bench/testmode.spice as model.blocks.bench_deck turns them into model decks, edited as each section says, and run through model.spice.run_deck with build/model/easel_front.osdi, one ngspice thread each. The two signoff runs were reused as they were (--reuse). The runs were made from commit d053ad1 with these files changed or added: model/records.py.
+The model decks are bench/iip3.spice and bench/testmode.spice as model.blocks.bench_deck turns them into model decks, edited as each section says, and run through model.spice.run_deck with build/model/easel_front.osdi, one ngspice thread each. The two signoff runs were made afresh for this record. The runs were made from commit 2280a06, with no change to bench, spice, rf, model, tester, signoff/*.toml, layout.
 
 The model bench's own check of the model's S21 against the transistors' gave tt -0.1383 dB, ss_hot -0.1954 dB, ss_cold -0.1732 dB, ff_cold -0.0739 dB.
 
@@ -32,7 +32,7 @@ The check passed.
 
 ## Model against the transistors
 
-The model bench runs bench/sp.spice on the transistors and on the model at each corner. The plot shows both from 0.5 to 5 GHz, as the model bench wrote them in build/records/model. The model is fitted at 2.44 GHz, so it drifts away from the transistors off the band, most of all in S11 below 2 GHz.
+The model bench runs bench/sp.spice on the transistors and on the model at each corner. The plot shows both from 0.5 to 5 GHz, as the model bench wrote them in build/records/model. The model's networks are fitted at 2.44 GHz. Its S11 dips 1.3 to 1.6 dB deeper at the input resonance, and its S21 falls faster above 3.5 GHz, to about 1.8 dB under the transistors at 5 GHz.
 
 | Corner | Transistors S21 (dB) | Model S21 (dB) | Model less transistors (dB) |
 |---|---|---|---|
