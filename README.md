@@ -122,9 +122,9 @@ code, `signoff run` whole on both configurations, then the pending list):
     make test
 
 `.ci/run` installs numpy, scikit-rf, pytest and klayout into `build/venv` and then calls `make
-test`, which also compiles the model. A whole CI run from a clean clone of commit 372ab3a, with an
-empty HOME, took 5 min 17 s on 8 cores: 220 s of it in the spec check of easel_front, where every
-bench runs on the extracted core and the model bench fits the model at each corner, and 56 s in
+test`, which also compiles the model. A whole CI run from a clean clone of commit 5b47892, with an
+empty HOME, took 5 min 26 s on 8 cores: 218 s of it in the spec check of easel_front, where every
+bench runs on the extracted core and the model bench fits the model at each corner, and 59 s in
 its faults. Both configurations gave SIGNOFF PASS, and `signoff/pending` printed only the
 grounded-body stretch row.
 
