@@ -414,16 +414,21 @@ def shade_beyond(axes, edge, label):
     axes.set_xlim(low, high)
 
 
+def plot_fit_range(axes, curves, key, edge_dbm):
+    """Each corner's curve: solid up to the one-tone fit's edge, dashed and hollow beyond."""
+    for corner, curve in curves.items():
+        inside = curve["power"] <= edge_dbm + 1e-9
+        axes.plot(curve["power"][inside], curve[key][inside], "o-", markersize=3,
+                  color=COLOURS[corner], label=corner)
+        last = np.nonzero(inside)[0][-1]
+        axes.plot(curve["power"][last:], curve[key][last:], "o--", markersize=3,
+                  color=COLOURS[corner], fillstyle="none")
+
+
 def plot_compression(compression, edge_dbm):
     fig, axes = figure("Gain compression against input power, model at each corner "
                        "(make records)", fontsize=10)
-    for corner, curve in compression.items():
-        inside = curve["power"] <= edge_dbm + 1e-9
-        axes.plot(curve["power"][inside], curve["compression"][inside], "o-", markersize=3,
-                  color=COLOURS[corner], label=corner)
-        last = np.nonzero(inside)[0][-1]
-        axes.plot(curve["power"][last:], curve["compression"][last:], "o--", markersize=3,
-                  color=COLOURS[corner], fillstyle="none")
+    plot_fit_range(axes, compression, "compression", edge_dbm)
     axes.axhline(-1, color="k", linestyle=":", linewidth=1, label="1 dB compression")
     axes.set_ylim(-4, 0.2)
     shade_beyond(axes, edge_dbm, "beyond the one-tone fit, extrapolated")
@@ -436,13 +441,7 @@ def plot_compression(compression, edge_dbm):
 def plot_iip3(curves, edge_dbm, transistors_dbm, settings):
     fig, axes = figure("IIP3 (worse side) against tone power, model at each corner "
                        "(make records)", fontsize=10)
-    for corner, curve in curves.items():
-        inside = curve["power"] <= edge_dbm + 1e-9
-        axes.plot(curve["power"][inside], curve["iip3"][inside], "o-", markersize=3,
-                  color=COLOURS[corner], label=corner)
-        last = np.nonzero(inside)[0][-1]
-        axes.plot(curve["power"][last:], curve["iip3"][last:], "o--", markersize=3,
-                  color=COLOURS[corner], fillstyle="none")
+    plot_fit_range(axes, curves, "iip3", edge_dbm)
     axes.plot([settings.pin_dbm], [transistors_dbm], "kx", markersize=8,
               label=f"transistors, iip3 bench at {CALIBRATION_CORNER}")
     shade_beyond(axes, edge_dbm, "beyond the one-tone fit, extrapolated")
