@@ -2,8 +2,6 @@
 
 import argparse
 import csv
-import os
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,7 +13,8 @@ from rf.touchstone import read_s2p
 from sweeps import mismatch
 from sweeps.markdown import table
 from sweeps.project import CONFIG, ROOT, SweepError, describe_netlists, load
-from sweeps.signoff_sim import CLOSING, parse_figures, parse_verdict, read_post_figures
+from sweeps.signoff_sim import (CLOSING, call_signoff, parse_figures, parse_verdict,
+                                 read_post_figures)
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 BENCHES = ["sp", "sp_testmode", "noise", "power", "func", "testmode", "twin", "iip3", "detector"]
@@ -85,17 +84,7 @@ def simulate(run):
     """Run every bench at the four corners into the run's folder, and check what signoff printed."""
     print(run.command, flush=True)
 
-    # The post scripts call python3 by name, so this interpreter's folder goes first on PATH.
-    path = os.pathsep.join([str(Path(sys.executable).parent), os.environ.get("PATH", "")])
-    try:
-        result = subprocess.run(run.arguments, cwd=ROOT, env=dict(os.environ, PATH=path),
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise SweepError("signoff is not on PATH") from None
-
-    said = f"{result.stdout}{result.stderr}".strip()
-    if result.returncode not in (0, 1):
-        raise SweepError(f"{run.command} exited {result.returncode}: {said}")
+    result, said = call_signoff(run.arguments)
     if result.stderr.strip():
         raise SweepError(f"{run.command} wrote to stderr: {said}")
     missed = check_printed(result.stdout, run)

@@ -6,7 +6,6 @@ import os
 import re
 import shlex
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -28,7 +27,7 @@ from sweeps.figures import DPI, SIZE, figure, save
 from sweeps.markdown import table
 from sweeps.project import (CONFIG, ROOT, SweepError, describe_netlists, load, source_state,
                             state_words)
-from sweeps.signoff_sim import read_post_figures
+from sweeps.signoff_sim import call_signoff, read_post_figures
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 CALIBRATION_CORNER = "tt"
@@ -364,18 +363,9 @@ def equivalent_source_dbm(folder):
 def run_signoff(command, out):
     """Run one signoff sim call into a fresh out folder and keep what it printed beside it."""
     shutil.rmtree(ROOT / out, ignore_errors=True)
-    # The benches call python3 by name, so this interpreter's folder goes first on PATH.
-    path = os.pathsep.join([str(Path(sys.executable).parent), os.environ.get("PATH", "")])
     started = time.monotonic()
-    try:
-        result = subprocess.run(command, cwd=ROOT, env=dict(os.environ, PATH=path),
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise RecordError("signoff is not on PATH") from None
-    said = (result.stdout + result.stderr).strip()
+    result, said = call_signoff(command)
     print(f"records: {' '.join(command)} ({time.monotonic() - started:.0f} s)\n{said}")
-    if result.returncode not in (0, 1):
-        raise RecordError(f"{' '.join(command)} exited {result.returncode}")
     (ROOT / f"{out}.txt").write_text(result.stdout)
 
 

@@ -5,10 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
-import numpy as np
-
 from rf.errors import MeasurementError
-from rf.textio import read_lines, parse_number
+from rf.textio import parse_number, read_lines, read_wrdata
 
 # the lines of signoff's own .spiceinit that change results
 SPICEINIT = [
@@ -56,25 +54,11 @@ def read_table(path, names, complex_values=False):
 
     Returns the scale and a dict of the named vectors; complex vectors take two columns.
     """
-    lines = read_lines(path)
+    scale = read_lines(path)[0].split()[:1]
     width = 2 if complex_values else 1
-    header = lines[0].split()
-    expected = [header[0] if header else ""] + [name for name in names for _ in range(width)]
-    if header != expected:
-        raise MeasurementError(f"{path}: header is {' '.join(header)!r}, "
-                               f"expected {' '.join(expected)!r}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        values = line.split()
-        if len(values) != len(expected):
-            raise MeasurementError(f"{path}:{number}: {len(values)} columns, "
-                                   f"expected {len(expected)}")
-        rows.append([parse_number(value, f"{path}:{number}") for value in values])
-    if not rows:
+    data = read_wrdata(path, scale + [name for name in names for _ in range(width)])
+    if not len(data):
         raise MeasurementError(f"{path}: no data rows")
-    data = np.array(rows)
     columns = {}
     for index, name in enumerate(names):
         start = 1 + width * index

@@ -110,25 +110,15 @@ def sequence_rms(frequency, density, average_s, starts, weights):
 
     log_f, log_s = np.log(frequency), 2 * np.log(density)
     offsets = starts - starts[0]
-    spacing = offsets[1] if len(offsets) > 1 else 0.0
-    uniform = spacing > 0 and np.allclose(offsets, spacing * np.arange(len(offsets)),
-                                          rtol=0, atol=1e-12 * spacing * len(offsets))
     total = 0.0
     for first in range(0, count, CHUNK):
         # one shared point between chunks, so the trapezoids join
         index = np.arange(first, min(first + CHUNK + 1, count))
         f = np.minimum(frequency[0] + index * step, top)
         s = np.exp(np.interp(np.log(f), log_f, log_s))
-        if uniform:
-            # evenly spaced readings: sum_k w_k z^k by Horner's rule, z = exp(-j 2 pi f spacing)
-            z = np.exp(-2j * np.pi * f * spacing)
-            phasor = np.full(len(f), weights[-1], dtype=complex)
-            for weight in weights[-2::-1]:
-                phasor = phasor * z + weight
-        else:
-            phasor = np.zeros(len(f), dtype=complex)
-            for offset, weight in zip(offsets, weights):
-                phasor += weight * np.exp(-2j * np.pi * f * offset)
+        phasor = np.zeros(len(f), dtype=complex)
+        for offset, weight in zip(offsets, weights):
+            phasor += weight * np.exp(-2j * np.pi * f * offset)
         kernel = np.sinc(f * average_s) ** 2 * np.abs(phasor) ** 2
         total += float(np.trapezoid(s * kernel, f))
     return math.sqrt(total)

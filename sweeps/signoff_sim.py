@@ -140,23 +140,31 @@ def read_post_figures(path):
     return figures
 
 
-def run_sim(config, bench, corner, out, samples, cores):
-    """Run one bench at one corner into its own folder, and read what signoff printed."""
-    command = ["signoff", "sim", str(config), bench, "--corner", corner,
-               "--samples", str(samples), "-j", str(cores), "--out", str(out)]
+def call_signoff(command):
+    """Run a signoff command from the project root; returns the finished process and all that
+    it printed. An exit other than 0 (signed off) or 1 (something missed) fails.
 
-    # The benches' post scripts call python3 by name, so put this interpreter's folder first:
-    # run from build/venv, they then find scikit-rf as CI's do.
+    The benches' post scripts call python3 by name, so this interpreter's folder goes first on
+    PATH: run from build/venv, they then find scikit-rf as CI's do.
+    """
     path = os.pathsep.join([str(Path(sys.executable).parent), os.environ.get("PATH", "")])
     try:
         result = subprocess.run(command, cwd=ROOT, env=dict(os.environ, PATH=path),
                                 capture_output=True, text=True)
     except FileNotFoundError:
         raise SweepError("signoff is not on PATH") from None
-
     said = f"{result.stdout}{result.stderr}".strip()
     if result.returncode not in (0, 1):
         raise SweepError(f"{' '.join(command)} exited {result.returncode}: {said}")
+    return result, said
+
+
+def run_sim(config, bench, corner, out, samples, cores):
+    """Run one bench at one corner into its own folder, and read what signoff printed."""
+    command = ["signoff", "sim", str(config), bench, "--corner", corner,
+               "--samples", str(samples), "-j", str(cores), "--out", str(out)]
+
+    result, said = call_signoff(command)
     if result.stderr.strip():
         raise SweepError(f"{' '.join(command)} wrote to stderr: {said}")
     try:

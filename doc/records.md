@@ -14,7 +14,7 @@ The core's and the follower's third- and fifth-order terms are fitted to one-ton
 | iip3 bench, tt | `signoff sim signoff/easel_front.toml iip3 --corner tt --samples 0 --out build/records/iip3` | lna_core extracted layout (build/extracted/lna_core.own.spice), schematic for the rest | iip3, met on the schematic: -10.9938 dBm (at least -12) at tt |
 | model decks | `make records` | the model, with each corner's cards from the model bench run | none, decks in build/records/runs |
 
-The model decks are bench/iip3.spice and bench/testmode.spice as model.blocks.bench_deck turns them into model decks, edited as each section says, and run through model.spice.run_deck with build/model/easel_front.osdi, one ngspice thread each. The two signoff runs were made afresh for this record. The runs were made from commit 5b47892 with these files changed or added: model/records.py.
+The model decks are bench/iip3.spice and bench/testmode.spice as model.blocks.bench_deck turns them into model decks, edited as each section says, and run through model.spice.run_deck with build/model/easel_front.osdi, one ngspice thread each. The two signoff runs were made afresh for this record. The runs were made from commit a52981a with these files changed or added: model/records.py, model/spice.py, rf/repeatability.py.
 
 The model bench's own check of the model's S21 against the transistors' gave tt -0.1383 dB, ss_hot -0.1954 dB, ss_cold -0.1732 dB, ff_cold -0.0739 dB.
 
