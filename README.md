@@ -122,10 +122,10 @@ code, `signoff run` whole on both configurations, then the pending list):
     make test
 
 `.ci/run` installs numpy, scikit-rf, pytest and klayout into `build/venv` and then calls `make
-test`, which also compiles the model. A whole CI run from a clean clone of commit 092c9e4, with an
-empty HOME, took 5 min 50 s on 8 cores (5 min 25 s in `make test`, the rest in installing): 247 s
+test`, which also compiles the model. A whole CI run from a clean clone of commit 4f9a28e, with an
+empty HOME, took 5 min 41 s on 8 cores (5 min 16 s in `make test`, the rest in installing): 232 s
 of it in the spec check of easel_front, where every bench runs on the extracted core and the model
-bench fits the model at each corner, and 58 s in its faults. Both configurations gave SIGNOFF PASS, and `signoff/pending` printed only the
+bench fits the model at each corner, and 62 s in its faults. Both configurations gave SIGNOFF PASS, and `signoff/pending` printed only the
 grounded-body stretch row.
 
 The release check, `signoff run --release` on signoff/lna_core.toml and then on
