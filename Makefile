@@ -15,23 +15,34 @@ pytest:
 
 signoff:
 	signoff run signoff/lna_core.toml
+	signoff run signoff/sf_buffer.toml
+	signoff run signoff/test_switch.toml
+	signoff run signoff/env_detector.toml
 	signoff run $(CONFIG)
 	@echo "--- signoff/pending: rows not met and parts not built ---"
 	@cat signoff/pending
 
-# the drawn core in build/gds/lna_core.gds
+# the drawn leaves in build/gds/
 layout:
-	$(PYTHON) layout/lna_core.py
+	$(PYTHON) -m layout.lna_core
+	$(PYTHON) -m layout.sf_buffer
+	$(PYTHON) -m layout.test_switch
+	$(PYTHON) -m layout.env_detector
 
 layout-png: layout
-	$(PYTHON) layout/plot.py
+	$(PYTHON) -m layout.plot
 
-# Magic's netlist of the core, then ours without the p-well overlap that the pw2dn diode carries
+# Magic's netlists, then our own: a resistor in series with the gate of every finger of M1, M2
+# and the follower, and the core without the p-well overlap that the pw2dn diode carries
 extract: layout
 	signoff extract signoff/lna_core.toml lna_core -D own_netlist= --out build/extract \
 		--to build/extracted/magic
-	$(PYTHON) -m layout.pwell_junction build/gds/lna_core.gds build/extracted/magic/lna_core.spice \
-		build/extracted/lna_core.own.spice
+	$(PYTHON) -m layout.own_netlist build/gds/lna_core.gds build/extracted/magic/lna_core.spice \
+		build/extracted/lna_core.own.spice --top lna_core --gates RFG VG2 --tub
+	signoff extract signoff/sf_buffer.toml sf_buffer -D own_netlist= --out build/extract \
+		--to build/extracted/magic
+	$(PYTHON) -m layout.own_netlist build/gds/sf_buffer.gds build/extracted/magic/sf_buffer.spice \
+		build/extracted/sf_buffer.own.spice --top sf_buffer --gates IN
 
 # the Verilog-A model, compiled from source
 model:

@@ -3,7 +3,7 @@
 * RF input: board DC block and the off-chip gate coil
 .subckt board_input PORT RFIN
 cdc PORT GATE 10p
-xlg GATE RFIN coil l=9n q=30
+xlg GATE RFIN coil l=8.4n q=30
 .ends board_input
 
 * 100 uA bench reference

@@ -34,9 +34,15 @@ rmeter vdetp vdetn 10meg
 
 xdut vdd 0 rfin rfout iref tone ten tenb selin selout vdetp vdetn b2 easel_front
 
+* The steps are a few mV of rectified DC on nodes near 0.3 V, and the default vntol lets the
+* time step bias them: 0.11 dB of test gain at tt.
+.options reltol=1e-4 vntol=1e-8
+
 .control
 * readings
-tran 5p 500n 0 5p
+* An 8 ps ceiling on the step (51 points a period) reads the test gain 0.007 dB from a 5 ps run
+* at tt in 60% of its time; 10 ps was 0.018 dB off.
+tran 5p 500n 0 8p
 let det = v(vdetp) - v(vdetn)
 meas tran d_in_off avg det from=50n to=100n
 meas tran d_in_on avg det from=150n to=200n

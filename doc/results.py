@@ -132,7 +132,7 @@ def check_netlists(run):
 
 
 def extracted_cells():
-    return [cell["name"] for cell in load(CONFIG).get("cell", []) if cell.get("extracted")]
+    return [cell["name"] for cell in load(CONFIG).get("cell", []) if cell.get("layout")]
 
 
 def spec_row(name):

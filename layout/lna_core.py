@@ -4,236 +4,25 @@ import os
 
 import klayout.db as db
 
+from layout.draw import (DIFF_TO_TAP, IMPLANT, OUTER_CLEAR, RES_HEAD, TAP_W, VIA_END, Sheet, finger_pairs,
+                         gate_bar, nm, resistor, ring, strip, strip_vias)
+
 # sizes
 FINGER_W = 4.2          # um, every MOS finger
 FINGERS_PER_ROW = 36    # M1 and M2
 ROWS = 2                # M1 and M2, in pairs that share a gate bar
 GATE_L = 0.15
 STRIP_W = 0.28          # source and drain strips of M1 and M2
-RES_W = 0.35
 RB_L = 3.3
 RFEED_L = 42.0
 RFILT_L = 9.8
 
 OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "lna_core.gds")
 
-LAYERS = {
-    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "poly": (66, 20), "npc": (95, 20),
-    "rpm": (86, 20), "polyres": (66, 13), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "met1_label": (68, 5),
-    "via1": (68, 44), "met2": (69, 20), "met2_label": (69, 5),
-}
-
 # rules, um
-CONTACT = 0.17          # licon and mcon
-LICON_SPACE = 0.17
-MCON_SPACE = 0.19
-VIA = 0.15
-VIA_SPACE = 0.17
-VIA_END = 0.085         # met1 and met2 past a via1 on the long sides
-TAP_W = 0.29
-DIFF_TO_TAP = 0.27
-IMPLANT = 0.125
-BAR_GAP = 0.55          # diffusion to diffusion across a gate bar
-PAIR_GAP = 0.5          # diffusion to diffusion between two pairs of rows
-BAND_GAP = 0.3          # met2 wider than 3 um needs 0.28
 NWELL_IN = 1.03         # n-well ring inside and outside the deep n-well edge
 NWELL_OUT = 0.4
 PTAP_TO_NWELL = 0.13
-RES_HEAD = 2.08         # contact slot of 2.0 um plus 0.08 of poly past it
-
-
-def nm(value):
-    return int(round(value * 1000))
-
-
-class Sheet:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell("lna_core")
-        self.index = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
-
-    def box(self, layer, x1, y1, x2, y2):
-        box = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
-        self.cell.shapes(self.index[layer]).insert(box)
-
-    def region(self, layer, region):
-        self.cell.shapes(self.index[layer]).insert(region)
-
-    def label(self, layer, text, x, y):
-        self.cell.shapes(self.index[layer + "_label"]).insert(db.Text(text, nm(x), nm(y)))
-
-    def cuts(self, layer, x1, y1, x2, y2, size, space):
-        """As many square cuts as fit in the box, centred on the 5 nm grid."""
-        placed = []
-        for low, high in ((x1, x2), (y1, y2)):
-            length, pitch = nm(high - low), nm(size + space)
-            count = (length + nm(space)) // pitch
-            if count < 1:
-                raise ValueError(f"no room for a {layer} cut in {x1, y1, x2, y2}")
-            used = count * pitch - nm(space)
-            placed.append([nm(low) + (length - used) // 2 // 5 * 5 + i * pitch for i in range(count)])
-        for x in placed[0]:
-            for y in placed[1]:
-                self.cell.shapes(self.index[layer]).insert(db.Box(x, y, x + nm(size), y + nm(size)))
-
-    def mcons(self, x1, y1, x2, y2):
-        self.cuts("mcon", x1, y1, x2, y2, CONTACT, MCON_SPACE)
-
-    def vias(self, x1, y1, x2, y2):
-        self.cuts("via1", x1, y1, x2, y2, VIA, VIA_SPACE)
-
-    def tie(self, x, y, width=0.4, height=0.4):
-        """One mcon on li at (x, y) under a met1 patch."""
-        self.box("mcon", x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
-        self.box("met1", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-    def save(self, path):
-        os.makedirs(os.path.dirname(path), exist_ok=True)
-        self.layout.write(path)
-
-
-def ring(sheet, x1, y1, x2, y2, kind):
-    """Contacted tap ring of width TAP_W around the inner box."""
-    implant = "psdm" if kind == "p" else "nsdm"
-    outer = db.Box(nm(x1 - TAP_W), nm(y1 - TAP_W), nm(x2 + TAP_W), nm(y2 + TAP_W))
-    inner = db.Box(nm(x1), nm(y1), nm(x2), nm(y2))
-    band = db.Region(outer) - db.Region(inner)
-    sheet.region("tap", band)
-    sheet.region("li", band)
-    sheet.region(implant, db.Region(outer.enlarged(nm(IMPLANT))) - db.Region(inner.enlarged(-nm(IMPLANT))))
-    margin = (TAP_W - CONTACT) / 2
-    # Keep licons out of the corners, where the cuts of two sides would meet.
-    sheet.cuts("licon", x1 + 0.2, y1 - TAP_W + margin, x2 - 0.2, y1 - margin, CONTACT, LICON_SPACE)
-    sheet.cuts("licon", x1 + 0.2, y2 + margin, x2 - 0.2, y2 + TAP_W - margin, CONTACT, LICON_SPACE)
-    sheet.cuts("licon", x1 - TAP_W + margin, y1 + 0.2, x1 - margin, y2 - 0.2, CONTACT, LICON_SPACE)
-    sheet.cuts("licon", x2 + margin, y1 + 0.2, x2 + TAP_W - margin, y2 - 0.2, CONTACT, LICON_SPACE)
-
-
-def strip(sheet, x, y1, y2, width=STRIP_W):
-    """Licons, li, mcons and met1 over one source or drain strip."""
-    centre = x + width / 2
-    sheet.cuts("licon", centre - CONTACT / 2, y1 + 0.06, centre + CONTACT / 2, y2 - 0.06, CONTACT, LICON_SPACE)
-    sheet.box("li", centre - CONTACT / 2, y1 - 0.02, centre + CONTACT / 2, y2 + 0.02)
-    sheet.mcons(centre - CONTACT / 2, y1 + 0.06, centre + CONTACT / 2, y2 - 0.06)
-    sheet.box("met1", centre - 0.13, y1, centre + 0.13, y2)
-
-
-def strip_vias(sheet, x, y1, y2, band_low, band_high, width=STRIP_W):
-    """Via1s from a strip's met1 to a met2 band where the two overlap."""
-    centre = x + width / 2
-    low, high = max(y1, band_low) + VIA_END, min(y2, band_high) - VIA_END
-    sheet.vias(centre - VIA / 2, low, centre + VIA / 2, high)
-
-
-def gate_bar(sheet, gates, y):
-    """Contacted poly bar above the diffusion edge y, joining the gates. Returns its met1 bus."""
-    first, last = gates[0], gates[-1]
-    # Poly contacts sit 0.19 off the diffusion (licon.14) with 0.08 of poly around them (licon.8a).
-    sheet.box("poly", first - 0.135, y + 0.11, last + 0.135, y + 0.44)
-    for gate in gates:
-        sheet.box("licon", gate - 0.085, y + 0.19, gate + 0.085, y + 0.36)
-        sheet.box("mcon", gate - 0.085, y + 0.19, gate + 0.085, y + 0.36)
-    sheet.box("npc", first - 0.185, y + 0.09, last + 0.185, y + 0.46)
-    sheet.box("li", first - 0.165, y + 0.19, last + 0.165, y + 0.36)
-    bus = (first - 0.145, y + 0.16, last + 0.145, y + 0.39)
-    sheet.box("met1", *bus)
-    return bus
-
-
-def finger_rows(sheet, x0, y0, fingers, rows, inner_source):
-    """Rows of fingers in pairs around a shared gate bar, with sources at both ends of a row.
-
-    The inner halves of a pair and its gate bar lie under one met2 band, and the outer halves of
-    neighbouring rows share a band. inner_source puts the sources on the inner bands."""
-    if rows % 2:
-        raise ValueError("rows come in pairs")
-    pitch = STRIP_W + GATE_L
-    span = (fingers + 1) * STRIP_W + fingers * GATE_L
-    strips = [x0 + i * pitch for i in range(fingers + 1)]
-    gates = [x + STRIP_W + GATE_L / 2 for x in strips[:-1]]
-    inner_strips = [x for i, x in enumerate(strips) if (i % 2 == 0) == inner_source]
-    outer_strips = [x for i, x in enumerate(strips) if (i % 2 == 0) != inner_source]
-    half = FINGER_W / 2
-
-    pair_height = 2 * FINGER_W + BAR_GAP
-    row_y = []
-    for pair in range(rows // 2):
-        low = y0 + pair * (pair_height + PAIR_GAP)
-        row_y += [low, low + FINGER_W + BAR_GAP]
-    top = row_y[-1] + FINGER_W
-
-    # diffusion, gates and implant
-    for y in row_y:
-        sheet.box("diff", x0, y, x0 + span, y + FINGER_W)
-    for pair in range(rows // 2):
-        low, high = row_y[2 * pair], row_y[2 * pair + 1]
-        for gate in gates:
-            sheet.box("poly", gate - GATE_L / 2, low - 0.13, gate + GATE_L / 2, high + FINGER_W + 0.13)
-    sheet.box("nsdm", x0 - IMPLANT, y0 - IMPLANT, x0 + span + IMPLANT, top + IMPLANT)
-
-    # contacts and strips
-    for y in row_y:
-        for x in strips:
-            strip(sheet, x, y, y + FINGER_W)
-    buses = [gate_bar(sheet, gates, row_y[2 * pair] + FINGER_W) for pair in range(rows // 2)]
-
-    # met2 bands
-    inner_bands, outer_bands = [], []
-    for pair in range(rows // 2):
-        low, high = row_y[2 * pair], row_y[2 * pair + 1]
-        inner_bands.append((low + half + BAND_GAP / 2, high + half - BAND_GAP / 2))
-    outer_bands.append((y0, y0 + half - BAND_GAP / 2))
-    for pair in range(1, rows // 2):
-        outer_bands.append((row_y[2 * pair - 1] + half + BAND_GAP / 2, row_y[2 * pair] + half - BAND_GAP / 2))
-    outer_bands.append((row_y[-1] + half + BAND_GAP / 2, top))
-    for y in row_y:
-        for low, high in inner_bands:
-            for x in inner_strips:
-                if low < y + FINGER_W and high > y:
-                    strip_vias(sheet, x, y, y + FINGER_W, low, high)
-        for low, high in outer_bands:
-            for x in outer_strips:
-                if low < y + FINGER_W and high > y:
-                    strip_vias(sheet, x, y, y + FINGER_W, low, high)
-
-    return {"x0": x0, "x1": x0 + span, "y0": y0, "y1": top, "inner": inner_bands, "outer": outer_bands, "buses": buses}
-
-
-def resistor(sheet, x, y, length, vertical):
-    """Straight res_high_po from the middle of its first end at (x, y). Returns the met1 of both heads."""
-    total = length + 2 * RES_HEAD
-    half = RES_W / 2
-
-    def put(layer, s1, t1, s2, t2):
-        if vertical:
-            sheet.box(layer, x + t1, y + s1, x + t2, y + s2)
-        else:
-            sheet.box(layer, x + s1, y + t1, x + s2, y + t2)
-
-    put("poly", 0, -half, total, half)
-    put("polyres", RES_HEAD, -half, RES_HEAD + length, half)
-    put("npc", -0.095, -half - 0.095, total + 0.095, half + 0.095)
-    put("psdm", -0.11, -half - 0.11, total + 0.11, half + 0.11)
-    rpm = max(0.635, half + 0.2)
-    put("rpm", -0.2, -rpm, total + 0.2, rpm)
-    heads = []
-    for start in (0, total - RES_HEAD):
-        slot = (start + 0.08, start + RES_HEAD) if start == 0 else (start, start + RES_HEAD - 0.08)
-        put("licon", slot[0], -0.095, slot[1], 0.095)
-        put("li", slot[0] - 0.08, -half, slot[1] + 0.08, half)
-        put("met1", slot[0] - 0.05, -0.2, slot[1] + 0.05, 0.2)
-        cut_low, cut_high = slot[0] + 0.01, slot[1] - 0.01
-        if vertical:
-            sheet.mcons(x - CONTACT / 2, y + cut_low, x + CONTACT / 2, y + cut_high)
-            heads.append((x - 0.2, y + slot[0] - 0.05, x + 0.2, y + slot[1] + 0.05))
-        else:
-            sheet.mcons(x + cut_low, y - CONTACT / 2, x + cut_high, y + CONTACT / 2)
-            heads.append((x + slot[0] - 0.05, y - 0.2, x + slot[1] + 0.05, y + 0.2))
-    return heads
-
 
 def mirror(sheet, x0, y0):
     """MB and MDET as A B B A, strips IREF VSS IDET VSS IREF, with a dummy at each end.
@@ -268,14 +57,14 @@ def mirror(sheet, x0, y0):
     # B gates under a shared bar above
     for gate in b_gates:
         sheet.box("poly", gate - GATE_L / 2, y0 - 0.13, gate + GATE_L / 2, top + 0.11)
-    bus = gate_bar(sheet, b_gates, top)
+    bus = gate_bar(sheet, b_gates, top)[0]
 
     # strips, with IREF and the dummies tied to their gates in li
     for x in strips:
-        strip(sheet, x, y0, top)
+        strip(sheet, x, y0, top, STRIP_W)
     for x, _ in dummies:
-        strip(sheet, x, y0, top)
-        strip(sheet, x + STRIP_W + GATE_L, y0, top)
+        strip(sheet, x, y0, top, STRIP_W)
+        strip(sheet, x + STRIP_W + GATE_L, y0, top, STRIP_W)
         sheet.box("li", x + STRIP_W / 2 - 0.085, y0 - 0.36, x + dummy_span - STRIP_W / 2 + 0.085, y0 - 0.19)
         sheet.box("li", x + STRIP_W / 2 - 0.085, y0 - 0.36, x + STRIP_W / 2 + 0.085, y0)
         sheet.box("li", x + dummy_span - STRIP_W / 2 - 0.085, y0 - 0.36, x + dummy_span - STRIP_W / 2 + 0.085, y0)
@@ -290,21 +79,21 @@ def mirror(sheet, x0, y0):
              "IDET": (y0 + 2 * third + 0.3, top)}
     nets = ["IREF", "VSS", "IDET", "VSS", "IREF"]
     for x, net in zip(strips, nets):
-        strip_vias(sheet, x, y0, top, *bands[net])
+        strip_vias(sheet, x, y0, top, *bands[net], STRIP_W)
     for x, _ in dummies:
         for dummy_strip in (x, x + STRIP_W + GATE_L):
-            strip_vias(sheet, dummy_strip, y0, top, *bands["VSS"])
+            strip_vias(sheet, dummy_strip, y0, top, *bands["VSS"], STRIP_W)
 
     return {"x0": x0, "x1": right_x + dummy_span, "y0": y0, "y1": top, "bands": bands, "bus": bus, "strips": strips}
 
 
 def draw():
-    sheet = Sheet()
+    sheet = Sheet("lna_core")
     res_len = 2 * RES_HEAD
 
     # M1 in the substrate, sources on the inner bands
-    m1 = finger_rows(sheet, 0.0, 0.0, FINGERS_PER_ROW, ROWS, inner_source=True)
-    m1_ring = (m1["x0"] - DIFF_TO_TAP, m1["y0"] - DIFF_TO_TAP, m1["x1"] + DIFF_TO_TAP, m1["y1"] + DIFF_TO_TAP)
+    m1 = finger_pairs(sheet, 0.0, 0.0, FINGERS_PER_ROW, ROWS, FINGER_W, GATE_L, STRIP_W, inner_source=True)
+    m1_ring = (m1["x0"] - DIFF_TO_TAP, m1["y0"] - OUTER_CLEAR, m1["x1"] + DIFF_TO_TAP, m1["y1"] + OUTER_CLEAR)
     ring(sheet, *m1_ring, "p")
 
     # M2 tub, as small as the well rules allow
@@ -312,9 +101,9 @@ def draw():
     dnwell_low = nwell_low + NWELL_OUT
     pwell_low = dnwell_low + NWELL_IN
     b2_ring_low = pwell_low + PTAP_TO_NWELL + TAP_W
-    m2_y0 = b2_ring_low + DIFF_TO_TAP
-    m2 = finger_rows(sheet, 0.0, m2_y0, FINGERS_PER_ROW, ROWS, inner_source=False)
-    b2_ring = (m2["x0"] - DIFF_TO_TAP, m2["y0"] - DIFF_TO_TAP, m2["x1"] + DIFF_TO_TAP, m2["y1"] + DIFF_TO_TAP)
+    m2_y0 = b2_ring_low + OUTER_CLEAR
+    m2 = finger_pairs(sheet, 0.0, m2_y0, FINGERS_PER_ROW, ROWS, FINGER_W, GATE_L, STRIP_W, inner_source=False)
+    b2_ring = (m2["x0"] - DIFF_TO_TAP, m2["y0"] - OUTER_CLEAR, m2["x1"] + DIFF_TO_TAP, m2["y1"] + OUTER_CLEAR)
     ring(sheet, *b2_ring, "p")
     pwell = (b2_ring[0] - TAP_W - PTAP_TO_NWELL, b2_ring[1] - TAP_W - PTAP_TO_NWELL,
              b2_ring[2] + TAP_W + PTAP_TO_NWELL, b2_ring[3] + TAP_W + PTAP_TO_NWELL)

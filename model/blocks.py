@@ -387,13 +387,15 @@ rport rfout 0 50
 rbias rfg gbias 40k
 vgbias gbias 0 {op["v_rfg"]:.10g}
 cgate rfg 0 300f
-xlg rfg port coil l=9n q=30
+xlg rfg port coil l=8.4n q=30
 rsource port 0 50
 vten ten_drive 0 dc {vdd}
 vtenb tenb_drive 0 dc 0
 vselin selin_drive 0 pwl(0 {vdd} {half:.6e} {vdd} {half + 0.2e-9:.6e} 0)
 vselout selout_drive 0 pwl(0 0 {half + 0.3e-9:.6e} 0 {half + 0.5e-9:.6e} {vdd})
 .include {context.root / "spice/coil.spice"}
+* A step is a few mV on a node near 0.3 V, which the default vntol would bias.
+.options reltol=1e-4 vntol=1e-8
 .control
 save v(vdetp) v(vdetn) v(det) v(tone) v(rfout)
 tran {step:.6e} {2 * half:.6e} 0 {step:.6e}

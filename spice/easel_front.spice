@@ -6,8 +6,9 @@
 
 * source degeneration
 * sets Re(Zin) = gm Ls / Cin near 50 ohm; Cc and the wiring at RFG lower the
-* effective fT, so it is larger than M1 alone would need
-xls LS VSS coil l=0.6n q=10
+* effective fT, so it is larger than M1 alone would need. At 0.6 nH the input
+* read 31 ohm once the gate resistance was in; 0.7 nH gives S11 near -14 dB.
+xls LS VSS coil l=0.7n q=10
 
 * load tank
 * Ld resonates DRN at 2.44 GHz; Rt (about 150 ohm) in parallel sets the tank near
@@ -29,7 +30,7 @@ xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Magic does not extract it as a device, so it stands here with the drawn tub's
 * area and perimeter. The core's own extraction drops Magic's overlap capacitance
 * from B2 to VDD, so the junction is counted once.
-xdpw B2 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=177.06 perim=54.94
+xdpw B2 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=194.54 perim=56.98
 .ends core_passives
 
 .subckt easel_front VDD VSS RFIN RFOUT IREF TEST_TONE TEST_EN TEST_ENB SEL_IN SEL_OUT

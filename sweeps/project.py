@@ -58,6 +58,8 @@ def describe_netlists(settings, other_cells):
             words.append(f"{cell} extracted layout")
         else:
             words.append(f"{cell} configured netlist")
+    if set(library.get("cells", [])) <= set(other_cells):
+        return ", ".join(words)
     return ", ".join(words) + ", schematic for the rest"
 
 

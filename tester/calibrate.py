@@ -23,6 +23,8 @@ def netlists():
     drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
     if not drawn:
         return "schematic"
+    if set(config["library"]["cells"]) <= set(drawn):
+        return f"{', '.join(drawn)} extracted"
     return f"{', '.join(drawn)} extracted, the other blocks schematic"
 
 

@@ -158,6 +158,8 @@ def test_netlist_words():
             == "lna_core extracted layout (b/lna_core.spice), schematic for the rest")
     assert (describe_netlists(settings, ["sf_buffer"])
             == "sf_buffer configured netlist, schematic for the rest")
+    assert (describe_netlists(settings, ["sf_buffer", "lna_core"])
+            == "sf_buffer configured netlist, lna_core extracted layout (b/lna_core.spice)")
 
 
 # mismatch samples

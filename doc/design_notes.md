@@ -175,3 +175,96 @@ with 100 ms. At the pass limit the output step is only about 0.5 mV, so the read
 gives the tester-side fix, ten alternating pairs of 1 ms readings, which brings the gain noise at
 the limit to 0.083 dB (rf/repeatability.py on the same run). A larger pair would lower the flicker
 noise, but its input coupling capacitor would have to grow with it, and that was not simulated.
+
+## Gate resistance of M1 and M2
+
+As first drawn, each 4.2 um finger of M1 and M2 was contacted at one end, by one licon that
+served the two fingers of a poly line. The extraction is capacitance only, so no figure carried
+the gate resistance. `make extract` now adds a resistor in series with every finger's gate of
+RFG and VG2 (layout/gate_resistance.py). It reads the drawn fingers and the licons and mcons on
+their gate poly from the GDS and takes the slow corners' sheet values (poly 53.52 ohm a square,
+licon 213.88 ohm, mcon 18.61 ohm), because one netlist serves every corner. On the first drawing
+that gives 964.5 ohm a finger and 13.4 ohm for M1 (759 ohm and 10.5 ohm at typical values).
+
+The fix contacts every gate at both ends. Each row now has a contacted poly bar past its outer
+edge, and the bar between the two rows of a pair holds two rows of licons because it feeds two
+fingers a line. Each bar carries as many licons and mcons as fit along it (45 licons a row on a
+36-finger bar), so both ends of a finger see the same share. The poly part falls by a factor of
+4 and the contacts by about 2.5, to 218.4 ohm a finger and 3.03 ohm for M1 at the slow values.
+The outer bars move the tap rings 0.33 um further from the diffusion, so M2's p-well grew from
+177.06 to 194.54 um2 (perimeter 56.98 um), and the pw2dn diode follows it.
+
+| Core netlist (Ls 0.6 nH, Lg 9 nH) | M1 gate | NF tt (dB) | NF ss_hot (dB) | S21 tt (dB) | S11 tt (dB) |
+|---|---|---|---|---|---|
+| one end, no gate resistance | none | 1.32 | 1.70 | 17.65 | -11.3 |
+| one end, with gate resistance | 13.4 ohm | 2.08 | 2.53 | 16.95 | -14.9 |
+| both ends, no gate resistance | none | 1.36 | 1.76 | 17.41 | -10.0 |
+| both ends, with gate resistance | 3.03 ohm | 1.53 | 1.94 | 17.27 | -10.6 |
+
+These are `signoff sim signoff/easel_front.toml noise` and `sp` runs on scratch copies of the tree
+with the extracted core and the other blocks as schematics. The netlists without gate resistance
+drop only the p-well overlap, as `make extract` did before.
+
+## Input match below the band
+
+With the gate resistance in and both ends contacted, S11 at tt was least at 2.34 GHz, so its
+band's worst figure (-10.6 dB) sat at 2.48 GHz. The new gate bars add capacitance at RFG and
+moved the resonance down, and the input's real part read only 31 ohm at its minimum, because Ls
+was sized for a gate that had no resistance. A scratch sweep of the sp and noise benches at tt
+and ss_hot (same netlists as above) gave:
+
+| Ls (nH) | Lg (nH) | S11 least at, tt (GHz) | Worst S11 in band, tt (dB) | S21 tt (dB) | NF tt (dB) | NF ss_hot (dB) |
+|---|---|---|---|---|---|---|
+| 0.6 | 9.0 | 2.34 | -10.6 | 17.27 | 1.53 | 1.94 |
+| 0.6 | 8.4 | 2.43 | -12.2 | 17.38 | 1.52 | 1.92 |
+| 0.7 | 8.45 | 2.44 | -14.3 | 16.91 | 1.55 | 1.96 |
+| 0.8 | 8.5 | 2.45 | -16.5 | 16.47 | 1.59 | 2.01 |
+
+We took Ls of 0.7 nH and a gate coil of 8.4 nH. That buys about 2 dB of S11 margin for 0.5 dB of
+S21 and 0.04 dB of NF, and the S21 that goes also helps IIP3.
+
+## Follower sink at the slow and fast corners
+
+Drawn, the follower's sink carries 3.59 mA at ss_hot against 3.73 mA on the schematic, and
+4.88 mA against 4.66 mA at ff_cold, while tt agrees to five digits (follower bench). Magic writes
+every finger as a device of its own (nf=1), and the kit's corner shift of a 4.2 um finger is not
+the same for nf=1 as for one 72-finger instance. A scratch operating point of one finger at 0.75 V
+gate and 1 V drain read 22.8 uA at ss for nf=1 and 24.0 uA for nf=72, and 87.1 uA against
+84.1 uA at ff. The follower bench biases the sink from an nf=2 copy of the mirror diode, as the
+detector bench does, so its row is slightly pessimistic at the slow corners. In the whole circuit
+the diode and the sink are both extracted as single fingers and the ratio stays 36.
+
+## Extracted follower against the schematic
+
+The drawn follower's gain is 0.09 dB below the schematic's at tt and 0.16 dB at ss_hot (follower
+bench). Magic's netlist without the follower's gate resistors reads the same -4.30 dB at tt, so
+the loss is the wiring: 141 fF from the OUT plate to VSS and 86 fF from SRC to VSS.
+
+## Lone gate contacts of the detector selects
+
+The two selects of test_switch share one diffusion (TAP, DET, RFOUT), so each gate is contacted
+on its own. gate_bar gives a lone gate 0.33 um by 0.17 um of li, exactly li.6's least area, and
+both Magic and the KLayout deck flagged it. A first patch grew the li from the edge of the met1
+bus rather than from the li, which left a 0.03 um sliver and added li.1 and li.3 errors. The li of
+each lone contact is now 0.5 um wide. In the same block the nsdm of the switch row and of the
+selects stood 0.35 um apart at first, under nsdm.1 (0.38 um), and the gap is now 0.7 um.
+
+## Time step of the coupler bench
+
+The coupler bench first ran at 5 ps and read |V(RFG)| over 48 periods from 20 ns. Windows that
+started at other times read 50.06 to 51.10 mV at tt (schematic), in a pattern that repeated every
+100 ns, so the spread was the integration error of the gate coil at 82 points a period and not
+settling. At 1 ps two windows agree within 0.02 dB, so the bench runs at 1 ps and averages 96
+periods.
+
+## MIM plates counted twice by Magic
+
+Magic keeps the met3 under a capm as met3 and adds the met4 top plate's overlap and fringe to it,
+about 84 aF/um2, although the capm between them screens that field and the kit's MIM model
+already holds the whole capacitance. That puts 1.87 fF across the 40 fF coupler, 7.5 fF from TAP
+to TONE across the tap's upper units, about 10 fF of TAP's 17.6 fF to VSS, and about 0.84 pF
+across the follower's 20 pF Cout. The extracted coupler transfer reads 0.37 dB above the
+schematic at tt, and the tap 0.26 dB below it (coupler bench). We simulate Magic's netlist as it
+is. The calibration at tt takes the offset out, and because the extra capacitance does not follow
+the cap corner, the extracted test-gain spread over the corners is about 0.1 dB smaller than the
+schematic's.

@@ -9,10 +9,12 @@ each device, contact and wire is a rectangle in the script. `make layout` runs i
 
 ## Floorplan
 
-M1 is two rows of 36 fingers (4.2 um by 0.15 um) in the substrate, inside a VSS tap ring. The two
-rows share one contacted gate bar between them, and every row has sources at both ends, so each
-device has 38 source strips and 36 drain strips. M2 has the same finger pattern and sits directly
-above M1 in its own p-well over deep n-well.
+M1 is two rows of 36 fingers (4.2 um by 0.15 um) in the substrate, inside a VSS tap ring. Every
+gate is contacted at both ends of its finger. The two rows share a gate bar between them, which
+holds two rows of licons because it feeds two fingers a poly line, and each row has one more bar
+past its outer edge. Every row has sources at both ends, so each device has 38 source strips and
+36 drain strips. M2 has the same finger pattern and sits directly above M1 in its own p-well over
+deep n-well. The devices are drawn by `finger_pairs` in draw.py, which the follower uses too.
 
 The met2 over each device is split into bands. The band over the inner halves of both rows and the
 gate bar collects the sources of M1 (LS) and the drains of M2 (DRN), and both leave to the left.
@@ -50,17 +52,17 @@ Every port is a label on the metal named here, in the top cell.
 
 ## Tub
 
-The tub is as small as the well rules allow. The B2 ring is 0.27 um from the M2 diffusion and
-0.13 um from the n-well ring, and the n-well ring overlaps the deep n-well edge by 1.03 um inside
+The tub is as small as the well rules allow. The B2 ring is 0.27 um from the M2 diffusion at its
+sides and 0.6 um past the outer gate bars, 0.13 um from the n-well ring, and the n-well ring overlaps the deep n-well edge by 1.03 um inside
 and 0.4 um outside. Its ntap ring carries VDD.
 
 | Region | Size | Area | Perimeter |
 |---|---|---|---|
-| p-well inside the deep n-well | 17.14 um by 10.33 um | 177.06 um2 | 54.94 um |
-| deep n-well | 19.20 um by 12.39 um | 237.89 um2 | 63.18 um |
+| p-well inside the deep n-well | 17.14 um by 11.35 um | 194.54 um2 | 56.98 um |
 
-Magic carries the p-well over deep n-well overlap as a capacitance from B2 to VDD (about 24 fF in
-the extracted core), so a pw2dn diode on B2 at the level above must not count that area again.
+Magic carries the p-well over deep n-well overlap as a capacitance from B2 to VDD (23.3 fF of
+it in the extracted core), so a pw2dn diode on B2 at the level above must not count that area
+again.
 
 ## Checks
 
@@ -72,8 +74,24 @@ signoff run signoff/lna_core.toml
 
 `make extract` draws the core, has Magic extract it (`signoff extract` with the project's own
 netlist switched off, into build/extracted/magic/) and writes build/extracted/lna_core.own.spice
-without the p-well overlap. Both configurations simulate that netlist. Note that a plain
+through own_netlist.py. That netlist drops the p-well overlap and puts a resistor in series with
+the gate of every M1 and M2 finger. Both configurations simulate it. Note that a plain
 `signoff extract signoff/lna_core.toml lna_core` only copies the project's netlist.
+
+## Gate resistance
+
+Magic's resistance extraction does not see the poly along a gate finger, so gate_resistance.py
+works it out from the GDS. For each named gate net it finds the fingers (gate poly over
+diffusion), which of their ends have a licon within 0.6 um, and the licons and mcons on that gate
+poly. Each finger then gets its distributed poly, W / (12 L) squares with both ends contacted or
+W / (3 L) with one, plus its share of the contacts, which are taken in parallel for all fingers.
+The sheet values are the slow corners' (poly 53.52 ohm a square, licon 213.88 ohm, mcon
+18.61 ohm), because signoff reads only literal values and one netlist serves every corner.
+
+| Net | Fingers | Licons | Mcons | A finger | The gate |
+|---|---|---|---|---|---|
+| RFG (M1) | 72 | 180 | 168 | 218.4 ohm | 3.03 ohm |
+| VG2 (M2) | 72 | 180 | 168 | 218.4 ohm | 3.03 ohm |
 
 The fault `tests/faults/b2_link_on_vss_end.patch` draws the B2 link at Rb's VSS end, and LVS must
 report B2 shorted to VSS.
