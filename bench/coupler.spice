@@ -3,7 +3,7 @@
 .include ../spice/test_switch.spice
 .include board.spice
 
-.param tone_emf=0.3
+.param tone_emf=0.35
 
 vdd vdd 0 {vdd}
 

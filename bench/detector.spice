@@ -4,7 +4,7 @@
 .include ../spice/env_detector.spice
 .include board.spice
 
-.param tone_emf=0.3 out_emf=0.24 f0=2.44e9
+.param tone_emf=0.35 out_emf=0.24 f0=2.44e9
 
 vdd vdd 0 {vdd}
 xref iref vdd reference

@@ -19,7 +19,7 @@ vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 * 0 to 200 ns the detector reads the tone tap, 200 to 400 ns the output; the
 * tone is on from 100 to 300 ns. At 400 ns the part leaves test mode and at
 * 450 ns it enters it again, to show that RFG takes no step.
-.param test_mode=1 tone_emf=0.3
+.param test_mode=1 tone_emf=0.35
 venv env 0 pwl(0 0 100n 0 101n {tone_emf*test_mode} 300n {tone_emf*test_mode} 301n 0)
 xtone tone env tester_tone
 vten ten_drive 0 pwl(0 {test_mode*vdd} 400n {test_mode*vdd} 400.2n 0 450n 0 450.2n {test_mode*vdd})

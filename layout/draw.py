@@ -128,6 +128,20 @@ def strip_vias(sheet, x, y1, y2, band_low, band_high, width):
     sheet.vias(centre - VIA / 2, low, centre + VIA / 2, high)
 
 
+def via_stack(sheet, x, y, low="met1", high="met4"):
+    """One cut of each via from low to high metal, centred on (x, y), with pads that meet every enclosure."""
+    order = ["met1", "met2", "met3", "met4"]
+    cuts = {"met1": ("via1", VIA), "met2": ("via2", VIA2), "met3": ("via3", VIA3)}
+    pads = {"met1": 0.2, "met2": 0.2, "met3": 0.25, "met4": 0.25}
+    levels = order[order.index(low):order.index(high) + 1]
+    for metal in levels:
+        half = pads[metal]
+        sheet.box(metal, x - half, y - half, x + half, y + half)
+    for metal in levels[:-1]:
+        layer, size = cuts[metal]
+        sheet.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
 def row(sheet, x0, y0, fingers, width, length, strip_width, kind="n"):
     """One diffusion of vertical fingers with every strip contacted and the gates left open.
 
@@ -152,16 +166,16 @@ def bar_height(contact_rows=1):
     return CONTACT + (CONTACT + MCON_SPACE) * (contact_rows - 1)
 
 
-def bar_reach(contact_rows=1):
+def bar_reach(contact_rows=1, clearance=POLY_CONTACT_TO_DIFF):
     """How far a gate bar's poly, npc, li and met1 reach past the diffusion edge."""
-    return POLY_CONTACT_TO_DIFF + bar_height(contact_rows) + 0.1
+    return clearance + bar_height(contact_rows) + 0.1
 
 
-def gate_bar(sheet, gates, y, below=False, contact_rows=1):
+def gate_bar(sheet, gates, y, below=False, contact_rows=1, clearance=POLY_CONTACT_TO_DIFF):
     """Contacted poly bar beyond the diffusion edge y, joining the gates.
 
-    The bar holds as many licons and mcons as fit along it, in contact_rows rows. Returns its
-    met1 bus and the counts of licons and mcons."""
+    The bar holds as many licons and mcons as fit along it, in contact_rows rows, clearance past
+    the diffusion. Returns its met1 bus and the counts of licons and mcons."""
     first, last = gates[0], gates[-1]
     height = bar_height(contact_rows)
     sign = -1 if below else 1
@@ -169,9 +183,10 @@ def gate_bar(sheet, gates, y, below=False, contact_rows=1):
     def put(layer, x1, near, x2, far):
         sheet.box(layer, x1, y + sign * near, x2, y + sign * far)
 
-    # Poly contacts sit 0.19 off the diffusion (licon.14) with 0.08 of poly around them (licon.8a).
-    contact_near, contact_far = POLY_CONTACT_TO_DIFF, POLY_CONTACT_TO_DIFF + height
-    put("poly", first - 0.135, contact_near - 0.08, last + 0.135, contact_far + 0.08)
+    # Poly contacts sit 0.19 off n-diffusion (licon.14), and Magic wants 0.235 off p-diffusion
+    # (licon.9 with psdm.5a). The poly keeps 0.08 round them (licon.8a) and meets the gates.
+    contact_near, contact_far = clearance, clearance + height
+    put("poly", first - 0.135, min(contact_near - 0.08, GATE_EXTENSION - 0.02), last + 0.135, contact_far + 0.08)
     put("npc", first - 0.185, contact_near - 0.1, last + 0.185, contact_far + 0.1)
     put("li", first - 0.165, contact_near, last + 0.165, contact_far)
     low, high = sorted((y + sign * contact_near, y + sign * contact_far))

@@ -2,8 +2,8 @@
 
 import os
 
-from layout.draw import (CAPM_ENCLOSURE, CONTACT, DIFF_TO_TAP, IMPLANT, LICON_SPACE, OUTER_CLEAR,
-                         POLY_CONTACT_TO_DIFF, RES_HEAD, TAP_W, Sheet, mim, resistor, ring, row, strip_vias)
+from layout.draw import (CAPM_ENCLOSURE, CONTACT, DIFF_TO_TAP, IMPLANT, OUTER_CLEAR, POLY_CONTACT_TO_DIFF,
+                         RES_HEAD, TAP_W, Sheet, gate_bar, mim, resistor, ring, row, strip_vias)
 
 # sizes
 STRIP_W = 0.28
@@ -75,28 +75,6 @@ def centre(x):
 
 # devices
 
-def gate_bar(sheet, gates, y, below=False, near=POLY_CONTACT_TO_DIFF):
-    """Contacted poly bar beyond the diffusion edge y, as draw.gate_bar with the contact distance free.
-
-    Returns the met1 bus."""
-    first, last = gates[0], gates[-1]
-    sign = -1 if below else 1
-    far = near + CONTACT
-
-    def put(layer, x1, low, x2, high):
-        sheet.box(layer, x1, y + sign * low, x2, y + sign * high)
-
-    put("poly", first - 0.135, min(near - 0.08, 0.11), last + 0.135, far + 0.08)
-    put("npc", first - 0.185, near - 0.1, last + 0.185, far + 0.1)
-    put("li", first - 0.165, near, last + 0.165, far)
-    low, high = sorted((y + sign * near, y + sign * far))
-    sheet.cuts("licon", first - 0.085, low, last + 0.085, high, CONTACT, LICON_SPACE)
-    sheet.mcons(first - 0.085, low, last + 0.085, high)
-    bus = (first - 0.145, low - 0.03, last + 0.145, high + 0.03)
-    sheet.box("met1", *bus)
-    return bus
-
-
 def tie_down(sheet, x, y_edge, depth):
     """li from a strip or a contacted gate straight down into a tap ring depth below."""
     sheet.box("li", x - 0.085, y_edge - depth, x + 0.085, y_edge)
@@ -134,7 +112,7 @@ def dummy(sheet, x, y0, width, length, kind, below):
 def enable(sheet, x0, y0):
     """xenable, strips IDET PGATE IDET, TEST_EN on a bar above."""
     drawn = row(sheet, x0, y0, 2, ENABLE_W, ENABLE_L, STRIP_W)
-    bus = gate_bar(sheet, drawn["gates"], y0 + ENABLE_W)
+    bus = gate_bar(sheet, drawn["gates"], y0 + ENABLE_W)[0]
     low, high = (y0, y0 + 1.85), (y0 + 2.15, y0 + ENABLE_W)
     strips = drawn["strips"]
     for strip_x in (strips[0], strips[2]):
@@ -152,7 +130,7 @@ def mirror(sheet, x0, y0):
 
     # pullup, bottom-aligned, drain on the left strip
     pull = row(sheet, x0, y0, 1, PULLUP_W, PULLUP_L, STRIP_W, kind="p")
-    pull_bus = gate_bar(sheet, pull["gates"], y0 + PULLUP_W, near=P_CONTACT_TO_DIFF)
+    pull_bus = gate_bar(sheet, pull["gates"], y0 + PULLUP_W, clearance=P_CONTACT_TO_DIFF)[0]
     tie_down(sheet, centre(pull["strips"][1]), y0, OUTER_CLEAR)
     drain_x = centre(pull["strips"][0])
     strip_vias(sheet, pull["strips"][0], y0, y0 + PULLUP_W, y0, y0 + PULLUP_W, STRIP_W)
@@ -163,7 +141,7 @@ def mirror(sheet, x0, y0):
     units = row(sheet, array_x, y0, len(MIRROR_ORDER), MIRROR_W, MIRROR_L, STRIP_W, kind="p")
     right = dummy(sheet, units["box"][2] + DIFF_TO_TAP, y0, MIRROR_W, MIRROR_L, "p", below=True)
     sheet.box("psdm", pull["box"][0] - IMPLANT, y0 - IMPLANT, right["box"][2] + IMPLANT, top + IMPLANT)
-    bus = gate_bar(sheet, units["gates"], top, near=P_CONTACT_TO_DIFF)
+    bus = gate_bar(sheet, units["gates"], top, clearance=P_CONTACT_TO_DIFF)[0]
 
     # drains: PGATE up into the gate bus, NGATE and BIAS on met2 bands
     bands = {"BIAS": (y0, y0 + 1.85), "NGATE": (y0 + 2.15, top)}
@@ -197,7 +175,7 @@ def tails(sheet, x0, y0):
     fingers = 2 * len(TAIL_DRAINS) + 2
     drawn = row(sheet, x0, y0, fingers, TAIL_W, TAIL_L, STRIP_W)
     gates, strips = drawn["gates"], drawn["strips"]
-    bus = gate_bar(sheet, gates[1:-1], top)
+    bus = gate_bar(sheet, gates[1:-1], top)[0]
     for gate in (gates[0], gates[-1]):
         dummy_head(sheet, gate, y0, TAIL_L, below=True)
 
@@ -263,7 +241,7 @@ def quad(sheet, x0, y0):
     contacts = (("GATE1", upper["gates"][0], top, False), ("BIAS_UP", upper["gates"][1], top, False),
                 ("GATE2", lower["gates"][0], y0, True), ("BIAS_DOWN", lower["gates"][1], y0, True))
     for name, gate, edge, below in contacts:
-        heads[name] = gate_bar(sheet, [gate], edge, below=below)
+        heads[name] = gate_bar(sheet, [gate], edge, below=below)[0]
 
     inner = (x0 - DIFF_TO_TAP, y0 - OUTER_CLEAR, right_x + dummy_span + DIFF_TO_TAP, top + OUTER_CLEAR)
     ring(sheet, *inner, "p")
@@ -273,7 +251,7 @@ def quad(sheet, x0, y0):
 def bias_diode(sheet, x0, y0):
     """xbdiode in its own ring, drain on the left strip joined to the gate contact below."""
     diode = row(sheet, x0, y0, 1, PAIR_W, PAIR_L, STRIP_W)
-    bus = gate_bar(sheet, diode["gates"], y0, below=True)
+    bus = gate_bar(sheet, diode["gates"], y0, below=True)[0]
     drain = centre(diode["strips"][0])
     sheet.box("met1", drain - 0.13, bus[1], drain + 0.13, y0)
     sheet.box("met1", drain - 0.13, bus[1], bus[2], bus[3])

@@ -3,7 +3,8 @@
 import os
 
 from layout.draw import (CAPM_ENCLOSURE, CONTACT, DIFF_TO_TAP, MET3_TO_PLATE, OUTER_CLEAR, TAP_W, VIA, VIA2,
-                         VIA3, VIA3_SPACE, VIA_END, Sheet, gate_bar, mim, resistor, ring, row, strip_vias)
+                         VIA3, VIA3_SPACE, VIA_END, Sheet, gate_bar, mim, resistor, ring, row, strip_vias,
+                         via_stack)
 
 # sizes
 UNIT = 4.85             # tap unit, 50 fF
@@ -30,20 +31,6 @@ ARRAY = ["DDDDD",
 TIE_REACH = 0.55        # dummy plates past the capm edge, for the via3s that tie them
 BRIDGE = 1.0            # met3 between plates of one net, and the met4 straps
 BAND_SPLIT = 2.35       # lower met2 band of the switch row, from the diffusion edge
-
-
-def stack(sheet, x, y, low="met1", high="met4"):
-    """One cut of each via from low to high metal, centred on (x, y), with pads that meet every enclosure."""
-    order = ["met1", "met2", "met3", "met4"]
-    cuts = {"met1": ("via1", VIA), "met2": ("via2", VIA2), "met3": ("via3", VIA3)}
-    pads = {"met1": 0.2, "met2": 0.2, "met3": 0.25, "met4": 0.25}
-    levels = order[order.index(low):order.index(high) + 1]
-    for metal in levels:
-        half = pads[metal]
-        sheet.box(metal, x - half, y - half, x + half, y + half)
-    for metal in levels[:-1]:
-        layer, size = cuts[metal]
-        sheet.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def dummy_tie(sheet, capm, side):
@@ -223,8 +210,8 @@ def draw():
     sheet.box("met4", exit_x, exit_y - 0.3, tap_strip + 0.25, exit_y + 0.3)
     head_y = (bar_tap[0][1] + bar_tap[0][3]) / 2
     sheet.box("met4", res_x1 - 0.3, head_y, res_x1 + 0.3, exit_y)
-    stack(sheet, res_x1, head_y)
-    stack(sheet, tap_strip, exit_y, low="met2")
+    via_stack(sheet, res_x1, head_y)
+    via_stack(sheet, tap_strip, exit_y, low="met2")
     sheet.box("via1", tap_strip - VIA / 2, exit_y - VIA / 2, tap_strip + VIA / 2, exit_y + VIA / 2)
 
     # VSS: the array's corner dummy, the bar's VSS end and the ring, along the bottom

@@ -167,8 +167,8 @@ def test_replace_line_needs_exactly_one_match():
 def test_testmode_deck_sets_the_tone(tmp_path):
     text = records.testmode_deck(context(tmp_path), 0.45)
     assert ".param test_mode=1 tone_emf=0.45\n" in text
-    assert "tone_emf=0.3" not in text
-    assert records.bench_tone_emf() == 0.3
+    assert "tone_emf=0.35" not in text
+    assert records.bench_tone_emf() == 0.35
 
 
 def test_two_tone_deck_sets_both_tones(tmp_path):

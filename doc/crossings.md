@@ -13,7 +13,7 @@ The locked corners pair slow transistors with high resistance and capacitance, a
 
 The record was made with `signoff sim build/crossings/easel_front_crossings.toml BENCH --corner CROSSING --samples 0`, one call for each bench and crossing. build/crossings/easel_front_crossings.toml is signoff/easel_front.toml with these four corners added, and it is written again on every run. Mismatch rows are left out. The verdicts are those that signoff printed. Note that signoff sim judges every row of a bench at the corner it is given, so a row that binds at tt alone still shows a verdict here, and that verdict gates nothing.
 
-The runs were made from commit f7df06f, with no change to bench, spice, rf, signoff/*.toml, tester, layout.
+The sources changed while the runs were made: they started from commit 7a4edc5, with no change to bench, spice, rf, signoff/*.toml, tester, layout, and ended at commit 7a4edc5 with these files changed or added: layout/README.md, layout/draw.py, layout/env_detector.py, layout/test_switch.py. Such a record must be made again.
 
 Benches left out: twin (it serves stretch rows only), iip3 (it serves stretch rows only).
 
@@ -21,18 +21,19 @@ Benches left out: twin (it serves stretch rows only), iip3 (it serves stretch ro
 
 | Row | Bench | Limit | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low |
 |---|---|---|---|---|---|---|
-| s21 | sp | at least 10 dB | 16.7514 dB, met | 17.4846 dB, met | 20.2628 dB, met | 16.096 dB, met |
-| s11 | sp | at most -6 dB | -13.0371 dB, met | -9.2371 dB, met | -11.9134 dB, met | -12.3645 dB, met |
-| mu | sp | at least 1 | 1.1549, met | 1.2366, met | 1.1599, met | 1.1851, met |
-| nf | noise | at most 4.5 dB | 1.1047 dB, met | 1.5846 dB, met | 0.8135 dB, met | 1.8057 dB, met |
-| power (binds at tt only) | power | at most 15 mW | 10.8714 mW, met | 12.227 mW, met | 14.4705 mW, met | 11.7172 mW, met |
-| function_tt (binds at tt only) | func | at least 10 dB | 16.7477 dB, met | 17.4792 dB, met | 20.2541 dB, met | 16.0912 dB, met |
-| function | func | at least 10 dB | 16.7477 dB, met | 17.4792 dB, met | 20.2541 dB, met | 16.0912 dB, met |
-| stable | func | at most 0.001 V | 1.92246e-06 V, met | 8.43769e-07 V, met | 1.01442e-06 V, met | 1.78285e-06 V, met |
-| test_gain | testmode | at least -2, at most 2 dB | -1.2422 dB, met | 1.1201 dB, met | 1.1455 dB, met | -1.3142 dB, met |
-| mu_testmode | sp_testmode | at least 1 | 1.1555, met | 1.2369, met | 1.1603, met | 1.1856, met |
-| square_law_in | detector | at least 5.82, at most 6.22 dB | 6.03687 dB, met | 5.98687 dB, met | 5.99665 dB, met | 6.06584 dB, met |
-| square_law_out | detector | at least 5.82, at most 6.22 dB | 6.02702 dB, met | 6.01584 dB, met | 6.0227 dB, met | 6.08083 dB, met |
+| s21 | sp | at least 10 dB | 16.042 dB, met | 17.0453 dB, met | 19.7137 dB, met | 15.4129 dB, met |
+| s11 | sp | at most -6 dB | -16.2831 dB, met | -11.4004 dB, met | -14.6078 dB, met | -14.9167 dB, met |
+| mu | sp | at least 1 | 1.1705, met | 1.241, met | 1.1618, met | 1.2029, met |
+| nf | noise | at most 4.5 dB | 1.3139 dB, met | 1.8435 dB, met | 0.9774 dB, met | 2.1088 dB, met |
+| power (binds at tt only) | power | at most 15 mW | 10.5581 mW, met | 12.448 mW, met | 14.82 mW, met | 11.4468 mW, met |
+| function_tt (binds at tt only) | func | at least 10 dB | 16.0377 dB, met | 17.0407 dB, met | 19.7061 dB, met | 15.4107 dB, met |
+| function | func | at least 10 dB | 16.0377 dB, met | 17.0407 dB, met | 19.7061 dB, met | 15.4107 dB, met |
+| stable | func | at most 0.001 V | 1.9533e-06 V, met | 8.38178e-07 V, met | 1.02218e-06 V, met | 1.80176e-06 V, met |
+| test_gain | testmode | at least -2, at most 2 dB | -1.1496 dB, met | 1.0297 dB, met | 1.1315 dB, met | not measured |
+| mu_testmode | sp_testmode | at least 1 | 1.171, met | 1.2412, met | 1.1621, met | 1.2033, met |
+| square_law_in | detector | at least 5.82, at most 6.22 dB | 6.0436 dB, met | 6.06218 dB, met | 6.05898 dB, met | 6.05649 dB, met |
+| square_law_out | detector | at least 5.82, at most 6.22 dB | 6.04422 dB, met | 6.06454 dB, met | 6.05686 dB, met | 6.06109 dB, met |
+| model_s21 | model | at least -0.5, at most 0.5 dB | -0.0694 dB, met | -0.1933 dB, met | -0.1543 dB, met | -0.0925 dB, met |
 
 ## Figures
 
@@ -42,114 +43,160 @@ Every figure that each bench printed, as signoff printed it, in the bench's unit
 
 | Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low |
 |---|---|---|---|---|
-| s21_db | 16.751 | 17.485 | 20.263 | 16.096 |
-| s11_db | -13.037 | -9.2371 | -11.913 | -12.364 |
-| mu_min | 1.1549 | 1.2366 | 1.1599 | 1.1851 |
+| s21_db | 16.042 | 17.045 | 19.714 | 15.413 |
+| s11_db | -16.283 | -11.4 | -14.608 | -14.917 |
+| mu_min | 1.1705 | 1.241 | 1.1618 | 1.2029 |
 | mu_min_ghz | 0.1 | 0.1 | 0.1 | 0.1 |
 
 ### noise
 
 | Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low |
 |---|---|---|---|---|
-| nf_db | 1.1047 | 1.5846 | 0.8135 | 1.8057 |
+| nf_db | 1.3139 | 1.8435 | 0.9774 | 2.1088 |
 
 ### power
 
 | Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low |
 |---|---|---|---|---|
-| supply_a | -0.0063576 | -0.0071503 | -0.0076563 | -0.0068522 |
+| supply_a | -0.0061743 | -0.0072795 | -0.0078413 | -0.006694 |
 | rfg_start | 0.8395 | 0.7087 | 0.74384 | 0.78933 |
 | rfg_end | 0.8395 | 0.7087 | 0.74384 | 0.78933 |
 | vg2_start | 1.281 | 1.283 | 1.417 | 1.282 |
 | vg2_end | 1.281 | 1.283 | 1.417 | 1.282 |
-| power_mw | 10.871 | 12.227 | 14.47 | 11.717 |
+| power_mw | 10.558 | 12.448 | 14.82 | 11.447 |
 | rfg_v | 0.8395 | 0.7087 | 0.74384 | 0.78933 |
 | vg2_v | 1.281 | 1.283 | 1.4169 | 1.282 |
 | rfg_drift_mv | 0 | 0 | 0 | 0 |
-| vg2_drift_mv | 0 | 0 | 0 | 0 |
+| vg2_drift_mv | 0.001 | 0 | 0 | 0 |
 
 ### func
 
 | Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low |
 |---|---|---|---|---|
-| idle_max | 2.0613e-06 | 1.0867e-06 | 1.2706e-06 | 1.9337e-06 |
-| idle_min | 1.388e-07 | 2.4293e-07 | 2.5616e-07 | 1.5083e-07 |
-| out_max | 0.021921 | 0.023984 | 0.033062 | 0.020324 |
-| out_min | -0.021574 | -0.023333 | -0.032065 | -0.020005 |
+| idle_max | 2.1039e-06 | 1.0911e-06 | 1.2913e-06 | 1.9648e-06 |
+| idle_min | 1.506e-07 | 2.5295e-07 | 2.691e-07 | 1.6301e-07 |
+| out_max | 0.020224 | 0.022776 | 0.030984 | 0.018812 |
+| out_min | -0.019858 | -0.022212 | -0.030162 | -0.018478 |
 | rfg_start | 0.8395 | 0.7087 | 0.74384 | 0.78933 |
-| rfg_end | 0.83951 | 0.70869 | 0.74385 | 0.78933 |
+| rfg_end | 0.83951 | 0.7087 | 0.74386 | 0.78934 |
 | vg2_start | 1.281 | 1.283 | 1.417 | 1.282 |
 | vg2_end | 1.2811 | 1.283 | 1.417 | 1.2821 |
-| idle_vpp_v | 1.9225e-06 | 8.4377e-07 | 1.0144e-06 | 1.7829e-06 |
-| gain_db | 16.748 | 17.479 | 20.254 | 16.091 |
-| rfg_v | 0.83951 | 0.70869 | 0.74386 | 0.78933 |
+| idle_vpp_v | 1.9533e-06 | 8.3818e-07 | 1.0222e-06 | 1.8018e-06 |
+| gain_db | 16.038 | 17.041 | 19.706 | 15.411 |
+| rfg_v | 0.83951 | 0.7087 | 0.74386 | 0.78934 |
 | vg2_v | 1.2811 | 1.283 | 1.417 | 1.2821 |
-| rfg_drift_mv | 0.009 | -0.003 | 0.0147 | 0.0026 |
-| vg2_drift_mv | 0.049 | 0.028 | 0.052 | 0.037 |
+| rfg_drift_mv | 0.0093 | 0.0018 | 0.0151 | 0.0075 |
+| vg2_drift_mv | 0.043 | 0.029 | 0.047 | 0.041 |
 
 ### testmode
 
 | Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low |
 |---|---|---|---|---|
-| d_in_off | 2.018e-12 | -2.0027e-13 | -2.7631e-13 | -6.3653e-12 |
-| d_in_on | 0.0059292 | 0.0043845 | 0.0063977 | 0.0036967 |
-| d_out_on | 0.0023529 | 0.0035801 | 0.0099374 | 0.0012409 |
-| d_out_off | 4.5093e-07 | 3.1989e-05 | 6.3998e-05 | 4.0246e-07 |
-| out_peak | 0.075404 | 0.11266 | 0.1577 | 0.069206 |
-| rfg_start | 0.8395 | 0.7087 | 0.74384 | 0.78933 |
-| rfg_exit | 0.83951 | 0.70871 | 0.74386 | 0.78931 |
-| rfg_entry | 0.83953 | 0.70873 | 0.74388 | 0.78934 |
-| rfout_peak_v | 0.075404 | 0.11266 | 0.1577 | 0.069206 |
-| rfg_exit_mv | 0.0095 | 0.0155 | 0.0195 | -0.0185 |
-| rfg_entry_mv | 0.0311 | 0.0385 | 0.0424 | 0.0125 |
-| d_in_mv | 5.9292 | 4.3845 | 6.3978 | 3.6967 |
-| d_out_mv | 2.3525 | 3.5481 | 9.8734 | 1.2405 |
-| gain_test_db | 15.509 | 18.605 | 21.408 | 14.782 |
-| s21_db | 16.751 | 17.485 | 20.263 | 16.096 |
-| gain_err_db | -1.2422 | 1.1201 | 1.1455 | -1.3142 |
+| d_in_off | -2.2674e-11 | 5.7475e-14 | -1.6255e-13 | run failed |
+| d_in_on | 0.0048079 | 0.003649 | 0.0053844 | run failed |
+| d_out_on | 0.001662 | 0.0026534 | 0.0073867 | run failed |
+| d_out_off | 5.4994e-07 | 2.954e-05 | 5.9502e-05 | run failed |
+| out_peak | 0.068404 | 0.10285 | 0.14267 | run failed |
+| rfg_start | 0.8395 | 0.7087 | 0.74384 | run failed |
+| rfg_exit | 0.83948 | 0.70867 | 0.74381 | run failed |
+| rfg_entry | 0.8395 | 0.70869 | 0.74384 | run failed |
+| rfout_peak_v | 0.068404 | 0.10285 | 0.14267 | run failed |
+| rfg_exit_mv | -0.0218 | -0.0269 | -0.0268 | run failed |
+| rfg_entry_mv | 0.0009 | -0.0034 | -0.0031 | run failed |
+| d_in_mv | 4.8079 | 3.649 | 5.3844 | run failed |
+| d_out_mv | 1.6614 | 2.6239 | 7.3272 | run failed |
+| gain_test_db | 14.892 | 18.075 | 20.845 | run failed |
+| s21_db | 16.042 | 17.045 | 19.714 | run failed |
+| gain_err_db | -1.1496 | 1.0297 | 1.1315 | run failed |
 
 ### sp_testmode
 
 | Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low |
 |---|---|---|---|---|
-| s21_db | 16.696 | 17.377 | 20.184 | 16.028 |
-| s11_db | -13.222 | -9.5903 | -12.193 | -12.608 |
-| mu_min | 1.1555 | 1.2369 | 1.1603 | 1.1856 |
+| s21_db | 15.984 | 16.939 | 19.635 | 15.342 |
+| s11_db | -16.642 | -11.846 | -15.083 | -15.302 |
+| mu_min | 1.171 | 1.2412 | 1.1621 | 1.2033 |
 | mu_min_ghz | 0.1 | 0.1 | 0.1 | 0.1 |
 
 ### detector
 
 | Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low |
 |---|---|---|---|---|
-| pair_current_ua | 42.576 | 55.39 | 52.559 | 52.092 |
-| replica_current_ua | 42.576 | 55.39 | 52.559 | 52.092 |
-| pair_sat_margin_mv | 1369.1 | 1121.8 | 1401.7 | 1237.5 |
-| tail_sat_margin_mv | 106.79 | 216.18 | 240.52 | 99.456 |
-| in_off | 3.4667e-14 | 3.9199e-13 | -4.5257e-15 | 1.9352e-13 |
-| in_full | 0.0063441 | 0.0046499 | 0.0067202 | 0.004005 |
-| in_half | 0.0015801 | 0.0011715 | 0.0016893 | 0.00099088 |
-| out_off | 1.0624e-07 | 6.6664e-06 | 6.4433e-06 | 1.3376e-07 |
-| out_full | 0.0064761 | 0.0046973 | 0.0067801 | 0.0041006 |
-| out_half | 0.0016167 | 0.0011806 | 0.001699 | 0.0010111 |
-| rfout_peak | 0.11993 | 0.11993 | 0.11995 | 0.11991 |
-| rfout_peak_v | 0.11993 | 0.11993 | 0.11995 | 0.11991 |
-| step_in_mv | 6.3441 | 4.6499 | 6.7202 | 4.005 |
-| step_out_mv | 6.476 | 4.6907 | 6.7737 | 4.1005 |
-| law_in_db | 6.0369 | 5.9869 | 5.9966 | 6.0658 |
-| law_out_db | 6.027 | 6.0158 | 6.0227 | 6.0808 |
+| idet_ua | 78.799 | 95.721 | 92.265 | 92.942 |
+| legs_ua | 153.45 | 195.15 | 186.23 | 186.15 |
+| pair_headroom_mv | 613.86 | 468.28 | 650.24 | 570.88 |
+| tail_vds_mv | 219.56 | 391.99 | 359.53 | 276.44 |
+| tail_vgs_mv | 775.12 | 711.36 | 753.25 | 744 |
+| in_off | 5.3197e-14 | 3.9351e-13 | -1.3323e-13 | -1.4348e-13 |
+| in_full | 0.0051149 | 0.0038702 | 0.0056418 | 0.0031954 |
+| in_half | 0.001272 | 0.00095832 | 0.001398 | 0.00079228 |
+| out_off | 1.4018e-12 | 1.5494e-08 | 9.7409e-09 | 3.0357e-12 |
+| out_full | 0.005596 | 0.0041614 | 0.0060057 | 0.003518 |
+| out_half | 0.0013914 | 0.0010299 | 0.001489 | 0.00087135 |
+| rfout_peak | 0.11989 | 0.11988 | 0.11992 | 0.11985 |
+| rfout_peak_v | 0.11989 | 0.11988 | 0.11992 | 0.11985 |
+| step_in_mv | 5.1149 | 3.8702 | 5.6418 | 3.1954 |
+| step_out_mv | 5.596 | 4.1614 | 6.0057 | 3.518 |
+| law_in_db | 6.0436 | 6.0622 | 6.059 | 6.0565 |
+| law_out_db | 6.0442 | 6.0645 | 6.0569 | 6.0611 |
+
+### detector_noise
+
+| Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low |
+|---|---|---|---|---|
+| in_vdetp_v | 0.21937 | 0.39243 | 0.35998 | 0.27627 |
+| in_offset_uv | -6.9389e-09 | 4.2411e-08 | -2.0817e-08 | -1.3545e-08 |
+| in_sel_in_v | 1.71 | 1.71 | 1.89 | 1.71 |
+| in_sel_out_v | 0 | 0 | 0 | 0 |
+| iref_v | 0.8395 | 0.7087 | 0.74384 | 0.78933 |
+| test_supply_ma | 6.4063 | 7.5708 | 8.1202 | 6.9729 |
+| in_total_uv | 144.18 | 180.64 | 152.92 | 170.7 |
+| out_vdetp_v | 0.21937 | 0.39243 | 0.35998 | 0.27627 |
+| out_offset_uv | -6.9389e-09 | 4.2411e-08 | -2.0817e-08 | -1.3545e-08 |
+| out_sel_in_v | 0 | 0 | 0 | 0 |
+| out_sel_out_v | 1.71 | 1.71 | 1.89 | 1.71 |
+| out_total_uv | 144.19 | 180.64 | 152.91 | 170.72 |
+| in_nv_1hz | 11720 | 12989 | 12138 | 12665 |
+| in_nv_100khz | 98.766 | 114.68 | 103.92 | 109.26 |
+| step_noise_in_uv | 24.691 | 27.366 | 25.572 | 26.682 |
+| out_nv_1hz | 11720 | 12989 | 12138 | 12665 |
+| out_nv_100khz | 98.766 | 114.68 | 103.92 | 109.26 |
+| step_noise_out_uv | 24.691 | 27.366 | 25.572 | 26.682 |
+| step_noise_worst_uv | 24.691 | 27.366 | 25.572 | 26.682 |
+
+### model
+
+| Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low |
+|---|---|---|---|---|
+| s21_err_db | -0.0694 | -0.1933 | -0.1543 | -0.0925 |
+| model_s21_db | 15.973 | 16.852 | 19.559 | 15.32 |
+| s21_db | 16.042 | 17.045 | 19.714 | 15.413 |
+| model_s11_db | -18.315 | -12.71 | -16.679 | -16.742 |
+| s11_db | -16.283 | -11.4 | -14.608 | -14.917 |
+| model_nf_db | 1.2277 | 1.7985 | 0.9673 | 1.965 |
+| nf_db | 1.3139 | 1.8435 | 0.9774 | 2.1088 |
+| core_nf_db | 1.2321 | 1.7643 | 0.9776 | 1.9645 |
+| gm_ms | 40.019 | 33.992 | 45.807 | 36.126 |
+| core_k3 | -4.8314 | -0.9818 | -3.2384 | -3.1341 |
+| core_k3_quadrature | -4.529 | -3.9085 | -5.8821 | -3.3943 |
+| follower_k3 | -1.2305 | -0.8218 | -0.7674 | -1.1317 |
+| follower_k3_quadrature | 0.2177 | 0.1192 | 0.0139 | 0.2496 |
+| detector_fit_err_db | 0.0729 | 0.0274 | 0.0203 | 0.0115 |
 
 ## Runs
 
 | Bench | Crossings | Netlists | Failed at |
 |---|---|---|---|
-| sp | every crossing | lna_core extracted layout (build/extracted/lna_core.own.spice), schematic for the rest | none |
-| noise | every crossing | lna_core extracted layout (build/extracted/lna_core.own.spice), schematic for the rest | none |
-| power | every crossing | lna_core extracted layout (build/extracted/lna_core.own.spice), schematic for the rest | none |
-| func | every crossing | lna_core extracted layout (build/extracted/lna_core.own.spice), schematic for the rest | none |
-| testmode | every crossing | lna_core extracted layout (build/extracted/lna_core.own.spice), schematic for the rest | none |
-| sp_testmode | every crossing | lna_core extracted layout (build/extracted/lna_core.own.spice), schematic for the rest | none |
-| detector | every crossing | schematic | none |
+| sp | every crossing | env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
+| noise | every crossing | env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
+| power | every crossing | env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
+| func | every crossing | env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
+| testmode | every crossing | env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | ss_hot_passives_low |
+| sp_testmode | every crossing | env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
+| detector | every crossing | env_detector extracted layout, test_switch extracted layout, schematic for the rest | none |
+| detector_noise | every crossing | env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
+| model | every crossing | env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
 
 ## Misses and failed runs
 
-Every run gave its figures and no row was missed.
+- The testmode run at ss_hot_passives_low failed. signoff printed: `the post of bench testmode exited with 2: rf.testmode: error: detector output step is 0.8631 mV, under 1 mV; see build/crossings/runs/testmode/ss_hot_passives_low/spec/testmode/ss_hot_passives_low/post.log`

@@ -268,3 +268,54 @@ schematic at tt, and the tap 0.26 dB below it (coupler bench). We simulate Magic
 is. The calibration at tt takes the offset out, and because the extra capacitance does not follow
 the cap corner, the extracted test-gain spread over the corners is about 0.1 dB smaller than the
 schematic's.
+
+## pfet gate contacts of the detector
+
+The first drawing of env_detector had 67 Magic errors "poly contact spacing to P-diffusion
+< 0.235um (licon.9 + psdm.5a)". The gate bars put the poly contact 0.19 um from the diffusion,
+which is the n-side figure. draw.gate_bar now takes the clearance, and the pfet bars use 0.235 um.
+A first version of the wider bar left 0.025 um of poly between the bar and the gates, which
+showed as poly.2 errors and open gates in LVS, so the bar's poly now starts inside the gates'
+extension.
+
+## Detector input wiring
+
+The first floorplan of env_detector had the quad in the middle and the input coupler and its dummy
+in the MIM row. GATE1 then ran about 75 um and picked up 12.5 fF, 3.8 fF of it to GATE2, and the
+extracted step at tt was 3.52 mV against 5.05 mV on the schematic, although the law still held
+at 6.035 dB (detector_law bench). The quad now sits right above the ends of the gate resistors,
+with cin over cdummy beside it. GATE1 carries 4.7 fF, its coupling to GATE2 is 0.45 fF, and the
+step at tt is 4.43 mV.
+
+## Detector readings before the output settles
+
+The detector bench read each window 60 ns after a change. At ss_hot the output filter's 13.5 ns
+time constant leaves 0.4% of the change there, and the law moved by 0.07 dB (5.876 against
+5.941 dB, schematic). The windows are now 200 ns, each read over its last 50 ns.
+
+## Rectified steps biased by vntol
+
+With ngspice's default vntol of 1 uV the time step biases a step of a few mV on a node near
+0.3 V. At ss_hot the detector step read 4.60 mV against 4.35 mV converged, and the law 5.94 dB
+against 6.07 dB (scratch level sweep of the schematic detector deck). reltol alone does not fix
+it, while reltol 1e-4 with vntol 1e-8 agrees with reltol 1e-6 to 0.002 dB. Both detector benches,
+the testmode bench and the model bench's detector sweep set these options. In the testmode bench
+they moved the test gain at tt by 0.11 dB, which the calibration absorbs.
+
+The tighter tolerances made the testmode bench take 170 s at tt with every leaf extracted, and
+its twelve runs set the length of CI. Its step ceiling is now 8 ps, which reads the test gain
+0.007 dB from a 5 ps run at tt (17.086 against 17.079 dB) in 100 s. A 10 ps ceiling was 0.018 dB
+off.
+
+## Output step under 1 mV at a crossing
+
+With every leaf extracted, the first crossings record stopped at ss_hot with low passives: the
+testmode bench's output step was 0.86 mV, and rf/testmode.py refuses a step under 1 mV. The
+extracted detector gives about 12% less step than the schematic (its GATE1 wiring), S21 fell by
+0.6 dB with the gate resistance and the re-centred match, and the low cap corner takes the
+coupler down by 1.25 dB, which the square law doubles. The steps at the four crossings were 2.97
+to 5.38 mV on the tap and 0.86 to 7.39 mV on RFOUT, with RFOUT at most 0.143 V peak
+(ff_cold_passives_high). The tester's tone is now 0.35 V peak EMF instead of 0.3 V, which lifts
+every step by 1.34 dB of amplitude, 2.7 dB of step. RFOUT then stays near 0.17 V at most, under
+the 0.2 V where the selects start to conduct, and both square-law rows still read 6.04 to 6.07 dB
+at the four corners (detector bench).

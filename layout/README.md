@@ -1,13 +1,30 @@
-# lna_core layout
+# Layout
 
-The core is drawn by `lna_core.py`, which places every layer itself with klayout.db and writes
-`build/gds/lna_core.gds` (top cell `lna_core`). There is no generator library and no router, so
-each device, contact and wire is a rectangle in the script. `make layout` runs it with
-`$(PYTHON_EXE)`, and `make layout-png` also renders `doc/layout.png` through `plot.py`.
+Every leaf of easel-front is drawn by its own script, which places every layer itself with
+klayout.db and writes `build/gds/NAME.gds` (top cell NAME). There is no generator library and no
+router, so each device, contact and wire is a rectangle in a script. The primitives that the
+scripts share (contacted strips, finger rows and pairs, gate bars, tap rings, res_high_po bars and
+MIMs, with the rules they need) are in `draw.py`. `make layout` runs every script, and
+`make layout-png` renders the four leaves side by side to `doc/layout.png` through `plot.py`.
 
-![lna_core](../doc/layout.png)
+![The drawn leaves](../doc/layout.png)
 
-## Floorplan
+From the left: lna_core, sf_buffer, test_switch and env_detector.
+
+| Leaf | Size | Script | Configuration | Own netlist step |
+|---|---|---|---|---|
+| lna_core | 46.6 um by 27.9 um | lna_core.py | signoff/lna_core.toml | gate resistance of M1 and M2, p-well overlap dropped |
+| sf_buffer | 143.4 um by 100.3 um | sf_buffer.py | signoff/sf_buffer.toml | gate resistance of the follower |
+| test_switch | 46.75 um by 33.27 um | test_switch.py | signoff/test_switch.toml | none, Magic's netlist as it is |
+| env_detector | 97.6 um by 43.5 um | env_detector.py | signoff/env_detector.toml | none, Magic's netlist as it is |
+
+`make extract` draws the leaves and writes the netlists that the configurations simulate into
+build/extracted/. Each leaf passes DRC in Magic's full rules and in the kit's KLayout deck and LVS
+in netgen through `signoff run signoff/NAME.toml`, which also holds the leaf's own row.
+
+## lna_core
+
+### Floorplan
 
 M1 is two rows of 36 fingers (4.2 um by 0.15 um) in the substrate, inside a VSS tap ring. Every
 gate is contacted at both ends of its finger. The two rows share a gate bar between them, which
@@ -33,7 +50,7 @@ The source and drain strips of M1 and M2 are 0.28 um wide, a 0.17 um licon with 
 gate (licon.11). They are kept at the minimum because the floating body of M2 depends on its
 junction capacitances, and `spice/lna_core.spice` carries the drawn ad, as, pd and ps.
 
-## Ports
+### Ports
 
 Every port is a label on the metal named here, in the top cell.
 
@@ -50,7 +67,7 @@ Every port is a label on the metal named here, in the top cell.
 | VDD | met1 | top of the n-well ring |
 | VSS | met1 | bottom of the M1 ring |
 
-## Tub
+### Tub
 
 The tub is as small as the well rules allow. The B2 ring is 0.27 um from the M2 diffusion at its
 sides and 0.6 um past the outer gate bars, 0.13 um from the n-well ring, and the n-well ring overlaps the deep n-well edge by 1.03 um inside
@@ -64,7 +81,7 @@ Magic carries the p-well over deep n-well overlap as a capacitance from B2 to VD
 it in the extracted core), so a pw2dn diode on B2 at the level above must not count that area
 again.
 
-## Checks
+### Checks
 
 ```
 make extract
@@ -78,7 +95,7 @@ through own_netlist.py. That netlist drops the p-well overlap and puts a resisto
 the gate of every M1 and M2 finger. Both configurations simulate it. Note that a plain
 `signoff extract signoff/lna_core.toml lna_core` only copies the project's netlist.
 
-## Gate resistance
+### Gate resistance
 
 Magic's resistance extraction does not see the poly along a gate finger, so gate_resistance.py
 works it out from the GDS. For each named gate net it finds the fingers (gate poly over
@@ -96,10 +113,133 @@ The sheet values are the slow corners' (poly 53.52 ohm a square, licon 213.88 oh
 The fault `tests/faults/b2_link_on_vss_end.patch` draws the B2 link at Rb's VSS end, and LVS must
 report B2 shorted to VSS.
 
-## Resizing
+### Resizing
 
 The finger width, fingers per row, rows, gate length, strip width and the resistor lengths are
 constants at the top of `lna_core.py`. Rows come in pairs around a gate bar, and more pairs stack
 upwards with their outer bands merged. The mirror is drawn for two fingers each. After a resize,
 the ad, as, pd and ps in `spice/lna_core.spice` must follow the new strip count (each strip is
 0.28 um by the finger width, counted with its full perimeter).
+
+## sf_buffer
+
+The follower and the sink sit side by side, and Cout is one 100 um MIM to their right.
+
+### Floorplan
+
+The follower is two rows of 32 fingers (4.2 um by 0.15 um) and the sink two rows of 36, both
+drawn with `finger_pairs`, so every gate is contacted at both ends. Their VSS tap rings share the
+tap column between them, and the strips are 0.28 um. The follower has its drains (VDD) at both
+ends of a row, which gives SRC 32 strips against 34 for VDD. The sink has its sources (VSS) at
+both ends, 38 against 36 for SRC. `spice/sf_buffer.spice` carries the drawn ad, as, pd and ps.
+
+The inner met2 bands of both devices form one SRC strap, 4.8 um tall and 0.83 um long between
+the devices. It is doubled on met3 and carried across the VSS trunk to a met4 tab, whose via3s
+land outside the capm on Cout's top plate. The follower's outer bands (VDD) join a 2 um met2
+trunk on the left. The sink's outer bands (VSS) run over met2 rails along the bottom and top of
+the ring, tied to the tap through met1, and join a 2 um trunk on the right. The gate buses leave
+on met1 to a bar on each side, IN on the left past the VDD trunk and VBN on the right under the
+VSS trunk.
+
+The sink's finger is the mirror diode's unit, so the ratio of 36 is set by the finger count. The
+diode is in the core, so this mirror is matched by its unit and not by placement.
+
+### Ports
+
+| Port | Layer | Place |
+|---|---|---|
+| IN | met1 | left, foot of the gate bar below the ring |
+| VDD | met2 | left, the follower's drain trunk |
+| VSS | met1 | bottom side of the ring, under the follower |
+| VBN | met1 | right, foot of the sink's gate bar below the ring |
+| OUT | met3 | right, tab on Cout's bottom plate |
+
+The follower's 64 fingers carry 218.3 ohm each at the slow sheet values, 3.41 ohm for the whole
+gate, which `make extract` adds to build/extracted/sf_buffer.own.spice.
+
+## test_switch
+
+### Floorplan
+
+The tone tap takes the left 31 um. Its seven 50 fF units (4.85 um capm) fill the middle three by
+three of a five by five array at a pitch of 6.33 um, which is the capm, 0.14 um of met3 on each
+side and the 1.2 um that capm.2b asks for between bottom plates. The three units from TONE to TAP
+fill the middle row, and the four from TAP to VSS stand at the corners of the inner square, so
+both legs have their centroid at the array's centre. The two inner places left over and the
+outer ring hold dummy units with both plates on VSS, which LVS drops as shorted, so every active
+unit has a unit on each side.
+
+Bottom plates of one net are joined by 1 um met3 bridges across the gaps. TONE leaves through
+via2s on its two bridges and runs down the column gaps to a met2 bus under the array. The seven
+top plates (TAP) are one met4 H, and TAP leaves the array between the two lowest dummies on the
+right. A ring dummy ties its top plate to its bottom plate with via3s on an outward extension of
+the plate, and the two inner dummies reach their ring neighbour on met4.
+
+Right of the array stands the tap's DC return, two 25 um res_high_po bars in series. The series
+switch and the shunt are one row of ten 5 um fingers (FAR TONE FAR VSS FAR ... VSS FAR) in one
+VSS ring and share the FAR strip. The series gates are contacted below and the shunt gates above.
+The selects share one diffusion, TAP DET RFOUT.
+
+The 4.3 um coupler stands above the switches, 14 um from the tap. Its bottom plate (FAR) reaches
+down to the switches, so its substrate capacitance sits on the shunted node. Its top plate meets
+the right edge through a 0.3 um met4 stub, which is all of RFG here (0.6 fF to VSS, extracted).
+
+### Ports
+
+| Port | Layer | Place |
+|---|---|---|
+| TONE | met2 | bottom edge, end of the bus under the array |
+| VSS | met1 | bottom edge, drop from the switch ring |
+| TEST_EN | met1 | bottom edge, from the series gates |
+| SEL_IN | met1 | bottom edge |
+| DET | met2 | bottom edge, middle strip of the selects |
+| RFOUT | met2 | bottom edge, right strip of the selects |
+| SEL_OUT | met1 | right edge |
+| TEST_ENB | met1 | right edge |
+| RFG | met4 | right edge, stub of the coupler's top plate |
+| VDD | met1 | right edge, a stub that no device uses |
+
+Note that Magic counts each MIM's top plate over its bottom plate again, about 84 aF/um2, and
+the configurations simulate its netlist as it is (doc/design_notes.md).
+
+## env_detector
+
+### Floorplan
+
+The MIMs lie along the bottom over a VSS rail: cbias, then csrc1 with cfilt1, then csrc2 with
+cfilt2. The two filter pairs are translated copies. Above them a met2 track takes each top plate
+to its resistor end. The resistors are three lines of straight res_high_po bars: rfilt1 and
+rfilt2 end to end, then rgate2, then rgate1, 3 um to the left of rgate2, so every head has a clear
+way up and down. Over them four met2 tracks carry SRC2, SRC1, BIAS and VSS. The device row above
+holds, from the left, the enable in its own VSS ring, the pfet mirror in one n-well with a VDD
+tap ring, the tail array, the bias diode in its own ring next to rbot, cin over cdummy, and the
+quad. The quad sits directly above the rgate ends to keep GATE1 and GATE2 short.
+
+### Matching
+
+- The 19 pfet units are one row of fingers, ordered B T T P P P P P P T T P P B B T T P P (P the
+  diode, T the tail reference, B the bias leg). Neighbouring fingers share drain strips, so
+  units come in pairs of one net, and the odd bias unit sits at the left end with a drain strip
+  of its own. The centroids are 9.6 (diode), 9.33 (tail reference) and 9.5 (bias) strips against
+  a row centre of 9.5. The dummies have their own diffusions, tied to VDD.
+- xndiode, xtail1 and xtail2 are interleaved on one diffusion with drain strips N 1 2 2 1 N,
+  with a shorted dummy finger at each end.
+- The pair and its replica form a cross-coupled quad, xsig and xref2 over xrep and xref1. Each
+  row has its own dummies on their own diffusions. GATE1 and GATE2 are contacted on the left and
+  BIAS on the right.
+- Both output filters and both input couplers (xcin and xcdummy) are drawn alike.
+
+### Ports
+
+| Port | Layer | Place |
+|---|---|---|
+| DET | met3 | lower rim of cin's bottom plate |
+| IDET | met2 | left edge, the enable's IDET band |
+| TEST_EN | met1 | between the enable's ring and the mirror's n-well |
+| VDETP | met2 | cfilt1's plate track over the MIM row |
+| VDETN | met2 | cfilt2's plate track over the MIM row |
+| VDD | met2 | top line over the mirror |
+| VSS | met2 | left end of the rail under the MIMs |
+
+The pfet gate bars are the script's own, because Magic wants a poly contact 0.235 um from
+p-diffusion (licon.9 with psdm.5a), where draw.py's gate_bar keeps the n-side 0.19 um.
