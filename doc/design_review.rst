@@ -2,11 +2,12 @@ Design review
 =============
 
 The plan was reviewed twice before design work and once more before the core was drawn, by
-reading and hand calculation only. The table keeps each failing case that was shown, how it was
-fixed, and the run that now covers it. "signoff run" is ``make test``, which runs ``signoff run
-signoff/lna_core.toml`` and ``signoff run signoff/easel_front.toml`` at tt, ss_hot, ss_cold and
-ff_cold. Its figures are from the extracted core (``make extract``) with the other blocks as
-schematics, unless a row says schematic.
+reading and hand calculation only, and the drawn core was reviewed by measurement (G1 to G3). The
+table keeps each failing case that was shown, how it was fixed, and the run that now covers it.
+"signoff run" is ``make test``, which runs ``signoff run`` on the configuration of every drawn
+leaf and on signoff/easel_front.toml at tt, ss_hot, ss_cold and ff_cold. Its figures are from
+the four extracted leaves (``make extract``), unless a row says schematic; they are the same as
+those of the extracted run of ``make plots`` (build/plots/extracted) at commit 034585d.
 
 .. list-table::
    :header-rows: 1
@@ -23,55 +24,56 @@ schematics, unless a row says schematic.
      - blocks test_gain
      - The detector input is AC-coupled (50 fF, 80 kohm) and the pair and its replica share one
        res_high_po-fed gate bias.
-     - detector (signoff run, rows square_law_in and square_law_out): pair currents 52.4 uA
-       tt, 53.1 ss_hot, 43.3 ss_cold (-13%), 51.7 ff_cold against 50 uA, tails saturated with
-       at least 157 mV to spare. The full-tone step over the half-tone step reads 5.97 to
-       6.08 dB on both inputs, against 6.02 +/- 0.2 dB. testmode (signoff run): dD_in from
-       4.1 mV (ss_hot) to 6.7 mV (ss_cold).
+     - detector (signoff run, rows square_law_in and square_law_out): IDET 78.8 uA (ss_cold) to
+       92.9 uA, the tails' drains at 276 to 358 mV and the pair's gates 471 to 751 mV under VDD.
+       The full-tone step over the half-tone step reads 6.04 to 6.07 dB on both inputs, against
+       6.02 +/- 0.2 dB. testmode (signoff run): dD_in from 4.7 mV (ss_hot) to 7.7 mV (ss_cold).
    * - R2
      - RFG settles with RB times the board's DC block (0.4 us), so a short run from power-up
        reads M1 near zero current, a gain near -30 dB and a falsely low power.
      - blocks function
      - Transient benches start from the DC operating point and print V(RFG) and V(VG2) in their
        window against time zero. Power-up settling stays outside CI.
-     - func (signoff run, every corner): V(RFG) moves 0.015 mV at most and V(VG2) 0.054 mV
+     - func (signoff run, every corner): V(RFG) moves 0.014 mV at most and V(VG2) 0.047 mV
        between time zero and the tone window. power (tt): no drift.
    * - R3
      - A 90 fF coupler on RFG costs about 0.4 dB of NF and leaves under 0.1 dB at ss_hot.
      - loses NF margin
      - Cc of 40 fF (4.3 um square MIM), and the tone tap balanced by a 150 fF over 350 fF MIM
        divider instead.
-     - noise at ss_hot (signoff run), with the final test_switch: 1.70 dB.
+     - noise at ss_hot (signoff run), with the drawn test_switch and the gate resistance: 1.97 dB.
    * - R4
      - The normal-mode shunt cannot be an nfet on TEST_EN; a pfet to VDD steps RFG by 29 mV
        at each mode change, and a floating far end retunes the input.
      - blocks test_gain as planned
      - A TEST_ENB pin drives an nfet shunt to VSS, so the far end is at 0 V DC in both modes.
      - testmode (signoff run) leaves and re-enters test mode at 400 and 450 ns: V(RFG) moves
-       0.04 mV at most. sp_testmode (signoff run, row mu_testmode): mu in test mode at least
-       1.11 (ff_cold).
+       0.031 mV at most. sp_testmode (signoff run, row mu_testmode): mu in test mode at least
+       1.12 (ff_cold).
    * - R5
      - The coupler's cap corner passes straight into the test gain: -1.25 dB at cap low, +1.18
        dB at cap high.
      - loses margin
-     - 1.3 dB of the 2 dB window goes to Cc. The tone (0.3 V EMF) keeps both steps above 1 mV
+     - 1.3 dB of the 2 dB window goes to Cc. The tone (0.35 V EMF) keeps both steps above 1 mV
        and RFOUT under 0.2 V peak.
-     - testmode (signoff run): -1.25 dB at ff_cold (cap low) to +1.15 dB at ss_cold (cap high);
-       RFOUT peak 0.13 V at most. The crossings with ff transistors at cap high and
-       ss at cap low are in doc/crossings.md (``make crossings``).
+     - testmode (signoff run): -1.08 dB at ff_cold (cap low) to +1.01 dB at ss_cold (cap high);
+       RFOUT peak 0.135 V at most. The crossings give -1.26 dB (ss, 85 C, passives low) to
+       +1.09 dB (ff, -40 C, passives high) in doc/crossings.md (``make crossings``).
+       test_switch alone (signoff run signoff/test_switch.toml, row coupler_transfer): the
+       coupler's transfer to RFG from -16.38 dB (ff_cold) to -13.81 dB (ss_cold).
    * - R6
      - With no tank resistor the Q 10 coil leaves the tank near 1 kohm; below resonance the
        follower sees an inductive source and |S22| exceeds 1, so mu falls under 1.
      - blocks mu and stable
      - res_high_po Rt across Ld sets the tank near 130 ohm and S21 near 17.5 dB.
-     - sp (signoff run): mu at least 1.11 (ff_cold), S21 at least 17.6 dB. The planted fault
+     - sp (signoff run): mu at least 1.12 (ff_cold), S21 at least 17.07 dB. The planted fault
        tests/faults/no_tank_resistor.patch removes Rt and gives mu 0.39 at 3.2 GHz
        (schematic), and signoff run catches it on every landing.
    * - R7
      - A 2.6 mA follower into 50 ohm limits IIP3 to about -12.8 dBm at 20 dB of gain.
      - loses the stretch row
      - The follower runs at 3.6 mA (36 mirror units) with S21 near 17.7 dB.
-     - iip3 at tt (signoff run): -11.0 dBm. At 3.2 mA it read -12.1 dBm (schematic).
+     - iip3 at tt (signoff run): -10.8 dBm. At 3.2 mA it read -12.1 dBm (schematic).
    * - R8
      - A matched pad reads the same with its ports swapped, and a Touchstone file cut after a
        whole line is a valid shorter network.
@@ -85,30 +87,31 @@ schematics, unless a row says schematic.
        always reports the sweep's edge.
      - hides stability margin
      - Cout of 20 pF, and the sp bench prints the frequency of mu_min.
-     - sp at ff_cold (signoff run): mu_min 1.11 at 0.1 GHz. Above 0.5 GHz the least mu is 1.48
+     - sp at ff_cold (signoff run): mu_min 1.12 at 0.1 GHz. Above 0.5 GHz the least mu was 1.48
        (ff_cold) and 1.77 (tt), read from the schematic's Touchstone files with ``rf.sp
-       --span``.
+       --span`` before the leaves were drawn.
    * - S1
      - The func bench left the kick and the quiet window to ngspice's free step, which can stride
        over a growing 5 GHz mode and report it quiet.
      - hides an oscillation
      - func runs with a 5 ps step limit and trapezoidal integration from time zero.
-     - func (signoff run): idle peak-to-peak at most 1.8 uV (ff_cold).
+     - func (signoff run): idle peak-to-peak at most 1.84 uV (ff_cold).
    * - S2
      - Rt holds the tank near 130 ohm, so the body's feedback, a fraction of a millisiemens at
        most, cannot add 1 dB of S21 over the grounded-body twin.
      - loses the stretch row
      - None yet. Three attempts, including a 550 ohm tank with a MIM tap into the follower, are in
        design_notes.md; the best gave +0.56 dB at the cost of S11 margin.
-     - twin at tt (signoff run): -0.35 dB (-0.24 dB on the schematic), printed as unmet, out
-       of reach in the lock and listed in signoff/pending.
+     - twin at tt (signoff run): -0.33 dB (-0.24 dB on the first schematic), printed as unmet,
+       out of reach in the lock and listed in signoff/pending.
    * - L1
      - Magic carries the p-well over deep n-well overlap (0.12 fF/um2) from B2 to VDD, and the
        pw2dn diode at the top level adds the whole junction again, so B2 is about 15% too heavy
        and a test that compares areas alone still passes.
      - hides a fault
-     - ``make extract`` writes the core's own netlist, Magic's less the overlap (21.2 fF of its
-       23.7 fF from B2 to VDD), and the diode carries the drawn tub (177.06 um2, 54.94 um).
+     - ``make extract`` writes the core's own netlist, Magic's less the overlap (23.3 fF of the
+       drawn tub), and the diode carries the drawn tub (194.54 um2, 56.98 um since the gates are
+       contacted at both ends).
      - pytest (tests/test_pwell_junction.py) reads the GDS and both netlists and fails when B2
        carries both, or when a diode's area or perimeter is more than 5% off the drawing.
    * - L2
@@ -117,8 +120,8 @@ schematics, unless a row says schematic.
      - blocks CI
      - The model-moving fault is a wrong connection between blocks in easel_front.spice: the
        follower's drain on DRN in place of VDD (tests/faults/follower_drain_on_tank.patch).
-     - signoff run, faults: caught by model_s21 at every corner, s21_err_db from +8.10 to
-       +8.45 dB, while the same row reads -0.20 to -0.07 dB without the fault.
+     - signoff run, faults: caught by model_s21 at every corner, while the same row reads -0.19
+       to -0.06 dB without the fault.
    * - L3
      - A linear model shows no compression, an infinite IIP3 and a flat test error against tone
        level.
@@ -137,11 +140,43 @@ schematics, unless a row says schematic.
      - The impedance at RFG and the input-referred noise come from a run of the core between its
        coils, and the model bench prints the model's S11 and NF beside s21_err_db.
      - signoff run, bench model: the core's Y matrix, the tank and the input-referred noise come
-       from runs of the core between its coils. At tt the model reads S11 -12.2 dB against
-       -11.3 dB and NF 1.25 dB against 1.32 dB (doc/design_notes.md, "Model").
+       from runs of the core between its coils. The model bench prints the model's S11 and NF
+       beside the transistors' at every corner (doc/design_notes.md, "Model").
    * - L5
      - ABBA on one diffusion puts MB's drain (IREF) on both outer strips, so end dummies on the
        same diffusion are devices from IREF to VSS that LVS keeps.
      - blocks LVS
      - Each dummy of the mirror pair has a diffusion of its own with every terminal on VSS.
      - signoff run signoff/lna_core.toml: LVS match, 7 devices and 10 ports.
+   * - G1
+     - Each 4.2 um finger of M1 and M2 was contacted at one end, one licon serving the two
+       fingers of a poly line, about 760 ohm a finger and 10.5 ohm for M1 at typical values.
+       No figure carried it. Added to every finger, NF read 1.93 dB at tt against 1.32 dB.
+     - misleads NF by 0.6 dB
+     - Every gate is contacted at both ends, the bar between two rows with two rows of licons,
+       and each bar holds as many licons and mcons as fit. ``make extract`` adds each finger's
+       gate resistance, worked out from the GDS at the slow sheet values, to the own netlists of
+       lna_core and sf_buffer (layout/gate_resistance.py).
+     - pytest (tests/test_gate_resistance.py): a known geometry, one end against both ends (4 times
+       the poly), the first drawing at 759 ohm a finger, garbled netlists that fail, and M1 and M2
+       at most 5 ohm in the built netlist. ``make extract``: 218.4 ohm a finger, 3.03 ohm for M1
+       at the slow values. noise (signoff run): 1.56 dB at tt and 1.97 dB at ss_hot, against
+       1.38 dB and 1.77 dB with the resistors left out (scratch copy of the same netlists).
+   * - G2
+     - On the extracted core S11 was least at 2.37 to 2.38 GHz, so the band's worst figure sat at
+       2.48 GHz, and a crossing (ff, passives high, 1.71 V, 85 C) read -9.2 dB.
+     - loses S11 margin
+     - With the gate resistance in, Ls of 0.7 nH (was 0.6 nH) lifts the input's real part from
+       31 ohm, and a gate coil of 8.4 nH (was 9 nH) centres it (doc/design_notes.md).
+     - sp (signoff run): S11 least at 2.43 GHz at tt and ss_hot, 2.42 GHz at ss_cold; worst in
+       band -14.2 dB (tt) and -13.3 dB (ss_hot). The crossings' worst is -11.4 dB (ff, 85 C,
+       1.71 V) in doc/crossings.md.
+   * - G3
+     - The tone tap's units were ``m=3`` over ``m=4`` and the detector's pfet mirror units ``m=``
+       copies, which share one mismatch draw, so the tap ratio's mismatch was never simulated.
+     - hides the tap's mismatch
+     - Repeated instances, seven tap units and 19 mirror units, each with its own draw, and the
+       tap drawn as a common-centroid array inside a ring of dummy units.
+     - ``make mismatch`` (doc/mismatch.md): 30 samples at tt with every leaf extracted, test error
+       -0.023 to +0.036 dB, sigma 0.014 dB. signoff run, row test_gain_mismatch (8 samples):
+       within the same range.

@@ -31,48 +31,51 @@ ratio. It runs from 1.71 to 1.89 V over -40 to 85 C.
 
 ## Results
 
-Every row of the whole circuit runs on the extracted core (lna_core) with the other blocks as
-schematics, and a Verilog-A model of the whole IP, fitted at each corner from block runs on the
-transistors, stands beside them. Each cell gives the schematic figure, the extracted one and,
+Every row of the whole circuit runs on the four extracted leaves (lna_core, sf_buffer,
+test_switch and env_detector), with the gate resistance of M1, M2 and the follower in their
+netlists, and a Verilog-A model of the whole IP, fitted at each corner from block runs on the
+extracted leaves, stands beside them. Each cell gives the schematic figure, the extracted one and,
 where the model gives it, the model's. The schematic figures come from the schematic run of
 `make datasheet`, and the extracted ones from `make test` (the clean-clone CI run named under
 "Using it"), which takes them from each run's spec/values.csv. The model's S21, S11, NF and mu
 come from its bench `model`, and its test error and IIP3 from `make records`
-(doc/records.md), whose test error uses the model's own one-point calibration at tt. Note that
-signoff labels a row "on the schematic" while any block of the run is still a schematic.
+(doc/records.md), whose test error uses the model's own one-point calibration at tt.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | at least 10 | 17.66 / 17.65 / 17.51 | 17.79 / 17.79 / 17.59 | 18.50 / 18.47 / 18.30 | 18.52 / 18.56 / 18.49 |
-| NF at 2.44 GHz (dB) | at most 4.5 | 1.32 / 1.32 / 1.25 | 1.67 / 1.70 / 1.62 | 1.02 / 1.04 / 0.98 | 0.88 / 0.86 / 0.81 |
-| S11, 2.40 to 2.48 GHz (dB) | at most -6 | -13.2 / -11.3 / -12.2 | -12.6 / -10.7 / -11.6 | -13.4 / -11.2 / -12.1 | -14.9 / -13.9 / -15.1 |
-| mu, 0.1 to 10 GHz | above 1 | 1.19 / 1.19 / 1.10 | 1.27 / 1.27 / 1.10 | 1.23 / 1.22 / 1.11 | 1.11 / 1.11 / 1.09 |
-| Normal-mode supply power (mW) | at most 15, tt | 12.56 / 12.56 | | | |
-| Test gain less S21, after calibration (dB) | within 2 | -0.03 / 0.00 / 0.00 | 1.05 / 1.09 / 1.15 | 1.11 / 1.15 / 1.18 | -1.26 / -1.25 / -1.29 |
-| Test gain less S21, 8 mismatch samples (dB) | within 2 | -0.03 to 0.03, extracted | | | |
-| Tone gain in transient, function (dB) | at least 10 | 17.65 / 17.65 | 17.79 / 17.79 | 18.50 / 18.47 | 18.51 / 18.56 |
-| Idle output peak-to-peak after a kick (uV) | at most 1000 | 1.4 / 1.3 | 1.0 / 1.0 | 1.1 / 1.1 | 1.8 / 1.8 |
-| mu in test mode (own row) | above 1 | 1.19 / 1.19 | 1.27 / 1.27 | 1.23 / 1.22 | 1.11 / 1.11 |
-| Detector square law, tone tap (dB, own row) | 6.02 +/- 0.2 | 6.05 | 6.01 | 5.99 | 6.06 |
-| Detector square law, RFOUT (dB, own row) | 6.02 +/- 0.2 | 6.08 | 6.04 | 5.97 | 6.07 |
-| S21 over the grounded-body twin (stretch, dB) | at least 1, tt | -0.27 / -0.35, unmet | | | |
-| IIP3 (stretch, dBm) | at least -12, tt | -11.2 / -10.99 / -10.95 | | | |
-| Core alone, NF (lna_core, dB) | at most 4.5 | 1.24 / 1.22 | 1.56 extracted | 0.95 extracted | 0.81 extracted |
-| Verilog-A model S21 less the transistors' (dB) | within 0.5 | -0.14 | -0.20 | -0.17 | -0.07 |
+| S21 at 2.44 GHz (dB) | at least 10 | 17.12 / 17.07 / 16.95 | 17.28 / 17.26 / 17.07 | 17.97 / 17.91 / 17.75 | 17.88 / 17.88 / 17.82 |
+| NF at 2.44 GHz (dB) | at most 4.5 | 1.36 / 1.56 / 1.50 | 1.72 / 1.97 / 1.91 | 1.05 / 1.23 / 1.18 | 0.90 / 1.04 / 1.00 |
+| NF without the gate resistance (dB) | | 1.38, extracted | 1.77, extracted | 1.08, extracted | 0.89, extracted |
+| S11, 2.40 to 2.48 GHz (dB) | at most -6 | -12.8 / -14.2 / -15.7 | -12.5 / -13.3 / -14.8 | -13.6 / -14.2 / -15.7 | -12.6 / -15.8 / -17.8 |
+| mu, 0.1 to 10 GHz | above 1 | 1.19 / 1.20 / 1.07 | 1.27 / 1.29 / 1.07 | 1.23 / 1.24 / 1.08 | 1.11 / 1.12 / 1.07 |
+| Normal-mode supply power (mW) | at most 15, tt | 12.52 / 12.52 | | | |
+| Test gain less S21, after calibration (dB) | within 2 | -0.56 / 0.00 / 0.06 | 0.51 / 0.91 / 1.09 | 0.58 / 1.01 / 1.15 | -1.79 / -1.08 / -1.11 |
+| Test gain less S21, 8 mismatch samples (dB) | within 2 | MISMATCH8, extracted | | | |
+| Tone gain in transient, function (dB) | at least 10 | 17.12 / 17.07 | 17.28 / 17.26 | 17.97 / 17.91 | 17.87 / 17.88 |
+| Idle output peak-to-peak after a kick (uV) | at most 1000 | 1.4 / 1.3 | 1.0 / 0.9 | 1.1 / 1.1 | 1.8 / 1.8 |
+| mu in test mode (own row) | above 1 | 1.19 / 1.20 | 1.27 / 1.29 | 1.23 / 1.24 | 1.11 / 1.12 |
+| Detector square law, tone tap (dB, own row) | 6.02 +/- 0.2 | 6.08 / 6.07 | 6.08 / 6.07 | 6.04 / 6.04 | 6.07 / 6.06 |
+| Detector square law, RFOUT (dB, own row) | 6.02 +/- 0.2 | 6.07 / 6.06 | 6.07 / 6.07 | 6.05 / 6.04 | 6.06 / 6.06 |
+| S21 over the grounded-body twin (stretch, dB) | at least 1, tt | -0.24 / -0.33, unmet | | | |
+| IIP3 (stretch, dBm) | at least -12, tt | -10.6 / -10.82 / -10.67 | | | |
+| Verilog-A model S21 less the transistors' (dB) | within 0.5 | -0.12 | -0.19 | -0.16 | -0.06 |
 
-The detector rows run test_switch and env_detector alone, so they have only a schematic figure.
-The core-alone row is signoff/lna_core.toml's core_nf (bench core_noise); its schematic figure is
-from `signoff sim signoff/lna_core.toml core_noise --corner tt --schematic`. The grounded-body
-row is out of reach after three recorded attempts (doc/design_notes.md) and is printed as unmet.
-It is the one row in `signoff/pending`. doc/datasheet.md holds the same table by corner, with
-the runs named and the plots.
+The schematics carry no gate resistance and no wiring inside the leaves, and the calibration is
+made on the extracted leaves, so the schematic's test error is offset by about -0.5 dB. The row
+without the gate resistance is a scratch run of the noise bench on the same netlists with the
+gate resistors of the core and the follower left out (doc/design_notes.md, "Gate resistance of M1
+and M2"). Each leaf's own row, on that leaf alone, is under "Layout". The grounded-body row is
+out of reach after three recorded attempts (doc/design_notes.md) and is printed as unmet. It is
+the one row in `signoff/pending`. doc/datasheet.md holds the same table by corner, with the runs
+named and the plots.
 
 The corners were also crossed once outside CI (slow and cold with low passives, fast and hot at
 1.71 V, fast and cold with high passives, slow and hot with low passives), and every row held on
-the extracted core. The closest figure there is S11 of -9.2 dB, fast and hot at 1.71 V. The
-record is doc/crossings.md (`make crossings`). A 30-sample mismatch run of the test mode at tt
-gave a test error from -0.03 to +0.03 dB and S21 from 16.8 to 18.1 dB, extracted core
-(doc/mismatch.md, `make mismatch`).
+the extracted leaves. The closest figures there are S11 of -11.4 dB, fast and hot at 1.71 V, and
+a test error of -1.255 dB, slow and hot with low passives. The record is doc/crossings.md
+(`make crossings`). A 30-sample mismatch run of the test mode at tt, with the tone tap's and the
+detector mirror's units each drawing its own mismatch, gave a test error from -0.02 to +0.04 dB
+and S21 from 16.4 to 17.8 dB, extracted leaves (doc/mismatch.md, `make mismatch`).
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
@@ -87,23 +90,42 @@ the detector's step against tone level), so its S21, S11 and NF are predictions,
 whole circuit. The planted fault tests/faults/follower_drain_on_tank.patch wires the follower's
 drain to DRN in easel_front.spice, and model_s21 catches it at every corner. doc/records.md
 (`make records`) uses the model for the linearity and test-error sweeps that are too long for
-CI, after it checks the model's IIP3 against the iip3 bench at tt (-10.95 against -10.99 dBm).
+CI, after it checks the model's IIP3 against the iip3 bench at tt (-10.67 against -10.82 dBm).
 
-tester/procedure.md is the production test: pin order, tone, the four readings with 20 ms of
-averaging, the one-point calibration (`make cal`, k_db = 19.5239 dB) and a pass limit of 11.9 dB
-of test gain, which holds a guard band of 1.9 dB over the specification's 10 dB.
+tester/procedure.md is the production test: pin order, a 0.35 V tone, the four readings with
+20 ms of averaging, the one-point calibration (`make cal`, k_db = 19.5666 dB, extracted leaves)
+and a pass limit of 11.9 dB of test gain, which holds a guard band of 1.9 dB over the
+specification's 10 dB.
 
 ## Layout
 
-![lna_core layout](doc/layout.png)
+![The drawn leaves](doc/layout.png)
 
-layout/lna_core.py draws lna_core with klayout.db (46.6 um by 25.8 um). M1 is two rows of 36
-fingers in the substrate, and M2 has the same pattern directly above it in its own p-well over
-deep n-well, joined to M1 by a short, wide MID strap. The mirror diode and the detector leg are
-interleaved beside M1 with dummies on their own diffusion, and the three res_high_po bars lie
-outside the tub. The core passes DRC in Magic and in the kit's KLayout deck and LVS in netgen
-(`signoff run signoff/lna_core.toml`). Extraction is capacitance only, so gate resistance and
-strap inductance are in no figure. layout/README.md gives the floorplan, the ports and the tub.
+Every on-chip block is drawn by its own klayout.db script in layout/, from the left above:
+lna_core (46.6 um by 27.9 um), sf_buffer (143.4 um by 100.3 um, most of it the 20 pF Cout),
+test_switch (46.8 um by 33.3 um) and env_detector (97.6 um by 43.5 um). In the core, M1 is two
+rows of 36 fingers in the substrate, and M2 has the same pattern directly above it in its own
+p-well over deep n-well, joined to M1 by a short, wide MID strap. Every gate of M1, M2 and the
+follower is contacted at both ends of its finger. The tone tap's seven units form a
+common-centroid array inside a ring of dummy units, and the detector's pair and replica form one
+common-centroid quad with dummies. Each leaf passes DRC in Magic and in the kit's KLayout deck
+and LVS in netgen, with its own row on the block alone, through `signoff run
+signoff/NAME.toml`:
+
+| Leaf | Own row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| lna_core | core_nf, NF of the core between its coils (dB) | at most 4.5 | CORE_TT | CORE_SH | CORE_SC | CORE_FC |
+| sf_buffer | follower_gain, IN to the 50 ohm port (dB) | at least -5 | -4.30 | -4.66 | -4.30 | -3.57 |
+| test_switch | coupler_transfer, RFG over the tester's EMF (dB) | -16.7 to -13.5 | -15.11 | -13.97 | -13.81 | -16.38 |
+| env_detector | square_law, full over half step through the output select (dB) | 5.92 to 6.12 | 6.06 | 6.06 | 6.04 | 6.06 |
+
+These are extracted figures from `signoff run` on each configuration in the CI run named under
+"Using it". The extraction is capacitance only. `make extract` adds to the own netlists of the
+core and the follower a resistor in series with every finger's gate, worked out from the drawn
+contacts at the slow corners' sheet values (3.03 ohm for M1, 3.41 ohm for the follower), and
+takes the p-well over deep n-well overlap out of the core's, because the pw2dn diode at the top
+level carries it. Strap inductance is in no figure. layout/README.md gives the floorplans, the
+matching, the ports and the tub.
 
 ## Using it
 
@@ -117,7 +139,8 @@ Run every bench at the typical corner and print its figures and rows:
     make typical
 
 Run the tests, as CI does (the layout and its extraction, pytest of the measurement and layout
-code, `signoff run` whole on both configurations, then the pending list):
+code, `signoff run` whole on the configuration of every leaf and of the whole circuit, then the
+pending list):
 
     make test
 
@@ -138,15 +161,15 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make sim B=noise C=ss_hot` | one bench at one corner |
-| `make layout` | draws build/gds/lna_core.gds |
-| `make layout-png` | renders doc/layout.png from the GDS |
-| `make extract` | the layout, Magic's extraction and the core's own netlist in build/extracted/ |
+| `make layout` | draws the four leaves into build/gds/ |
+| `make layout-png` | renders the leaves side by side to doc/layout.png |
+| `make extract` | the layout, Magic's extraction of the core and the follower, and their own netlists with the gate resistance, in build/extracted/ |
 | `make cal` | renews the one-point test-gain calibration in tester/calibration.toml from the testmode bench at tt |
-| `make crossings` | every bench with a binding row at the four crossings, written to doc/crossings.md (about 5 minutes) |
-| `make mismatch` | the testmode bench at tt with 30 fixed seeds, written to doc/mismatch.md (about 14 minutes) |
+| `make crossings` | every bench with a binding row at the four crossings, written to doc/crossings.md (about 20 minutes) |
+| `make mismatch` | the testmode bench at tt with 30 fixed seeds, written to doc/mismatch.md (about 20 minutes) |
 | `make model` | compiles model/easel_front.va with OpenVAF into build/model/easel_front.osdi |
 | `make records` | the model bench at the four corners, then the model's linearity and test-error records in doc/records.md |
-| `make plots` | every bench at the four corners on the extracted core, then the datasheet's plots in doc/ |
+| `make plots` | every bench at the four corners on the extracted leaves, then the datasheet's plots in doc/ |
 | `make datasheet` | a schematic run of every bench, then the results table of doc/datasheet.md |
 
 These records run the benches' post scripts, so they need the venv's Python
@@ -176,12 +199,15 @@ These records run the benches' post scripts, so they need the venv's Python
 | noise | .noise at 2.44 GHz, source and load noiseless | nf_db |
 | power | .tran from the operating point | power_mw, V(RFG), V(VG2) and their drift |
 | func | .tran: a kick, a quiet window, then a -40 dBm tone, 5 ps step throughout | idle_vpp_v, gain_db, V(RFG), V(VG2) |
-| testmode | .tran through the four tester readings, then .sp in normal mode | gain_err_db and the detector steps |
+| testmode | .tran through the four tester readings with a 0.35 V tone, then .sp in normal mode | gain_err_db and the detector steps |
 | twin | .sp with B2 open and with B2 at VSS | delta_db |
 | iip3 | .tran with two -30 dBm tones 10 MHz apart | iip3_dbm |
-| detector | test_switch and env_detector alone, with a second 50 ohm tone source on RFOUT: .op, then off, full and half tone on each input | pair currents, steps, law_in_db, law_out_db |
+| detector | test_switch and env_detector alone, with a second 50 ohm tone source on RFOUT: .op, then off, full and half tone on each input | IDET, the detector's other legs, its node voltages and headroom, the steps, law_in_db, law_out_db |
 | detector_noise | .noise of the detector output in test mode with the tone off, SEL_IN then SEL_OUT, 0.01 Hz to 10 MHz. No row uses it, so only `signoff sim` runs it, for tester/procedure.md | the noise of one reading step over the meter's 20 ms average |
 | model | a command (model/bench.py): block runs of the core between its coils, the follower, the test switch and the detector, the parameter fit, then .sp and .noise of the model and of the transistors | s21_err_db, the model's S21, S11 and NF beside the transistors' |
 | core_noise | lna_core alone between its coils, with the tank and a MIM stand-in for the follower's gate, .noise at 2.44 GHz (signoff/lna_core.toml) | nf_db |
+| follower | sf_buffer alone, fed from the load tank into the 50 ohm port, the sink on a copy of the mirror diode: .op and .ac (signoff/sf_buffer.toml) | current_ma, gain_db, rout_ohm, s22_100mhz_db |
+| coupler | test_switch alone in test mode, the tester's tone into the coupler with RFG loaded as the amplifier input, .tran (signoff/test_switch.toml) | coupler_db, tap_db, rfg_over_tap_db |
+| detector_law | env_detector alone, driven from RFOUT through a copy of the output select: .op, then off, full and half level (signoff/env_detector.toml) | bias_v, ngate_v, pair_headroom_mv, tail_vds_mv, det_peak_v, step_mv, law_db |
 
 The package names are those of the specification; all of them are served by PyPI.

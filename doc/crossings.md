@@ -13,7 +13,7 @@ The locked corners pair slow transistors with high resistance and capacitance, a
 
 The record was made with `signoff sim build/crossings/easel_front_crossings.toml BENCH --corner CROSSING --samples 0`, one call for each bench and crossing. build/crossings/easel_front_crossings.toml is signoff/easel_front.toml with these four corners added, and it is written again on every run. Mismatch rows are left out. The verdicts are those that signoff printed. Note that signoff sim judges every row of a bench at the corner it is given, so a row that binds at tt alone still shows a verdict here, and that verdict gates nothing.
 
-The sources changed while the runs were made: they started from commit 7a4edc5, with no change to bench, spice, rf, signoff/*.toml, tester, layout, and ended at commit 7a4edc5 with these files changed or added: layout/README.md, layout/draw.py, layout/env_detector.py, layout/test_switch.py. Such a record must be made again.
+The runs were made from commit 034585d, with no change to bench, spice, rf, signoff/*.toml, tester, layout.
 
 Benches left out: twin (it serves stretch rows only), iip3 (it serves stretch rows only).
 
@@ -29,10 +29,10 @@ Benches left out: twin (it serves stretch rows only), iip3 (it serves stretch ro
 | function_tt (binds at tt only) | func | at least 10 dB | 16.0377 dB, met | 17.0407 dB, met | 19.7061 dB, met | 15.4107 dB, met |
 | function | func | at least 10 dB | 16.0377 dB, met | 17.0407 dB, met | 19.7061 dB, met | 15.4107 dB, met |
 | stable | func | at most 0.001 V | 1.9533e-06 V, met | 8.38178e-07 V, met | 1.02218e-06 V, met | 1.80176e-06 V, met |
-| test_gain | testmode | at least -2, at most 2 dB | -1.1496 dB, met | 1.0297 dB, met | 1.1315 dB, met | not measured |
+| test_gain | testmode | at least -2, at most 2 dB | -1.135 dB, met | 1.0161 dB, met | 1.0921 dB, met | -1.255 dB, met |
 | mu_testmode | sp_testmode | at least 1 | 1.171, met | 1.2412, met | 1.1621, met | 1.2033, met |
-| square_law_in | detector | at least 5.82, at most 6.22 dB | 6.0436 dB, met | 6.06218 dB, met | 6.05898 dB, met | 6.05649 dB, met |
-| square_law_out | detector | at least 5.82, at most 6.22 dB | 6.04422 dB, met | 6.06454 dB, met | 6.05686 dB, met | 6.06109 dB, met |
+| square_law_in | detector | at least 5.82, at most 6.22 dB | 6.04445 dB, met | 6.07285 dB, met | 6.06317 dB, met | 6.06647 dB, met |
+| square_law_out | detector | at least 5.82, at most 6.22 dB | 6.04422 dB, met | 6.06455 dB, met | 6.05687 dB, met | 6.06109 dB, met |
 | model_s21 | model | at least -0.5, at most 0.5 dB | -0.0694 dB, met | -0.1933 dB, met | -0.1543 dB, met | -0.0925 dB, met |
 
 ## Figures
@@ -92,22 +92,22 @@ Every figure that each bench printed, as signoff printed it, in the bench's unit
 
 | Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low |
 |---|---|---|---|---|
-| d_in_off | -2.2674e-11 | 5.7475e-14 | -1.6255e-13 | run failed |
-| d_in_on | 0.0048079 | 0.003649 | 0.0053844 | run failed |
-| d_out_on | 0.001662 | 0.0026534 | 0.0073867 | run failed |
-| d_out_off | 5.4994e-07 | 2.954e-05 | 5.9502e-05 | run failed |
-| out_peak | 0.068404 | 0.10285 | 0.14267 | run failed |
-| rfg_start | 0.8395 | 0.7087 | 0.74384 | run failed |
-| rfg_exit | 0.83948 | 0.70867 | 0.74381 | run failed |
-| rfg_entry | 0.8395 | 0.70869 | 0.74384 | run failed |
-| rfout_peak_v | 0.068404 | 0.10285 | 0.14267 | run failed |
-| rfg_exit_mv | -0.0218 | -0.0269 | -0.0268 | run failed |
-| rfg_entry_mv | 0.0009 | -0.0034 | -0.0031 | run failed |
-| d_in_mv | 4.8079 | 3.649 | 5.3844 | run failed |
-| d_out_mv | 1.6614 | 2.6239 | 7.3272 | run failed |
-| gain_test_db | 14.892 | 18.075 | 20.845 | run failed |
-| s21_db | 16.042 | 17.045 | 19.714 | run failed |
-| gain_err_db | -1.1496 | 1.0297 | 1.1315 | run failed |
+| d_in_off | -2.2674e-11 | 5.7475e-14 | -1.6255e-13 | -9.5215e-12 |
+| d_in_on | 0.0065506 | 0.0049834 | 0.0073434 | 0.0040485 |
+| d_out_on | 0.0022411 | 0.0035635 | 0.0098477 | 0.0011659 |
+| d_out_off | 7.447e-07 | 3.9766e-05 | 7.9583e-05 | 6.6282e-07 |
+| out_peak | 0.079889 | 0.12023 | 0.16661 | 0.073337 |
+| rfg_start | 0.8395 | 0.7087 | 0.74384 | 0.78933 |
+| rfg_exit | 0.83948 | 0.70867 | 0.74381 | 0.7893 |
+| rfg_entry | 0.8395 | 0.70869 | 0.74384 | 0.78933 |
+| rfout_peak_v | 0.079889 | 0.12023 | 0.16661 | 0.073337 |
+| rfg_exit_mv | -0.022 | -0.0267 | -0.0271 | -0.0289 |
+| rfg_entry_mv | 0.0007 | -0.0033 | -0.0034 | 0.0008 |
+| d_in_mv | 6.5506 | 4.9834 | 7.3434 | 4.0485 |
+| d_out_mv | 2.2404 | 3.5238 | 9.7681 | 1.1653 |
+| gain_test_db | 14.907 | 18.061 | 20.806 | 14.158 |
+| s21_db | 16.042 | 17.045 | 19.714 | 15.413 |
+| gain_err_db | -1.135 | 1.0161 | 1.0921 | -1.255 |
 
 ### sp_testmode
 
@@ -128,16 +128,16 @@ Every figure that each bench printed, as signoff printed it, in the bench's unit
 | tail_vds_mv | 219.56 | 391.99 | 359.53 | 276.44 |
 | tail_vgs_mv | 775.12 | 711.36 | 753.25 | 744 |
 | in_off | 5.3197e-14 | 3.9351e-13 | -1.3323e-13 | -1.4348e-13 |
-| in_full | 0.0051149 | 0.0038702 | 0.0056418 | 0.0031954 |
-| in_half | 0.001272 | 0.00095832 | 0.001398 | 0.00079228 |
-| out_off | 1.4018e-12 | 1.5494e-08 | 9.7409e-09 | 3.0357e-12 |
+| in_full | 0.0069693 | 0.0052874 | 0.007697 | 0.0043641 |
+| in_half | 0.0017328 | 0.0013061 | 0.0019055 | 0.0010796 |
+| out_off | 1.7811e-12 | 1.9039e-08 | 1.2252e-08 | 3.5704e-12 |
 | out_full | 0.005596 | 0.0041614 | 0.0060057 | 0.003518 |
 | out_half | 0.0013914 | 0.0010299 | 0.001489 | 0.00087135 |
 | rfout_peak | 0.11989 | 0.11988 | 0.11992 | 0.11985 |
 | rfout_peak_v | 0.11989 | 0.11988 | 0.11992 | 0.11985 |
-| step_in_mv | 5.1149 | 3.8702 | 5.6418 | 3.1954 |
+| step_in_mv | 6.9693 | 5.2874 | 7.697 | 4.3641 |
 | step_out_mv | 5.596 | 4.1614 | 6.0057 | 3.518 |
-| law_in_db | 6.0436 | 6.0622 | 6.059 | 6.0565 |
+| law_in_db | 6.0445 | 6.0728 | 6.0632 | 6.0665 |
 | law_out_db | 6.0442 | 6.0645 | 6.0569 | 6.0611 |
 
 ### detector_noise
@@ -191,7 +191,7 @@ Every figure that each bench printed, as signoff printed it, in the bench's unit
 | noise | every crossing | env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
 | power | every crossing | env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
 | func | every crossing | env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
-| testmode | every crossing | env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | ss_hot_passives_low |
+| testmode | every crossing | env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
 | sp_testmode | every crossing | env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
 | detector | every crossing | env_detector extracted layout, test_switch extracted layout, schematic for the rest | none |
 | detector_noise | every crossing | env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
@@ -199,4 +199,4 @@ Every figure that each bench printed, as signoff printed it, in the bench's unit
 
 ## Misses and failed runs
 
-- The testmode run at ss_hot_passives_low failed. signoff printed: `the post of bench testmode exited with 2: rf.testmode: error: detector output step is 0.8631 mV, under 1 mV; see build/crossings/runs/testmode/ss_hot_passives_low/spec/testmode/ss_hot_passives_low/post.log`
+Every run gave its figures and no row was missed.

@@ -205,6 +205,10 @@ These are `signoff sim signoff/easel_front.toml noise` and `sp` runs on scratch 
 with the extracted core and the other blocks as schematics. The netlists without gate resistance
 drop only the p-well overlap, as `make extract` did before.
 
+With the match re-centred below and every leaf drawn, the noise bench reads 1.56 dB at tt and
+1.97 dB at ss_hot (make plots, extracted), and 1.38 dB and 1.77 dB with the gate resistors of the
+core and the follower left out of the same netlists (scratch copy of commit 034585d).
+
 ## Input match below the band
 
 With the gate resistance in and both ends contacted, S11 at tt was least at 2.34 GHz, so its
@@ -318,4 +322,6 @@ to 5.38 mV on the tap and 0.86 to 7.39 mV on RFOUT, with RFOUT at most 0.143 V p
 (ff_cold_passives_high). The tester's tone is now 0.35 V peak EMF instead of 0.3 V, which lifts
 every step by 1.34 dB of amplitude, 2.7 dB of step. RFOUT then stays near 0.17 V at most, under
 the 0.2 V where the selects start to conduct, and both square-law rows still read 6.04 to 6.07 dB
-at the four corners (detector bench).
+at the four corners (detector bench). The test procedure's window on the tap step moves with the
+square of the tone, from 2.0 to 10 mV to 2.7 to 13.6 mV. At the old top, 7 of the 30 mismatch
+samples scaled to ss_cold with the tone 1 dB high would have failed a part with a good gain.

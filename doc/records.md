@@ -10,13 +10,13 @@ The core's and the follower's third- and fifth-order terms are fitted to one-ton
 
 | Run | Command | Netlists | Verdicts printed by signoff |
 |---|---|---|---|
-| model bench, four corners | `signoff sim signoff/easel_front.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records/model` | lna_core extracted layout (build/extracted/lna_core.own.spice), schematic for the rest | model_s21, met on the schematic: -0.1954 dB (at least -0.5, at most 0.5) at ss_hot; 4 values from -0.1954 to -0.0739 |
-| iip3 bench, tt | `signoff sim signoff/easel_front.toml iip3 --corner tt --samples 0 --out build/records/iip3` | lna_core extracted layout (build/extracted/lna_core.own.spice), schematic for the rest | iip3, met on the schematic: -10.9938 dBm (at least -12) at tt |
+| model bench, four corners | `signoff sim signoff/easel_front.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records/model` | env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | model_s21, met: -0.1862 dB (at least -0.5, at most 0.5) at ss_hot; 4 values from -0.1862 to -0.0559 |
+| iip3 bench, tt | `signoff sim signoff/easel_front.toml iip3 --corner tt --samples 0 --out build/records/iip3` | env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | iip3, met: -10.8184 dBm (at least -12) at tt |
 | model decks | `make records` | the model, with each corner's cards from the model bench run | none, decks in build/records/runs |
 
-The model decks are bench/iip3.spice and bench/testmode.spice as model.blocks.bench_deck turns them into model decks, edited as each section says, and run through model.spice.run_deck with build/model/easel_front.osdi, one ngspice thread each. The two signoff runs were made afresh for this record. The runs were made from commit a52981a with these files changed or added: model/records.py, model/spice.py, rf/repeatability.py.
+The model decks are bench/iip3.spice and bench/testmode.spice as model.blocks.bench_deck turns them into model decks, edited as each section says, and run through model.spice.run_deck with build/model/easel_front.osdi, one ngspice thread each. The two signoff runs were made afresh for this record. The runs were made from commit 034585d, with no change to bench, spice, rf, model, tester, signoff/*.toml, layout.
 
-The model bench's own check of the model's S21 against the transistors' gave tt -0.1383 dB, ss_hot -0.1954 dB, ss_cold -0.1732 dB, ff_cold -0.0739 dB.
+The model bench's own check of the model's S21 against the transistors' gave tt -0.1249 dB, ss_hot -0.1862 dB, ss_cold -0.1643 dB, ff_cold -0.0559 dB.
 
 ## IIP3 check at tt
 
@@ -24,9 +24,9 @@ Before the linearity records count, the model's IIP3 must agree with the transis
 
 | Source | IIP3, worse side (dBm) |
 |---|---|
-| transistors, iip3 bench (`signoff sim signoff/easel_front.toml iip3 --corner tt --samples 0 --out build/records/iip3`) | -10.99 |
-| model | -10.95 |
-| model less transistors | +0.04 |
+| transistors, iip3 bench (`signoff sim signoff/easel_front.toml iip3 --corner tt --samples 0 --out build/records/iip3`) | -10.82 |
+| model | -10.67 |
+| model less transistors | +0.15 |
 
 The check passed.
 
@@ -36,30 +36,30 @@ The model bench runs bench/sp.spice on the transistors and on the model at each 
 
 | Corner | Transistors S21 (dB) | Model S21 (dB) | Model less transistors (dB) |
 |---|---|---|---|
-| tt | 17.65 | 17.51 | -0.14 |
-| ss_hot | 17.79 | 17.59 | -0.20 |
-| ss_cold | 18.47 | 18.30 | -0.17 |
-| ff_cold | 18.56 | 18.49 | -0.07 |
+| tt | 17.07 | 16.95 | -0.12 |
+| ss_hot | 17.26 | 17.08 | -0.19 |
+| ss_cold | 17.91 | 17.75 | -0.16 |
+| ff_cold | 17.88 | 17.82 | -0.06 |
 
 ![Model against transistors](records_model.png)
 
 ## Gain compression
 
-One tone at 2.44 GHz steps through the levels below in a single transient of bench/iip3.spice, with its two tone sources replaced by one. The gain in each step is read from 16 whole periods after 8 ns of settling, as the model bench's one-tone fit reads them. The small-signal gain is the gain of a first step at -50 dBm, which must agree with the model's S21 from the model bench's sp run within 0.05 dB. The table gives the gain compression (the small-signal gain less the gain) from the model with the cards that the model bench fitted at each corner from its block runs, lna_core extracted layout (build/extracted/lna_core.own.spice), schematic for the rest. It was made by `make records` from the cards of `signoff sim signoff/easel_front.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records/model`.
+One tone at 2.44 GHz steps through the levels below in a single transient of bench/iip3.spice, with its two tone sources replaced by one. The gain in each step is read from 16 whole periods after 8 ns of settling, as the model bench's one-tone fit reads them. The small-signal gain is the gain of a first step at -50 dBm, which must agree with the model's S21 from the model bench's sp run within 0.05 dB. The table gives the gain compression (the small-signal gain less the gain) from the model with the cards that the model bench fitted at each corner from its block runs, env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout. It was made by `make records` from the cards of `signoff sim signoff/easel_front.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records/model`.
 
 | Available input power (dBm) | tt (dB) | ss_hot (dB) | ss_cold (dB) | ff_cold (dB) |
 |---|---|---|---|---|
-| -40.0 | 0.008 | 0.009 | 0.012 | 0.009 |
-| -35.0 | 0.027 | 0.030 | 0.039 | 0.030 |
-| -30.0 | 0.091 | 0.102 | 0.132 | 0.103 |
-| -27.0 | 0.188 | 0.206 | 0.272 | 0.216 |
-| -25.0 | 0.315 | 0.341 | 0.451 | 0.369 |
-| -23.0 | 0.533 | 0.565 | 0.757 | 0.639 |
-| -22.0 | 0.705 | 0.737 | 0.995 | 0.856 |
-| -21.0 | 0.939 | 0.966 | 1.315 | 1.157 |
-| -20.5 | 1.102 | 1.123 | 1.539 | 1.370 |
-| small-signal gain (dB) | 17.51 | 17.59 | 18.30 | 18.49 |
-| input at 1 dB compression (dBm) | -20.8 | -20.9 | -22.0 | -21.5 |
+| -40.0 | 0.008 | 0.010 | 0.012 | 0.007 |
+| -35.0 | 0.026 | 0.032 | 0.041 | 0.024 |
+| -30.0 | 0.088 | 0.107 | 0.138 | 0.085 |
+| -27.0 | 0.180 | 0.217 | 0.282 | 0.177 |
+| -25.0 | 0.300 | 0.357 | 0.467 | 0.302 |
+| -23.0 | 0.503 | 0.588 | 0.780 | 0.520 |
+| -22.0 | 0.662 | 0.763 | 1.022 | 0.695 |
+| -21.0 | 0.875 | 0.994 | 1.346 | 0.936 |
+| -20.5 | 1.023 | 1.151 | 1.571 | 1.105 |
+| small-signal gain (dB) | 16.95 | 17.07 | 17.74 | 17.82 |
+| input at 1 dB compression (dBm) | -20.5 | -21.0 | -22.1 | -20.8 |
 
 The 1 dB point is interpolated between the steps inside the fit's range. A corner whose compression stays under 1 dB up to -20.5 dBm has its point beyond the fit, and the dashed part of the plot is no estimate of it.
 
@@ -67,17 +67,17 @@ The 1 dB point is interpolated between the steps inside the fit's range. A corne
 
 ## IIP3 against input power
 
-bench/iip3.spice is run with both tones set to each level and reduced by rf.iip3 (the worse of the two sides), from the model with the cards that the model bench fitted at each corner from its block runs, lna_core extracted layout (build/extracted/lna_core.own.spice), schematic for the rest. It was made by `make records` from the cards of `signoff sim signoff/easel_front.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records/model`. The iip3 row (-30 dBm a tone) is a stretch row that binds at tt only.
+bench/iip3.spice is run with both tones set to each level and reduced by rf.iip3 (the worse of the two sides), from the model with the cards that the model bench fitted at each corner from its block runs, env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout. It was made by `make records` from the cards of `signoff sim signoff/easel_front.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records/model`. The iip3 row (-30 dBm a tone) is a stretch row that binds at tt only.
 
 | Power of each tone (dBm) | tt (dBm) | ss_hot (dBm) | ss_cold (dBm) | ff_cold (dBm) |
 |---|---|---|---|---|
-| -45.0 | -10.09 | -10.64 | -11.75 | -10.57 |
-| -40.0 | -10.15 | -10.68 | -11.80 | -10.65 |
-| -36.0 | -10.29 | -10.78 | -11.93 | -10.84 |
-| -33.0 | -10.52 | -10.94 | -12.12 | -11.15 |
-| -30.0 | -10.95 | -11.25 | -12.51 | -11.71 |
-| -28.0 | -11.44 | -11.60 | -12.95 | -12.31 |
-| -26.5 | -11.95 | -12.00 | -13.44 | -12.93 |
+| -45.0 | -9.95 | -10.87 | -11.92 | -9.78 |
+| -40.0 | -9.99 | -10.90 | -11.96 | -9.85 |
+| -36.0 | -10.11 | -10.97 | -12.07 | -10.02 |
+| -33.0 | -10.30 | -11.10 | -12.24 | -10.30 |
+| -30.0 | -10.67 | -11.36 | -12.59 | -10.82 |
+| -28.0 | -11.08 | -11.65 | -12.98 | -11.37 |
+| -26.5 | -11.52 | -11.98 | -13.42 | -11.93 |
 
 At the lowest levels the IIP3 tends to the intercept of the third-order terms alone, and it falls as the fifth-order products start to count.
 
@@ -85,18 +85,18 @@ At the lowest levels the IIP3 tends to the intercept of the third-order terms al
 
 ## Test error against tone level
 
-bench/testmode.spice is run with `tone_emf` set to each level, and the readings are reduced by rf.testmode as the testmode bench reduces them. The one-point calibration is taken from the model itself, at tt with the bench's 0.3 V tone, and gives K = 19.6349 dB. tester/calibration.toml holds 19.5239 dB from the transistors. The model's own K takes out the model's offset at tt, so the table shows how the error moves with level and corner. The table is from the model with the cards that the model bench fitted at each corner from its block runs, lna_core extracted layout (build/extracted/lna_core.own.spice), schematic for the rest, made by `make records` from the cards of `signoff sim signoff/easel_front.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records/model`.
+bench/testmode.spice is run with `tone_emf` set to each level, and the readings are reduced by rf.testmode as the testmode bench reduces them. The one-point calibration is taken from the model itself, at tt with the bench's 0.35 V tone, and gives K = 19.7149 dB. tester/calibration.toml holds 19.5666 dB from the transistors. The model's own K takes out the model's offset at tt, so the table shows how the error moves with level and corner. The table is from the model with the cards that the model bench fitted at each corner from its block runs, env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout, made by `make records` from the cards of `signoff sim signoff/easel_front.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records/model`.
 
 | Tone (V peak EMF) | tt (dB) | ss_hot (dB) | ss_cold (dB) | ff_cold (dB) | Amplifier input, highest corner (dBm available) |
 |---|---|---|---|---|---|
-| 0.2 | +0.09 | +1.28 | +1.34 | -1.21 | -30.4 |
-| 0.25 | +0.05 | +1.22 | +1.27 | -1.25 | -28.6 |
-| 0.3 | +0.00 | +1.15 | +1.18 | -1.29 | -27.1 |
-| 0.35 | -0.06 | +1.07 | +1.06 | -1.33 | -25.9 |
-| 0.4 | -0.11 | +0.97 | +0.93 | -1.38 | -24.8 |
-| 0.45 (tap beyond the detector fit) | -0.17 | +0.87 | +0.77 | -1.42 | -23.9 |
+| 0.2 | +0.16 | +1.22 | +1.32 | -1.04 | -30.6 |
+| 0.25 | +0.11 | +1.16 | +1.24 | -1.07 | -28.7 |
+| 0.3 | +0.06 | +1.09 | +1.15 | -1.11 | -27.3 |
+| 0.35 | +0.00 | +1.00 | +1.04 | -1.16 | -26.1 |
+| 0.4 | -0.07 | +0.89 | +0.90 | -1.21 | -25.0 |
+| 0.45 (tap beyond the detector fit) | -0.16 | +0.77 | +0.75 | -1.28 | -24.1 |
 
-The last column is the source power at RFIN that would give the same RFOUT peak in normal mode. It reaches -23.9 dBm, which is inside the amplifier's one-tone fit (-20.5 dBm). The detector curve was fitted with tap tones up to 0.4 V, and a larger tone reads the curve beyond that range. The largest error is -1.42 dB at ff_cold with a 0.45 V tone, against the test_gain row's limits of -2 to 2 dB. The sweep starts at 0.2 V because the output step falls as the square of the tone, and at tt it would pass under the 1 mV that rf/detector.py takes as the least step near 0.17 V.
+The last column is the source power at RFIN that would give the same RFOUT peak in normal mode. It reaches -24.1 dBm, which is inside the amplifier's one-tone fit (-20.5 dBm). The detector curve was fitted with tap tones up to 0.4 V, and a larger tone reads the curve beyond that range. The largest error is +1.32 dB at ss_cold with a 0.2 V tone, against the test_gain row's limits of -2 to 2 dB. The sweep starts at 0.2 V because the output step falls as the square of the tone, and at tt it would pass under the 1 mV that rf/detector.py takes as the least step near 0.19 V.
 
 ![Test error against tone level](records_test_level.png)
 
@@ -110,14 +110,14 @@ The kit sets the spread of sky130_fd_pr__cap_mim_m3_1 in $PDK_ROOT/sky130A/libs.
 | cap_nom | 2.000 | 0.150 | 39.61 | +0.0 |
 | cap_high | 2.230 | 0.245 | 46.07 | +16.3 |
 
-The c_c of the ef_switch card (fitted 39.60 fF at tt) is scaled by the kit's ratio to nominal, and the test error is read with the 0.3 V tone and the model's K from tt. Both legs of the tone tap are MIMs built from one unit, so their ratio holds over the cap corner and h_tap is kept. The tap's load c_tone is kept too, since it loads both readings alike. The table is from the model with the cards that the model bench fitted at tt from its block runs, lna_core extracted layout (build/extracted/lna_core.own.spice), schematic for the rest, made by `make records` from the cards of `signoff sim signoff/easel_front.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records/model`. Only Cc moves here, while a real cap corner moves every MIM of the part together.
+The c_c of the ef_switch card (fitted 42.09 fF at tt) is scaled by the kit's ratio to nominal, and the test error is read with the 0.35 V tone and the model's K from tt. Both legs of the tone tap are MIMs built from one unit, so their ratio holds over the cap corner and h_tap is kept. The tap's load c_tone is kept too, since it loads both readings alike. The table is from the model with the cards that the model bench fitted at tt from its block runs, env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout, made by `make records` from the cards of `signoff sim signoff/easel_front.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records/model`. Only Cc moves here, while a real cap corner moves every MIM of the part together.
 
 | Point | Cc (fF) | From nominal (%) | Test error (dB) |
 |---|---|---|---|
-| cap_low | 33.75 | -14.8 | -1.33 |
-| between | 36.68 | -7.4 | -0.63 |
-| cap_nom | 39.60 | +0.0 | +0.00 |
-| between | 42.83 | +8.2 | +0.64 |
-| cap_high | 46.06 | +16.3 | +1.23 |
+| cap_low | 35.88 | -14.8 | -1.30 |
+| between | 38.99 | -7.4 | -0.62 |
+| cap_nom | 42.09 | +0.0 | +0.00 |
+| between | 45.52 | +8.2 | +0.63 |
+| cap_high | 48.96 | +16.3 | +1.20 |
 
 ![Test error against coupler capacitance](records_test_coupler.png)
