@@ -1,6 +1,7 @@
 """Drawing primitives shared by the leaf scripts: layers, rules, contacts, rings, resistors, MIMs."""
 
 import os
+from pathlib import Path
 
 import klayout.db as db
 
@@ -93,6 +94,19 @@ class Sheet:
     def save(self, path):
         os.makedirs(os.path.dirname(path), exist_ok=True)
         self.layout.write(path)
+
+
+def read_cell(gds_path, top, error):
+    """The layout and its top cell from a GDS file, raising error when either is missing."""
+    path = Path(gds_path)
+    if not path.is_file():
+        raise error(f"{path}: layout not found (run make layout)")
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(top)
+    if cell is None:
+        raise error(f"{path}: no top cell {top}")
+    return layout, cell
 
 
 def ring(sheet, x1, y1, x2, y2, kind):

@@ -72,15 +72,10 @@ def drawn_gates(gds_path, nets, top):
     """Gate geometry of each named net in the drawing."""
     import klayout.db as db
 
-    path = Path(gds_path)
-    if not path.is_file():
-        raise GateError(f"{path}: layout not found (run make layout)")
-    layout = db.Layout()
-    layout.read(str(path))
-    cell = layout.cell(top)
-    if cell is None:
-        raise GateError(f"{path}: no top cell {top}")
+    from layout.draw import read_cell
 
+    path = Path(gds_path)
+    layout, cell = read_cell(path, top, GateError)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
 
     def layer(pair, name):

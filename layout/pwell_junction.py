@@ -25,14 +25,10 @@ def tub_geometry(gds_path, top="lna_core"):
     """Area (um2) and perimeter (um) of the p-well inside the deep n-well, from the drawing."""
     import klayout.db as db
 
+    from layout.draw import read_cell
+
     path = Path(gds_path)
-    if not path.is_file():
-        raise JunctionError(f"{path}: layout not found (run make layout)")
-    layout = db.Layout()
-    layout.read(str(path))
-    cell = layout.cell(top)
-    if cell is None:
-        raise JunctionError(f"{path}: no top cell {top}")
+    layout, cell = read_cell(path, top, JunctionError)
 
     def region(layer):
         index = layout.find_layer(*layer)

@@ -50,7 +50,7 @@ come from its bench `model`, and its test error and IIP3 from `make records`
 | mu, 0.1 to 10 GHz | above 1 | 1.19 / 1.20 / 1.07 | 1.27 / 1.29 / 1.07 | 1.23 / 1.24 / 1.08 | 1.11 / 1.12 / 1.07 |
 | Normal-mode supply power (mW) | at most 15, tt | 12.52 / 12.52 | | | |
 | Test gain less S21, after calibration (dB) | within 2 | -0.56 / 0.00 / 0.06 | 0.51 / 0.91 / 1.09 | 0.58 / 1.01 / 1.15 | -1.79 / -1.08 / -1.11 |
-| Test gain less S21, 8 mismatch samples (dB) | within 2 | MISMATCH8, extracted | | | |
+| Test gain less S21, 8 mismatch samples (dB) | within 2 | -0.007 to 0.018, extracted | | | |
 | Tone gain in transient, function (dB) | at least 10 | 17.12 / 17.07 | 17.28 / 17.26 | 17.97 / 17.91 | 17.87 / 17.88 |
 | Idle output peak-to-peak after a kick (uV) | at most 1000 | 1.4 / 1.3 | 1.0 / 0.9 | 1.1 / 1.1 | 1.8 / 1.8 |
 | mu in test mode (own row) | above 1 | 1.19 / 1.20 | 1.27 / 1.29 | 1.23 / 1.24 | 1.11 / 1.12 |
@@ -114,13 +114,13 @@ signoff/NAME.toml`:
 
 | Leaf | Own row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| lna_core | core_nf, NF of the core between its coils (dB) | at most 4.5 | CORE_TT | CORE_SH | CORE_SC | CORE_FC |
+| lna_core | core_nf, NF of the core between its coils (dB) | at most 4.5 | 1.49 | 1.89 | 1.18 | 1.02 |
 | sf_buffer | follower_gain, IN to the 50 ohm port (dB) | at least -5 | -4.30 | -4.66 | -4.30 | -3.57 |
 | test_switch | coupler_transfer, RFG over the tester's EMF (dB) | -16.7 to -13.5 | -15.11 | -13.97 | -13.81 | -16.38 |
-| env_detector | square_law, full over half step through the output select (dB) | 5.92 to 6.12 | 6.06 | 6.06 | 6.04 | 6.06 |
+| env_detector | square_law, full over half step through the output select (dB) | 5.92 to 6.12 | 6.06 | 6.06 | 6.04 | 6.05 |
 
 These are extracted figures from `signoff run` on each configuration in the CI run named under
-"Using it". The extraction is capacitance only. `make extract` adds to the own netlists of the
+"Using it". On the schematic, core_nf reads 1.31 dB at tt, without the gate resistance. The extraction is capacitance only. `make extract` adds to the own netlists of the
 core and the follower a resistor in series with every finger's gate, worked out from the drawn
 contacts at the slow corners' sheet values (3.03 ohm for M1, 3.41 ohm for the follower), and
 takes the p-well over deep n-well overlap out of the core's, because the pw2dn diode at the top
@@ -145,16 +145,20 @@ pending list):
     make test
 
 `.ci/run` installs numpy, scikit-rf, pytest and klayout into `build/venv` and then calls `make
-test`, which also compiles the model. A whole CI run from a clean clone of commit 4f9a28e, with an
-empty HOME, took 5 min 41 s on 8 cores (5 min 16 s in `make test`, the rest in installing): 232 s
-of it in the spec check of easel_front, where every bench runs on the extracted core and the model
-bench fits the model at each corner, and 62 s in its faults. Both configurations gave SIGNOFF PASS, and `signoff/pending` printed only the
+test`, which also compiles the model. A whole CI run from a clean clone of commit e3336c5, with an
+empty HOME, took 9 min 4 s on 8 cores (8 min 45 s in `make test`, the rest in installing). Of
+that, 356 s went to the spec check of easel_front, where every bench runs on the four extracted
+leaves and the model bench fits the model at each corner, and 105 s to its faults. The twelve
+testmode runs (four corners and eight mismatch samples) are the longest part. 218 pytest tests
+passed, all five configurations gave SIGNOFF PASS, and `signoff/pending` printed only the
 grounded-body stretch row.
 
-The release check, `signoff run --release` on signoff/lna_core.toml and then on
-signoff/easel_front.toml, also compares the locked copies and gave SIGNOFF PASS on both. The one
-row that stands is the grounded-body stretch row (-0.35 dB against at least 1 dB at tt), which
-gates nothing and is out of reach after three recorded attempts.
+The release check, `signoff run --release` on each of the five configurations, also compares the
+locked copies where the lock exists. Run in the main checkout at commit e3336c5, it gave SIGNOFF
+PASS on all five, and the lock compare passed on lna_core and easel_front, the two configurations
+that have a locked copy. The one row that stands is the grounded-body
+stretch row (-0.33 dB against at least 1 dB at tt), which gates nothing and is out of reach after
+three recorded attempts.
 
 Other targets:
 
