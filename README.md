@@ -155,8 +155,8 @@ grounded-body stretch row.
 
 The release check, `signoff run --release` on each of the five configurations, also compares the
 locked copies where the lock exists. Run in the main checkout at commit e3336c5, it gave SIGNOFF
-PASS on all five, and the lock compare passed on lna_core and easel_front, the two configurations
-that have a locked copy. The one row that stands is the grounded-body
+PASS on all five, with the lock check passing on each. Only lna_core and easel_front include a
+locked limits file; the three other leaves' limits are their own. The one row that stands is the grounded-body
 stretch row (-0.33 dB against at least 1 dB at tt), which gates nothing and is out of reach after
 three recorded attempts.
 
