@@ -145,13 +145,14 @@ pending list):
     make test
 
 `.ci/run` installs numpy, scikit-rf, pytest and klayout into `build/venv` and then calls `make
-test`, which also compiles the model. A whole CI run from a clean clone of commit e3336c5, with an
-empty HOME, took 9 min 4 s on 8 cores (8 min 45 s in `make test`, the rest in installing). Of
-that, 356 s went to the spec check of easel_front, where every bench runs on the four extracted
-leaves and the model bench fits the model at each corner, and 105 s to its faults. The twelve
+test`, which also compiles the model. A whole CI run from a clean clone of commit a14ab05, with an
+empty HOME, took 8 min 10 s on 8 cores (7 min 55 s in `make test`, the rest in installing). Of
+that, 321 s went to the spec check of easel_front, where every bench runs on the four extracted
+leaves and the model bench fits the model at each corner, and 97 s to its faults. The twelve
 testmode runs (four corners and eight mismatch samples) are the longest part. 218 pytest tests
 passed, all five configurations gave SIGNOFF PASS, and `signoff/pending` printed only the
-grounded-body stretch row.
+grounded-body stretch row. Its figures are the same, value for value, as those of the extracted
+run of `make plots` named in doc/datasheet.md.
 
 The release check, `signoff run --release` on each of the five configurations, also compares the
 locked copies where the lock exists. Run in the main checkout at commit e3336c5, it gave SIGNOFF
