@@ -18,6 +18,7 @@ signoff:
 	signoff run signoff/sf_buffer.toml
 	signoff run signoff/test_switch.toml
 	signoff run signoff/env_detector.toml
+	signoff run signoff/lna_bias.toml
 	signoff run $(CONFIG)
 	@echo "--- signoff/pending: rows not met and parts not built ---"
 	@cat signoff/pending
@@ -28,6 +29,7 @@ layout:
 	$(PYTHON) -m layout.sf_buffer
 	$(PYTHON) -m layout.test_switch
 	$(PYTHON) -m layout.env_detector
+	$(PYTHON) -m layout.lna_bias
 
 layout-png: layout
 	$(PYTHON) -m layout.plot
@@ -79,8 +81,8 @@ plots:
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) -m doc.plots
 
-# the model bench at the four corners and the iip3 bench at tt, then the model's sweeps in
-# doc/records.md and doc/records_*.png (about 4 minutes)
+# the model bench at the four corners and the iip3 and iip3_lg benches at tt, then the model's
+# sweeps in both gains in doc/records.md and doc/records_*.png (about 10 minutes)
 records: model
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) -m model.records

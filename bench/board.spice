@@ -15,6 +15,21 @@ rout VDD IREF 1meg
 ccable IREF 0 20p
 .ends reference
 
+* reference that the radio switches with EN
+* ON is the enable's drive, 0 to vdd. The output resistance returns to a rail that
+* follows ON, so a reference that is off sources nothing.
+.subckt reference_switched IREF VDD ON
+biref VDD IREF i = 100u * min(max(v(ON) / v(VDD), 0), 1)
+erail RAIL 0 ON 0 1
+rout RAIL IREF 1meg
+ccable IREF 0 20p
+.ends reference_switched
+
+* control pin driven through the tester's or the radio's 1 kohm; DRIVE carries the edges
+.subckt pin_driven PIN DRIVE
+rdrive DRIVE PIN 1k
+.ends pin_driven
+
 * static control pin through the tester's 1 kohm driver
 .subckt pin_low PIN
 rdrive PIN 0 1k

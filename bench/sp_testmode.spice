@@ -1,6 +1,7 @@
 * easel-front S-parameters in test mode, tester tone source at 0 V
 .include ../spice/coil.spice
 .include ../spice/lna_core.spice
+.include ../spice/lna_bias.spice
 .include ../spice/sf_buffer.spice
 .include ../spice/test_switch.spice
 .include ../spice/env_detector.spice
@@ -23,7 +24,11 @@ xselin selin pin_low
 xselout selout vdd pin_high
 rmeter vdetp vdetn 10meg
 
-xdut vdd 0 rfin rfout iref tone ten tenb selin selout vdetp vdetn b2 easel_front
+* enabled, high gain
+xenpin en vdd pin_high
+xlgpin lg pin_low
+
+xdut vdd 0 rfin rfout iref tone ten tenb selin selout vdetp vdetn b2 en lg easel_front
 
 .control
 sp lin 991 1e8 1e10

@@ -1,6 +1,7 @@
 * easel-front production test: four detector readings, then normal-mode S21
 .include ../spice/coil.spice
 .include ../spice/lna_core.spice
+.include ../spice/lna_bias.spice
 .include ../spice/sf_buffer.spice
 .include ../spice/test_switch.spice
 .include ../spice/env_detector.spice
@@ -32,7 +33,11 @@ rselin selin_drive selin 1k
 rselout selout_drive selout 1k
 rmeter vdetp vdetn 10meg
 
-xdut vdd 0 rfin rfout iref tone ten tenb selin selout vdetp vdetn b2 easel_front
+* enabled, high gain
+xenpin en vdd pin_high
+xlgpin lg pin_low
+
+xdut vdd 0 rfin rfout iref tone ten tenb selin selout vdetp vdetn b2 en lg easel_front
 
 * The steps are a few mV of rectified DC on nodes near 0.3 V, and the default vntol lets the
 * time step bias them: 0.11 dB of test gain at tt.

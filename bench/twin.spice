@@ -1,6 +1,7 @@
 * easel-front floating body against its grounded-body twin, S21 at 2.44 GHz
 .include ../spice/coil.spice
 .include ../spice/lna_core.spice
+.include ../spice/lna_bias.spice
 .include ../spice/sf_buffer.spice
 .include ../spice/test_switch.spice
 .include ../spice/env_detector.spice
@@ -27,7 +28,11 @@ xselin selin pin_low
 xselout selout pin_low
 rmeter vdetp vdetn 10meg
 
-xdut vdd 0 rfin rfout iref tone ten tenb selin selout vdetp vdetn b2 easel_front
+* enabled, high gain
+xenpin en vdd pin_high
+xlgpin lg pin_low
+
+xdut vdd 0 rfin rfout iref tone ten tenb selin selout vdetp vdetn b2 en lg easel_front
 
 .control
 echo "! ports 1 RFIN 2 RFOUT" > sp.head

@@ -4,8 +4,9 @@ import os
 
 import klayout.db as db
 
-from layout.draw import (DIFF_TO_TAP, IMPLANT, OUTER_CLEAR, RES_HEAD, TAP_W, VIA_END, Sheet, finger_pairs,
-                         gate_bar, nm, resistor, ring, strip, strip_vias)
+from layout.draw import (CAPM_ENCLOSURE, DIFF_TO_TAP, IMPLANT, MET3_TO_PLATE, OUTER_CLEAR, RES_HEAD, TAP_W,
+                         VIA_END, Sheet, finger_pairs, gate_bar, mim, nm, resistor, ring, row, strip, strip_vias,
+                         via_stack)
 
 # sizes
 FINGER_W = 4.2          # um, every MOS finger
@@ -14,8 +15,17 @@ ROWS = 2                # M1 and M2, in pairs that share a gate bar
 GATE_L = 0.15
 STRIP_W = 0.28          # source and drain strips of M1 and M2
 RB_L = 3.3
-RFEED_L = 42.0
-RFILT_L = 9.8
+RFEED_L = 36.0
+RFILT_L = 3.0
+WIDE_W = 5.73           # the widest standard res_high_po, for the bars of Rt and Rlg
+RT_BARS = 2
+RT_L = 3.99
+RLG_BARS = 6
+RLG_L = 1.05
+RLGDC_L = 20.0
+CLG_SIDE = 45.0
+SWITCH_FINGERS = 12
+SWITCH_W = 5.0
 
 OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "lna_core.gds")
 
@@ -23,6 +33,62 @@ OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build",
 NWELL_IN = 1.03         # n-well ring inside and outside the deep n-well edge
 NWELL_OUT = 0.4
 PTAP_TO_NWELL = 0.13
+BAR_GAP = 0.5           # poly between the bars of a group, which share one rpm
+GROUP_GAP = 1.34        # poly between two groups, whose rpm reach 0.2 past it (rpm.2 with margin)
+SLOT_W = 0.19           # licon slot of a resistor head, 2.0 um along the bar
+SLOT_SPACE = 0.52       # as Magic writes the slots of a wide head
+RES_TO_NWELL = 0.7      # bar poly to the tub's n-well and its ntap ring
+RES_TO_TAP = 0.7        # bar poly to a p-tap ring (psdm.1 between their implants)
+STRAP_W = 2.0           # DRN strap from M2 to Rt and Clg
+
+
+def wide_bars(sheet, x, y, count, length, vertical):
+    """count res_high_po bars WIDE_W wide side by side from (x, y), in one rpm, npc and psdm.
+
+    Each head holds a row of licon slots under li and mcons. Returns the met1 over the first
+    end and over the second, each one box across every bar."""
+    pitch = WIDE_W + BAR_GAP
+    span = count * WIDE_W + (count - 1) * BAR_GAP
+    total = length + 2 * RES_HEAD
+
+    def place(s1, t1, s2, t2):
+        if vertical:
+            return (x + t1, y + s1, x + t2, y + s2)
+        return (x + s1, y + t1, x + s2, y + t2)
+
+    def put(layer, *corners):
+        sheet.box(layer, *place(*corners))
+
+    put("npc", -0.095, -0.095, total + 0.095, span + 0.095)
+    put("psdm", -0.11, -0.11, total + 0.11, span + 0.11)
+    put("rpm", -0.2, -0.2, total + 0.2, span + 0.2)
+    slots = int(round((WIDE_W - 0.16 + SLOT_SPACE) * 1000)) // int(round((SLOT_W + SLOT_SPACE) * 1000))
+    margin = (WIDE_W - slots * SLOT_W - (slots - 1) * SLOT_SPACE) / 2
+    ends = [(0.08, RES_HEAD), (total - RES_HEAD, total - 0.08)]
+    for bar in range(count):
+        low = bar * pitch
+        put("poly", 0, low, total, low + WIDE_W)
+        put("polyres", RES_HEAD, low, RES_HEAD + length, low + WIDE_W)
+        for start, end in ends:
+            put("li", start - 0.08, low, end + 0.08, low + WIDE_W)
+            for slot in range(slots):
+                edge = low + margin + slot * (SLOT_W + SLOT_SPACE)
+                put("licon", start, edge, end, edge + SLOT_W)
+            sheet.mcons(*place(start + 0.01, low + 0.1, end - 0.01, low + WIDE_W - 0.1))
+    heads = []
+    for start, end in ends:
+        head = place(start - 0.05, 0, end + 0.05, span)
+        sheet.box("met1", *head)
+        heads.append(head)
+    return heads
+
+
+def tank_resistor(sheet, x, y, strap, rail):
+    """Rt's bars lying along the tub, DRN heads on the strap's met2 and VDD heads dropped onto the rail."""
+    drn, vdd = wide_bars(sheet, x, y, RT_BARS, RT_L, vertical=False)
+    sheet.vias(drn[0] + 0.1, drn[1] + VIA_END, strap[2] - 0.1, drn[3] - VIA_END)
+    sheet.box("met1", vdd[0], rail[1], vdd[2], vdd[1])
+
 
 def mirror(sheet, x0, y0):
     """MB and MDET as A B B A, strips IREF VSS IDET VSS IREF, with a dummy at each end.
@@ -138,8 +204,10 @@ def draw():
     sheet.label("met1", "VG2", left + 0.2, (m2["buses"][0][1] + m2["buses"][0][3]) / 2)
 
     # well and ring ties
-    sheet.tie((ntap_ring[0] + ntap_ring[2]) / 2, ntap_ring[3] + TAP_W / 2, width=1.0)
-    sheet.label("met1", "VDD", (ntap_ring[0] + ntap_ring[2]) / 2, ntap_ring[3] + TAP_W / 2)
+    vdd_rail = (ntap_ring[0], ntap_ring[3], ntap_ring[2], ntap_ring[3] + TAP_W)
+    sheet.box("met1", *vdd_rail)
+    sheet.mcons(vdd_rail[0] + 0.2, vdd_rail[1] + 0.06, vdd_rail[2] - 0.2, vdd_rail[3] - 0.06)
+    sheet.label("met1", "VDD", (vdd_rail[0] + vdd_rail[2]) / 2, (vdd_rail[1] + vdd_rail[3]) / 2)
     vss_tie = ((m1_ring[0] + m1_ring[2]) / 2, m1_ring[1] - TAP_W / 2)
     sheet.tie(*vss_tie, width=1.0)
     sheet.label("met1", "VSS", *vss_tie)
@@ -208,6 +276,84 @@ def draw():
     vss_y = pair_ring[3] + TAP_W / 2
     sheet.box("mcon", rb_x - 0.085, vss_y - 0.085, rb_x + 0.085, vss_y + 0.085)
     sheet.box("met1", rb[0][0], pair_ring[3], rb[0][2], rb[0][3])
+
+    # shunt and Rt above the tub, Clg over them
+    nwell_top = dnwell[3] + NWELL_OUT
+    rt_x, rt_y = left + 0.22, nwell_top + RES_TO_NWELL
+    rt_top = rt_y + RT_BARS * WIDE_W + (RT_BARS - 1) * BAR_GAP
+    rlg_x = rt_x + RT_L + res_len + GROUP_GAP
+    rlg_span = RLG_BARS * WIDE_W + (RLG_BARS - 1) * BAR_GAP
+    switch_span = (SWITCH_FINGERS + 1) * STRIP_W + SWITCH_FINGERS * GATE_L
+    switch_x = rlg_x + (rlg_span - switch_span) / 2
+    switch_y = nwell_top + 0.3 + TAP_W + OUTER_CLEAR
+    switch_ring = (switch_x - DIFF_TO_TAP, switch_y - OUTER_CLEAR, switch_x + switch_span + DIFF_TO_TAP,
+                   switch_y + SWITCH_W + OUTER_CLEAR)
+    rlg_y = switch_ring[3] + TAP_W + RES_TO_TAP
+    clg_y = max(rlg_y + RLG_L + res_len, rt_top) + 0.6 + CAPM_ENCLOSURE
+    plate_low = clg_y - CAPM_ENCLOSURE
+    edge = rlg_x + rlg_span + 0.2
+
+    # DRN strap from M2's band up the left edge, on met2 to Rt and on met3 and met4 to Clg's top plate
+    strap = (left, m2["inner"][0][0], left + STRAP_W)
+    sheet.box("met2", *strap, rt_top)
+    sheet.box("met3", *strap, plate_low - MET3_TO_PLATE)
+    sheet.box("met4", *strap, clg_y + 1.0)
+    sheet.vias2(strap[0] + 0.1, strap[1] + 0.1, strap[2] - 0.1, plate_low - MET3_TO_PLATE - 0.1)
+    sheet.vias3(strap[0] + 0.1, strap[1] + 0.1, strap[2] - 0.1, plate_low - MET3_TO_PLATE - 0.1)
+
+    tank_resistor(sheet, rt_x, rt_y, strap, vdd_rail)
+
+    # switch in its own VSS ring, under the middle of Rlg
+    switch = row(sheet, switch_x, switch_y, SWITCH_FINGERS, SWITCH_W, GATE_L, STRIP_W)
+    lg_bus = gate_bar(sheet, switch["gates"], switch_y + SWITCH_W)[0]
+    ring(sheet, *switch_ring, "p")
+
+    # switch sources down to a VSS rail over the ring
+    rail = (switch_ring[0] - TAP_W, switch_ring[1] - TAP_W, switch_ring[2] + TAP_W, switch_ring[1])
+    sheet.box("met1", *rail)
+    sheet.mcons(rail[0] + 0.06, rail[1] + 0.06, rail[2] - 0.06, rail[3] - 0.06)
+    sheet.label("met1", "VSS", (rail[0] + rail[2]) / 2, (rail[1] + rail[3]) / 2)
+    sources, drains = switch["strips"][0::2], switch["strips"][1::2]
+    for x in sources:
+        sheet.box("met1", x + STRIP_W / 2 - 0.13, rail[3] - 0.1, x + STRIP_W / 2 + 0.13, switch_y)
+
+    # Rlg over the switch, LGS ends below
+    rlg_lgs, rlg_lgc = wide_bars(sheet, rlg_x, rlg_y, RLG_BARS, RLG_L, vertical=True)
+
+    # LGS: Rlg's lower heads and the switch drains on one met2 bus
+    lgs_bus = (rlg_lgs[0], switch_ring[3] - 0.2, rlg_lgs[2], rlg_lgs[3])
+    sheet.box("met2", *lgs_bus)
+    sheet.vias(rlg_lgs[0] + 0.1, rlg_lgs[1] + VIA_END, rlg_lgs[2] - 0.1, rlg_lgs[3] - VIA_END)
+    drain_band = (switch_y + SWITCH_W / 2, switch_y + SWITCH_W)
+    for x in drains:
+        strip_vias(sheet, x, switch_y, switch_y + SWITCH_W, *drain_band, STRIP_W)
+    sheet.box("met2", drains[0], drain_band[0], drains[-1] + STRIP_W, lgs_bus[1])
+
+    # LG along the gate bus and out to the right edge
+    sheet.box("met1", lg_bus[0], lg_bus[1], edge, lg_bus[3])
+    sheet.label("met1", "LG", edge - 0.3, (lg_bus[1] + lg_bus[3]) / 2)
+
+    # Clg, its bottom plate (LGC) reaching down over Rlg's upper heads
+    clg = mim(sheet, left + CAPM_ENCLOSURE, clg_y, CLG_SIDE, CLG_SIDE)
+    sheet.box("met3", rlg_lgc[0], rlg_lgc[1], edge, clg["bottom"][1] + 0.5)
+    sheet.box("met2", *rlg_lgc)
+    sheet.vias(rlg_lgc[0] + 0.1, rlg_lgc[1] + VIA_END, rlg_lgc[2] - 0.1, rlg_lgc[3] - VIA_END)
+    sheet.vias2(rlg_lgc[0] + 0.1, rlg_lgc[1] + 0.1, rlg_lgc[2] - 0.1, rlg_lgc[3] - 0.1)
+
+    # DC return of LGC beside the switch, VSS end down at the level of the mirror
+    rlgdc_x = switch_ring[2] + TAP_W + RES_TO_TAP + 1.0
+    rlgdc_top = lg_bus[1] - 0.7
+    rlgdc = resistor(sheet, rlgdc_x, rlgdc_top - (RLGDC_L + res_len), RLGDC_L, vertical=True)
+    lgc_y = (rlgdc[1][1] + rlgdc[1][3]) / 2
+    via_stack(sheet, rlgdc_x, lgc_y, high="met3")
+    sheet.box("met3", rlgdc_x - 0.5, lgc_y - 0.25, rlgdc_x + 0.5, rlg_lgc[1] + 0.5)
+
+    # VSS from the switch rail and Rlgdc down to the mirror's ring
+    vss_x = switch_ring[0] + 0.6
+    sheet.box("met1", vss_x, pair_ring[3], vss_x + 1.0, rail[3])
+    sheet.mcons(vss_x + 0.06, pair_ring[3] + 0.06, vss_x + 0.94, pair_ring[3] + TAP_W - 0.06)
+    vss_y = (rlgdc[0][1] + rlgdc[0][3]) / 2
+    sheet.box("met1", vss_x, vss_y - 0.25, rlgdc[0][2], vss_y + 0.25)
 
     return sheet
 

@@ -7,7 +7,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-LEAVES = ["lna_core", "sf_buffer", "test_switch", "env_detector"]
+LEAVES = ["lna_core", "sf_buffer", "test_switch", "env_detector", "lna_bias"]
 PNG = os.path.join(ROOT, "doc", "layout.png")
 WIDTH = 1600
 GAP = 8.0    # um between leaves

@@ -1,5 +1,5 @@
 """Model bench: block runs at this corner, the parameter fit, and the model against the
-transistors on S21, S11 and NF. Run by signoff as the command of bench `model`."""
+transistors on S21, S11 and NF in both gains. Run by signoff as the command of bench `model`."""
 
 import math
 import os
@@ -56,6 +56,15 @@ def fit_core(frequency, core):
     return {"r_in": r_in, "c_in": c_in, "gm": gm, "tau_gm": tau, "c_fb": c_fb,
             "g_out": output.real, "c_out": output.imag / OMEGA,
             "g_tank": g_tank, "c_tank": c_tank, "l_tank": l_tank}
+
+
+def fit_shunt(frequency, core, lg_frequency, core_lg):
+    """The low-gain shunt: what LG high adds to DRN's admittance at 2.44 GHz."""
+    if not np.array_equal(frequency, lg_frequency):
+        raise MeasurementError("the core's sweeps with LG low and high differ")
+    index = point_index(frequency, F0)
+    g_lg, c_lg = fit.switched_shunt(core["y22"][index], core_lg["y22"][index], OMEGA)
+    return {"g_lg": g_lg, "c_lg": c_lg}
 
 
 def gate_share(core):
@@ -129,10 +138,11 @@ def model_core_inoise(context, osdi, core_cards, folder):
 .include {context.root / "spice/coil.spice"}
 .include {context.root / "bench/board.spice"}
 {core_cards}
+vdd vdd 0 {{vdd}}
 vsrc src 0 dc 0 ac 1
 rsource src p1 50 noisy=0
 xin p1 rfg board_input
-ncore rfg drn 0 ef_core
+ncore rfg drn 0 vdd 0 ef_core
 cfollow drn 0 0.2p
 .control
 noise v(drn) vsrc lin 1 {F0:.6e} {F0:.6e}
@@ -147,10 +157,11 @@ wrdata noise.dat inoise_spectrum
     return float(inoise[point_index(frequency, F0)])
 
 
-def whole(context, osdi, model):
-    folder = context.folder / ("model" if model else "transistors")
-    run_deck(folder, "sp", blocks.bench_deck(context, "sp", model), osdi=osdi if model else None)
-    run_deck(folder, "noise", blocks.bench_deck(context, "noise", model),
+def whole(context, osdi, model, low_gain=False):
+    sp, noise = ("sp_lg", "noise_lg") if low_gain else ("sp", "noise")
+    folder = context.folder / (("model" if model else "transistors") + ("_lg" if low_gain else ""))
+    run_deck(folder, sp, blocks.bench_deck(context, sp, model), osdi=osdi if model else None)
+    run_deck(folder, noise, blocks.bench_deck(context, noise, model),
              osdi=osdi if model else None)
     network = read_s2p(folder / "sp.s2p")
     s11_db, _ = sparams.worst_s11_db(network)
@@ -165,6 +176,7 @@ def measure():
     # block runs on the transistors
     op = blocks.core_op(context)
     frequency, core_y = blocks.core_y(context, op)
+    lg_frequency, core_lg = blocks.core_y(context, op, low_gain=True)
     follower_frequency, follower_y, i_follower = blocks.follower_y(context, op)
     switch_y = blocks.switch_y(context, op, loads)
     tone = blocks.chain_one_tone(context)
@@ -175,6 +187,7 @@ def measure():
     switch = fit_switch(switch_y)
     load = 1 / 50 + 1j * OMEGA * (loads["RFOUT"] + switch["c_out_normal"])
     core = fit_core(frequency, core_y)
+    core.update(fit_shunt(frequency, core_y, lg_frequency, core_lg))
     follower = fit_follower(follower_frequency, follower_y, load)
     detector, detector_error_db = fit_detector(steps)
 
@@ -202,6 +215,8 @@ def measure():
     # the model and the transistors, whole
     s21, s11, nf = whole(context, osdi, model=False)
     model_s21, model_s11, model_nf = whole(context, osdi, model=True)
+    s21_lg, s11_lg, nf_lg = whole(context, osdi, model=False, low_gain=True)
+    model_s21_lg, model_s11_lg, model_nf_lg = whole(context, osdi, model=True, low_gain=True)
 
     return [
         ("s21_err_db", model_s21 - s21),
@@ -211,8 +226,17 @@ def measure():
         ("s11_db", s11),
         ("model_nf_db", model_nf),
         ("nf_db", nf),
+        ("s21_lg_err_db", model_s21_lg - s21_lg),
+        ("model_s21_lg_db", model_s21_lg),
+        ("s21_lg_db", s21_lg),
+        ("model_s11_lg_db", model_s11_lg),
+        ("s11_lg_db", s11_lg),
+        ("model_nf_lg_db", model_nf_lg),
+        ("nf_lg_db", nf_lg),
         ("core_nf_db", noise_figure_db(core_inoise)),
         ("gm_ms", core["gm"] * 1e3),
+        ("g_lg_ms", core["g_lg"] * 1e3),
+        ("c_lg_ff", core["c_lg"] * 1e15),
         ("core_k3", core["k3"]),
         ("core_k3_quadrature", core["k3_quadrature"]),
         ("follower_k3", follower["k3"]),

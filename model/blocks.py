@@ -11,9 +11,10 @@ from model import fit
 from model.spice import printed, read_table, run_deck
 from rf.errors import MeasurementError
 from rf.noise import read_inoise
+from rf.phasor import dft_phasor
 from rf.sparams import F0, point_index
 
-CELLS = ("lna_core", "sf_buffer", "test_switch", "env_detector")
+CELLS = ("lna_core", "lna_bias", "sf_buffer", "test_switch", "env_detector")
 SWEEP = "lin 991 1e8 1e10"
 PERIOD = 1 / F0
 SAMPLES_PER_PERIOD = 64
@@ -118,7 +119,7 @@ def _window_phasors(time, columns, names, levels, window, settle, periods, offse
     for index in range(len(levels)):
         start = offset + index * window + settle
         for name in names:
-            phasors[name].append(fit.dft_phasor(time, columns[name], F0, start, periods))
+            phasors[name].append(dft_phasor(time, columns[name], F0, start, periods))
     return {name: np.array(values) for name, values in phasors.items()}
 
 
@@ -157,9 +158,12 @@ xref iref vdd reference
 vsrc src 0 dc 0
 rsource src p1 50
 xin p1 rfg board_input
-xpass ls drn vg2 vbn b2 vdd 0 core_passives
+xpass ls drn b2 vdd 0 core_passives
+xenpin en vdd pin_high
+xbias en vg2 vbn vdd 0 lna_bias
 xcfollow drn 0 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-xcore rfg ls drn vg2 b2 iref vbn 0 vdd 0 lna_core
+xcore rfg ls drn vg2 b2 iref vbn 0 lg vdd 0 lna_core
+xlgpin lg pin_low
 .control
 op
 let supply = -i(vdd)
@@ -175,11 +179,18 @@ echo "i_core = $&supply"
     return {name: printed(log, name) for name in ("v_rfg", "v_drn", "v_vbn", "v_iref", "i_core")}
 
 
-def core_y(context, op):
-    """Y matrix of the core (RFG, DRN) with its passives, and the tank's admittance at DRN."""
-    sweeps = _two_port_sweeps("core", "vg", "vd", "vsense_g", "vsense_d",
-                              "let tank = i(vsense_t)\nwrdata core_y2.dat y12 y22 tank")
-    deck = f"""* lna_core two-port between its coils, and its load tank
+def core_y(context, op, low_gain=False):
+    """Y matrix of the core (RFG, DRN) with its passives, and the tank's admittance at DRN.
+
+    The tank branch holds Ld alone, because Rt and the low-gain shunt are inside lna_core and
+    so in its y22. With low_gain, LG is driven high and the shunt is switched in.
+    """
+    name = "core_lg" if low_gain else "core"
+    sweeps = _two_port_sweeps(name, "vg", "vd", "vsense_g", "vsense_d",
+                              f"let tank = i(vsense_t)\nwrdata {name}_y2.dat y12 y22 tank")
+    pin = "xlgpin lg vdd pin_high" if low_gain else "xlgpin lg pin_low"
+    gain = "low" if low_gain else "high"
+    deck = f"""* lna_core two-port between its coils, and its load tank, {gain} gain
 {context.includes("spice/coil.spice", "spice/easel_front.spice", "bench/board.spice")}
 vdd vdd 0 {{vdd}}
 xref iref vdd reference
@@ -188,16 +199,19 @@ vd d 0 dc {op["v_drn"]:.10g} ac 0
 vsense_g g rfg 0
 vsense_d d drn 0
 vsense_t d drn_tank 0
-xpass ls drn_tank vg2 vbn b2 vdd 0 core_passives
-xcore rfg ls drn vg2 b2 iref vbn 0 vdd 0 lna_core
+xpass ls drn_tank b2 vdd 0 core_passives
+xenpin en vdd pin_high
+xbias en vg2 vbn vdd 0 lna_bias
+xcore rfg ls drn vg2 b2 iref vbn 0 lg vdd 0 lna_core
+{pin}
 .control
 {sweeps}
 .endc
 .end
 """
     folder = context.folder / "blocks"
-    run_deck(folder, "core_y", deck)
-    return _read_two_port(folder, "core", extra=["tank"])
+    run_deck(folder, f"{name}_y", deck)
+    return _read_two_port(folder, name, extra=["tank"])
 
 
 def core_noise(context):
@@ -227,8 +241,11 @@ venv env 0 pwl({_staircase(TONE_LEVELS, window)})
 bsrc emf 0 v = v(env) * sin(6.283185307e0 * {F0:.6e} * time)
 rsource emf p1 50
 xin p1 rfg board_input
-xpass ls drn vg2 vbn b2 vdd 0 core_passives
-xcore rfg ls drn vg2 b2 iref vbn 0 vdd 0 lna_core
+xpass ls drn b2 vdd 0 core_passives
+xenpin en vdd pin_high
+xbias en vg2 vbn vdd 0 lna_bias
+xcore rfg ls drn vg2 b2 iref vbn 0 lg vdd 0 lna_core
+xlgpin lg pin_low
 xbuf drn out vbn vdd 0 sf_buffer
 rload out 0 50
 .options reltol=1e-4
@@ -423,9 +440,9 @@ wrdata detector.dat reading det tone rfout
             window = (time >= start) & (time < stop)
             readings.append(float(np.mean(columns["reading"][window])))
             if index > 1:
-                det.append(abs(fit.dft_phasor(time, columns["det"], F0, start,
+                det.append(abs(dft_phasor(time, columns["det"], F0, start,
                                               DETECTOR_PERIODS)))
-                drive.append(abs(fit.dft_phasor(time, columns[source], F0, start,
+                drive.append(abs(dft_phasor(time, columns[source], F0, start,
                                                 DETECTOR_PERIODS)))
         steps = np.array(readings[1:]) - readings[0]
         results[side] = {"steps": steps, "det": np.array(det), "drive": np.array(drive)}

@@ -7,10 +7,10 @@
 // The input network is the series r_in and c_in seen at RFG, with Ls folded in. M1's
 // current follows the voltage on c_in (its gate-source voltage) through one lag. The
 // core's noise is referred to that voltage, so that it reaches the output as M1's
-// drain noise does.
-module easel_front_core(rfin, drn, vss);
-    inout rfin, drn, vss;
-    electrical rfin, drn, vss;
+// drain noise does. LG high switches the low-gain shunt (g_lg, c_lg) onto DRN.
+module easel_front_core(rfin, drn, lg, vdd, vss);
+    inout rfin, drn, lg, vdd, vss;
+    electrical rfin, drn, lg, vdd, vss;
     electrical gate, lagged;
 
     parameter real r_in = 43 from (0:inf);
@@ -28,12 +28,15 @@ module easel_front_core(rfin, drn, vss);
     parameter real g_tank = 7.7e-3 from (0:inf);
     parameter real c_tank = 0;
     parameter real l_tank = 6.5e-9 from (0:inf);
+    parameter real g_lg = 0 from [0:inf);
+    parameter real c_lg = 0;
+    parameter real v_edge = 0.05 from (0:inf);
     // input-referred noise, V2/Hz on the controlling voltage
     parameter real en2 = 0 from [0:inf);
     parameter real g_dc = 1e-9 from (0:inf);
 
     branch (drn, vss) tank_coil;
-    real v;
+    real v, low;
 
     analog begin
         // input network
@@ -59,6 +62,11 @@ module easel_front_core(rfin, drn, vss);
         I(drn, vss) <+ g_tank * V(drn, vss) + c_tank * ddt(V(drn, vss));
         I(drn, vss) <+ white_noise(4 * `P_K * $temperature * g_tank, "tank");
         V(tank_coil) <+ l_tank * ddt(I(tank_coil));
+
+        // low-gain shunt, LG against half the supply
+        low = 0.5 * (1 + tanh((V(lg, vss) - 0.5 * V(vdd, vss)) / v_edge));
+        I(drn, vss) <+ low * (g_lg * V(drn, vss) + c_lg * ddt(V(drn, vss)));
+        I(drn, vss) <+ white_noise(4 * `P_K * $temperature * low * g_lg, "shunt");
     end
 endmodule
 

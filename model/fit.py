@@ -65,6 +65,20 @@ def parallel_tank(frequency, admittance, f0):
     return conductance, capacitance, 1 / inverse_inductance
 
 
+def switched_shunt(off, on, omega):
+    """Conductance and capacitance that switching a shunt in adds to a node's admittance at
+    omega, from the node's admittance with the shunt off and on.
+
+    The capacitance may come out of either sign, as the switch's off-state load goes with it.
+    """
+    _finite(off, "admittance with the shunt off")
+    _finite(on, "admittance with the shunt on")
+    change = on - off
+    if change.real <= 0:
+        raise MeasurementError(f"the shunt adds no conductance ({change.real:.4g} S)")
+    return change.real, change.imag / omega
+
+
 def output_impedance(impedance, omega):
     """Series resistance, and a series capacitance or inductance, with that impedance at omega.
 
@@ -134,27 +148,3 @@ def noise_source(target, without, with_unit, unit):
         raise MeasurementError(f"the model is noisier than the transistors without its source "
                                f"({without:.4g} against {target:.4g} V/sqrt(Hz))")
     return excess / share
-
-
-def dft_phasor(time, value, frequency, start, periods):
-    """Complex peak amplitude at frequency over whole periods from start, on a uniform grid
-    that holds a whole number of samples a period."""
-    time = np.asarray(time, float)
-    value = np.asarray(value, float)
-    if time.shape != value.shape or len(time) < 2:
-        raise MeasurementError("time and value must be equal, non-trivial vectors")
-    step = np.diff(time)
-    mean_step = step.mean()
-    if np.any(step <= 0) or np.ptp(step) > 1e-4 * mean_step:
-        raise MeasurementError("time grid is not uniform (linearize the vectors)")
-    per_period = 1 / (frequency * mean_step)
-    if abs(per_period - round(per_period)) > 1e-3 or round(per_period) < 16:
-        raise MeasurementError(f"{per_period:.4f} samples a period, not a whole number of 16 "
-                               "or more")
-    first = int(np.searchsorted(time, start - 1e-3 * mean_step))
-    count = int(round(per_period)) * periods
-    if first + count > len(time):
-        raise MeasurementError(f"{periods} periods from {start:.4g} s run past the end")
-    window = slice(first, first + count)
-    phase = np.exp(-2j * math.pi * frequency * time[window])
-    return 2 * np.mean(value[window] * phase)

@@ -20,6 +20,7 @@ from rf import iip3 as iip3_post
 from rf import testmode
 from rf.detector import MIN_STEP
 from rf.errors import MeasurementError
+from rf.phasor import dft_phasor
 from rf.sparams import F0, point_index, s21_db
 from rf.textio import parse_number
 from rf.touchstone import read_s2p
@@ -41,8 +42,12 @@ INPUTS = ["bench", "spice", "rf", "model", "tester", "signoff/*.toml", "layout"]
 
 MODEL_COMMAND = ["signoff", "sim", CONFIG, "model", "--corner", ",".join(CORNERS), "-j", str(CORES),
                  "--out", str(MODEL_OUT)]
-IIP3_COMMAND = ["signoff", "sim", CONFIG, "iip3", "--corner", CALIBRATION_CORNER, "--samples", "0",
-                "--out", str(IIP3_OUT)]
+# the transistors' two-tone bench of each gain
+GAINS = ["high", "low"]
+IIP3_BENCHES = {"high": "iip3", "low": "iip3_lg"}
+SUFFIX = {"high": "", "low": "_lg"}
+IIP3_COMMAND = ["signoff", "sim", CONFIG, *IIP3_BENCHES.values(), "--corner", CALIBRATION_CORNER,
+                "--samples", "0", "--out", str(IIP3_OUT)]
 
 IIP3_AGREEMENT_DB = 1.0
 SOURCE_RESISTANCE = 50.0
@@ -67,7 +72,15 @@ TWO_TONE_BEYOND_DBM = [-24.0, -22.0]
 TONE_EMF = [0.2, 0.25, 0.3, 0.35, 0.4, 0.45]
 
 COLOURS = dict(zip(CORNERS, ["tab:blue", "tab:red", "tab:purple", "tab:green"]))
-LINEARITY_PLOTS = ["records_compression.png", "records_iip3.png"]
+LINEARITY_PLOTS = {gain: [f"records_{name}{SUFFIX[gain]}.png" for name in ("compression", "iip3")]
+                   for gain in GAINS}
+
+# low-gain decks from the high gain's
+LG_PIN = r"^xlgpin lg pin_low[ \t]*$"
+OPTIONS_LINE = r"^\.options reltol=1e-4[ \t]*$"
+# IM3 sits about 11 dB lower in low gain, where reltol=1e-4 reads the model's intercept up to
+# 0.5 dB low at -45 dBm a tone. These are within 0.03 dB of the iip3_lg bench's tolerances.
+LOW_GAIN_OPTIONS = ".options reltol=1e-6 vntol=1e-9"
 
 HEADER_PARAMETER = r"^\.param {name}=(\S+)[ \t]*$"
 TONE_LINE = r"^\.param test_mode=1 tone_emf=(\S+)[ \t]*$"
@@ -115,7 +128,7 @@ def window_gains(time_points, output, emfs, window, settle, periods):
     for index, emf in enumerate(emfs):
         if not emf > 0:
             raise RecordError(f"window {index} has a source EMF of {emf}")
-        phasor = fit.dft_phasor(time_points, output, F0, index * window + settle, periods)
+        phasor = dft_phasor(time_points, output, F0, index * window + settle, periods)
         if abs(phasor) == 0:
             raise RecordError(f"window {index} has no output at {F0:.4g} Hz")
         gains.append(20 * math.log10(2 * abs(phasor) / emf))
@@ -208,7 +221,7 @@ class Corner:
     folder: Path
     vdd: float
     corner_factor: float
-    model_s21_db: float
+    model_s21_db: dict
     figures: dict
 
     def context(self, cards=None):
@@ -220,7 +233,8 @@ class Corner:
 
 def read_corner(name):
     folder = ROOT / MODEL_OUT / "spec" / "model" / name
-    for file in ("header.spice", "model_cards.spice", "model/sp.s2p", "command.log"):
+    for file in ("header.spice", "model_cards.spice", "model/sp.s2p", "model_lg/sp.s2p",
+                 "command.log"):
         if not (folder / file).is_file():
             raise RecordError(f"{relative(folder / file)}: not found")
     header = (folder / "header.spice").read_text()
@@ -230,11 +244,13 @@ def read_corner(name):
                                        where), where)
     try:
         figures = read_post_figures(folder / "command.log")
-        model_s21 = s21_db(read_s2p(folder / "model/sp.s2p"))
+        model_s21 = {gain: s21_db(read_s2p(folder / f"model{SUFFIX[gain]}/sp.s2p"))
+                     for gain in GAINS}
     except (SweepError, MeasurementError) as error:
         raise RecordError(str(error)) from None
-    if "s21_err_db" not in figures:
-        raise RecordError(f"{relative(folder / 'command.log')}: no s21_err_db")
+    for figure in ("s21_err_db", "s21_lg_err_db"):
+        if figure not in figures:
+            raise RecordError(f"{relative(folder / 'command.log')}: no {figure}")
     return Corner(name, folder, vdd, factor, model_s21, figures)
 
 
@@ -253,18 +269,26 @@ def run_decks(decks):
         list(pool.map(lambda deck: run_deck(deck.folder, deck.name, deck.text, osdi=osdi), decks))
 
 
-def iip3_settings():
-    """The iip3 bench's post arguments, from the sign-off configuration."""
-    benches = [bench for bench in load(CONFIG).get("bench", []) if bench.get("name") == "iip3"]
+def iip3_settings(name="iip3"):
+    """A two-tone bench's post arguments, from the sign-off configuration."""
+    benches = [bench for bench in load(CONFIG).get("bench", []) if bench.get("name") == name]
     if len(benches) != 1 or "post" not in benches[0]:
-        raise RecordError(f"{CONFIG}: expected one iip3 bench with a post script")
+        raise RecordError(f"{CONFIG}: expected one {name} bench with a post script")
     words = shlex.split(benches[0]["post"])
     if words[:3] != ["python3", "-m", "rf.iip3"]:
-        raise RecordError(f"{CONFIG}: the iip3 post is not rf.iip3 ({benches[0]['post']})")
+        raise RecordError(f"{CONFIG}: the {name} post is not rf.iip3 ({benches[0]['post']})")
     try:
         return iip3_post.build_parser().parse_args(words[3:])
     except SystemExit:
-        raise RecordError(f"{CONFIG}: cannot read the iip3 post's arguments") from None
+        raise RecordError(f"{CONFIG}: cannot read the {name} post's arguments") from None
+
+
+def read_level(figures, where):
+    """The tone level (dBm) at which rf.iip3 took its IIP3, from the figures it gives with it."""
+    missing = [name for name in ("iip3_dbm", "pout_dbm", "im3_dbm") if name not in figures]
+    if missing:
+        raise RecordError(f"{where}: no {' or '.join(missing)}")
+    return figures["iip3_dbm"] - (figures["pout_dbm"] - figures["im3_dbm"]) / 2
 
 
 def read_iip3(folder, settings, pin_dbm):
@@ -272,6 +296,15 @@ def read_iip3(folder, settings, pin_dbm):
         str(folder / "twotone.dat"), "--f1", repr(settings.f1), "--f2", repr(settings.f2),
         "--pin-dbm", repr(pin_dbm), "--rload", repr(settings.rload)])
     return dict(iip3_post.measure(args))["iip3_dbm"]
+
+
+def bench_iip3(folder, settings):
+    """The figures of a run in folder, reduced as the bench's own post reduces it."""
+    args = argparse.Namespace(**vars(settings))
+    args.waveform = str(folder / settings.waveform)
+    if settings.lower is not None:
+        args.lower = str(folder / settings.lower)
+    return dict(iip3_post.measure(args))
 
 
 def two_tone_deck(context, settings, tone_dbm):
@@ -312,6 +345,27 @@ set wr_singlescale
 wrdata tone.dat out
 .endc""", where, flags=re.M | re.S)
     return retitle(text, "easel-front model, one tone at 2.44 GHz, stepped levels"), window
+
+
+def low_gain_deck(text, where):
+    """A model deck of the high gain with LG driven high and the low gain's tolerances."""
+    text = replace_line(text, LG_PIN, "xlgpin lg vdd pin_high", where)
+    return replace_line(text, OPTIONS_LINE, LOW_GAIN_OPTIONS, where)
+
+
+def linearity_decks(corner, gain, settings, one_tone_emf, two_tone_dbm):
+    """The one-tone staircase and the two-tone decks of a corner in one gain, with the
+    staircase's window."""
+    def in_gain(text):
+        return low_gain_deck(text, "bench/iip3.spice") if gain == "low" else text
+
+    context = corner.context()
+    folder = ROOT / RUNS / corner.name
+    text, window = one_tone_deck(context, one_tone_emf)
+    decks = [Deck(folder / f"one_tone{SUFFIX[gain]}", "one_tone", in_gain(text))]
+    decks += [Deck(folder / f"two_tone{SUFFIX[gain]}_{dbm:g}", "iip3",
+                   in_gain(two_tone_deck(context, settings, dbm))) for dbm in two_tone_dbm]
+    return decks, window
 
 
 def testmode_deck(context, tone_emf):
@@ -415,9 +469,9 @@ def plot_fit_range(axes, curves, key, edge_dbm):
                   color=COLOURS[corner], fillstyle="none")
 
 
-def plot_compression(compression, edge_dbm):
-    fig, axes = figure("Gain compression against input power, model at each corner "
-                       "(make records)", fontsize=10)
+def plot_compression(compression, edge_dbm, gain="high"):
+    fig, axes = figure(f"Gain compression against input power in {gain} gain, model at each "
+                       "corner (make records)", fontsize=10)
     plot_fit_range(axes, compression, "compression", edge_dbm)
     axes.axhline(-1, color="k", linestyle=":", linewidth=1, label="1 dB compression")
     axes.set_ylim(-4, 0.2)
@@ -425,20 +479,20 @@ def plot_compression(compression, edge_dbm):
     axes.set_xlabel("Available input power (dBm)")
     axes.set_ylabel("Gain less small-signal gain (dB)")
     axes.legend(fontsize=8, loc="lower left")
-    save(fig, "records_compression.png", "records")
+    save(fig, LINEARITY_PLOTS[gain][0], "records")
 
 
-def plot_iip3(curves, edge_dbm, transistors_dbm, settings):
-    fig, axes = figure("IIP3 (worse side) against tone power, model at each corner "
-                       "(make records)", fontsize=10)
+def plot_iip3(curves, edge_dbm, check, gain="high"):
+    fig, axes = figure(f"IIP3 (worse side) against tone power in {gain} gain, model at each "
+                       "corner (make records)", fontsize=10)
     plot_fit_range(axes, curves, "iip3", edge_dbm)
-    axes.plot([settings.pin_dbm], [transistors_dbm], "kx", markersize=8,
-              label=f"transistors, iip3 bench at {CALIBRATION_CORNER}")
+    axes.plot([check["transistors_dbm"]], [check["transistors"]], "kx", markersize=8,
+              label=f"transistors, {check['bench']} bench at {CALIBRATION_CORNER}")
     shade_beyond(axes, edge_dbm, "beyond the one-tone fit, extrapolated")
     axes.set_xlabel("Available power of each tone (dBm)")
     axes.set_ylabel("IIP3 (dBm)")
     axes.legend(fontsize=8, loc="lower left")
-    save(fig, "records_iip3.png", "records")
+    save(fig, LINEARITY_PLOTS[gain][1], "records")
 
 
 def plot_test_level(errors, calibration_emf, limits):
@@ -522,23 +576,38 @@ def coupler_steps(kit):
     return [("low", low), ("", (low + 1) / 2), ("nom", 1.0), ("", (high + 1) / 2), ("high", high)]
 
 
-def transistors_iip3():
-    path = ROOT / IIP3_OUT / "spec" / "iip3" / CALIBRATION_CORNER / "post.log"
-    figures = read_post_figures(path)
+def transistors_iip3(bench):
+    """The figures that a two-tone bench's post printed in the records' own run at tt."""
+    path = ROOT / IIP3_OUT / "spec" / bench / CALIBRATION_CORNER / "post.log"
+    try:
+        figures = read_post_figures(path)
+    except SweepError as error:
+        raise RecordError(f"{error}, so bench {bench} gave no IIP3 for the model to agree "
+                          "with") from None
     if "iip3_dbm" not in figures:
-        raise RecordError(f"{relative(path)}: no iip3_dbm")
-    return figures["iip3_dbm"]
+        raise RecordError(f"{relative(path)}: no iip3_dbm, so bench {bench} gave no IIP3 for "
+                          "the model to agree with")
+    return figures
 
 
-def reduce_compression(corner, emfs, window):
-    folder = ROOT / RUNS / corner.name / "one_tone"
+def agreement(bench, transistors, model):
+    """The model's IIP3 against the transistors', each from its bench's figures."""
+    difference = model["iip3_dbm"] - transistors["iip3_dbm"]
+    return {"bench": bench, "transistors": transistors["iip3_dbm"],
+            "transistors_dbm": read_level(transistors, f"bench {bench}, transistors"),
+            "model": model["iip3_dbm"], "model_dbm": read_level(model, f"bench {bench}, model"),
+            "difference": difference, "passed": abs(difference) <= IIP3_AGREEMENT_DB}
+
+
+def reduce_compression(corner, emfs, window, gain="high"):
+    folder = ROOT / RUNS / corner.name / f"one_tone{SUFFIX[gain]}"
     time_points, columns = read_table(folder / "tone.dat", ["out"])
     gains = window_gains(time_points, columns["out"], emfs, window, blocks.ONE_TONE_SETTLE,
                          blocks.ONE_TONE_PERIODS)
     small = gains[0]
-    if abs(small - corner.model_s21_db) > SMALL_SIGNAL_TOLERANCE_DB:
+    if abs(small - corner.model_s21_db[gain]) > SMALL_SIGNAL_TOLERANCE_DB:
         raise RecordError(f"{relative(folder)}: gain at {REFERENCE_DBM:g} dBm is {small:.3f} dB, "
-                          f"the model's S21 {corner.model_s21_db:.3f} dB")
+                          f"the model's S21 {corner.model_s21_db[gain]:.3f} dB")
     power = np.array([available_dbm(emf) for emf in emfs[1:]])
     inside = power <= available_dbm(FIT_EMF) + 1e-9
     return {"power": power, "compression": gains[1:] - small, "small": small,
@@ -548,7 +617,7 @@ def reduce_compression(corner, emfs, window):
 # record
 
 def paragraph(*parts):
-    return " ".join(parts)
+    return " ".join(part for part in parts if part)
 
 
 def model_words(netlists, corner="each corner"):
@@ -568,16 +637,18 @@ def intro(records):
             f"The model bench (`python3 -m model.bench`, bench `model` of {CONFIG}) fits its",
             "cards at each corner from block runs on the transistors. We use those cards here",
             "to sweep what the transistor benches check at one point only, which is gain",
-            "compression and IIP3 against input power, and the test error against the tone",
-            "level and the coupler's capacitance. Every figure below is from the model, except",
-            "the transistors' IIP3 in the first check."),
+            "compression and IIP3 against input power in both gains, and the test error",
+            "against the tone level and the coupler's capacitance. Every figure below is from",
+            "the model, except the transistors' IIP3 in the first check."),
         paragraph(
             "The core's and the follower's third- and fifth-order terms are fitted to one-tone",
             f"runs up to {FIT_EMF:g} V peak EMF from 50 ohm ({edge:.1f} dBm available). Above",
             "that level the polynomial is an extrapolation, so the tables stop there and the",
             "plots show the points beyond it dashed, over a shaded band. Two tones of equal EMF",
             "reach twice one tone's peak, so for IIP3 the range ends at",
-            f"{available_dbm(FIT_EMF / 2):.1f} dBm a tone."),
+            f"{available_dbm(FIT_EMF / 2):.1f} dBm a tone. The terms are fitted in high gain",
+            "and kept in low gain, where the model only switches the low-gain shunt onto DRN,",
+            "so the low-gain figures count only once the low-gain check below has passed."),
     ])
 
 
@@ -585,50 +656,95 @@ def runs_section(records):
     lines = [
         ["model bench, four corners", f"`{' '.join(MODEL_COMMAND)}`", records["model_netlists"],
          "<br>".join(records["model_rows"])],
-        [f"iip3 bench, {CALIBRATION_CORNER}", f"`{' '.join(IIP3_COMMAND)}`",
-         records["iip3_netlists"], "<br>".join(records["iip3_rows"])],
+        [f"{' and '.join(IIP3_BENCHES.values())} benches, {CALIBRATION_CORNER}",
+         f"`{' '.join(IIP3_COMMAND)}`", records["iip3_netlists"],
+         "<br>".join(records["iip3_rows"])],
         ["model decks", "`make records`", "the model, with each corner's cards from the model "
          "bench run", f"none, decks in {RUNS}"],
     ]
-    errors = ", ".join(f"{name} {corner.figures['s21_err_db']:+.4f} dB"
-                       for name, corner in records["corners"].items())
+    errors = {gain: ", ".join(f"{name} {corner.figures[f's21{SUFFIX[gain]}_err_db']:+.4f} dB"
+                              for name, corner in records["corners"].items())
+              for gain in GAINS}
     fresh = ("The two signoff runs were reused as they were (--reuse)." if records["reuse"]
              else "The two signoff runs were made afresh for this record.")
     return "\n\n".join([
         "## Runs",
         table(["Run", "Command", "Netlists", "Verdicts printed by signoff"], lines),
         paragraph(
-            "The model decks are bench/iip3.spice and bench/testmode.spice as",
-            "model.blocks.bench_deck turns them into model decks, edited as each section says,",
-            f"and run through model.spice.run_deck with {OSDI}, one ngspice thread each.",
+            "The model decks are bench/iip3.spice, bench/iip3_lg.spice and bench/testmode.spice",
+            "as model.blocks.bench_deck turns them into model decks, edited as each section",
+            f"says, and run through model.spice.run_deck with {OSDI}, one ngspice thread each.",
             fresh, records["state"]),
-        f"The model bench's own check of the model's S21 against the transistors' gave {errors}.",
+        paragraph(
+            "The model bench's own check of the model's S21 against the transistors' gave",
+            f"{errors['high']} in high gain, and {errors['low']} in low gain."),
     ])
 
 
 def check_section(records):
-    settings = records["settings"]
-    command = " ".join(IIP3_COMMAND)
-    lines = [[f"transistors, iip3 bench (`{command}`)", f"{records['transistors_iip3']:.2f}"],
-             ["model", f"{records['model_iip3']:.2f}"],
-             ["model less transistors", f"{records['difference']:+.2f}"]]
-    verdict = ("The check passed." if records["passed"] else
-               "The check failed, so the linearity records are left out of this record.")
+    checks, settings = records["checks"], records["settings"]["high"]
+    lines = [[gain, check["bench"], f"{check['transistors']:.2f} ({check['transistors_dbm']:.0f})",
+              f"{check['model']:.2f} ({check['model_dbm']:.0f})", f"{check['difference']:+.2f}",
+              "passed" if check["passed"] else "failed"] for gain, check in checks.items()]
+    failed = [gain for gain, check in checks.items() if not check["passed"]]
+    verdict = ("Both checks passed." if not failed else
+               f"The check in {' and '.join(failed)} gain failed, so the linearity records of "
+               f"{'that gain are' if len(failed) == 1 else 'both gains are'} left out of this "
+               "record.")
     return "\n\n".join([
         f"## IIP3 check at {CALIBRATION_CORNER}",
         paragraph(
-            "Before the linearity records count, the model's IIP3 must agree with the",
-            f"transistors' within {IIP3_AGREEMENT_DB:g} dB. The model's figure is bench/iip3.spice",
-            f"as it is ({settings.pin_dbm:g} dBm a tone at {settings.f1 / 1e9:g} and",
-            f"{settings.f2 / 1e9:g} GHz), run with the {CALIBRATION_CORNER} cards and reduced by",
-            "rf.iip3 as the iip3 bench does."),
-        table(["Source", "IIP3, worse side (dBm)"], lines),
+            "Before the linearity records of a gain count, the model's IIP3 in that gain must",
+            f"agree with the transistors' within {IIP3_AGREEMENT_DB:g} dB. The model's figure is",
+            "the transistors' bench as it is (bench/iip3.spice in high gain, bench/iip3_lg.spice",
+            f"in low gain, tones at {settings.f1 / 1e9:g} and {settings.f2 / 1e9:g} GHz), run",
+            f"with the {CALIBRATION_CORNER} cards and reduced by rf.iip3 with that bench's post",
+            f"arguments from {CONFIG}. Each figure is given with the tone level at which rf.iip3",
+            "took it, in brackets.",
+            f"The transistors' figures are from `{' '.join(IIP3_COMMAND)}`."),
+        table(["Gain", "Bench", "Transistors (dBm, at dBm a tone)",
+               "Model (dBm, at dBm a tone)", "Model less transistors (dB)", "Check"], lines),
         verdict,
     ])
 
 
-def compression_section(records):
-    compression = records["compression"]
+def linearity_summary(records):
+    edge = available_dbm(FIT_EMF)
+    level = records["settings"]["high"].pin_dbm
+    gains = [gain for gain in GAINS if gain in records["linearity"]]
+    lines = []
+    for name in CORNERS:
+        line = [name]
+        for gain in gains:
+            point = records["linearity"][gain]["compression"][name]["point"]
+            line.append(f"{point:.1f}" if point is not None else f"above {edge:.1f}")
+        for gain in gains:
+            curve = records["linearity"][gain]["iip3_curves"][name]
+            line.append(f"{curve['iip3'][list(curve['power']).index(level)]:.2f}")
+        lines.append(line)
+    left_out = [gain for gain in GAINS if gain not in records["linearity"]]
+    note = (f" The {left_out[0]} gain is left out, because its IIP3 check failed."
+            if left_out else "")
+    return "\n\n".join([
+        "## Linearity in both gains",
+        paragraph(
+            "The table sums up the two sections below it for each gain whose IIP3 check",
+            f"passed, with the input 1 dB compression point and the IIP3 at {level:g} dBm a",
+            f"tone (the iip3 bench's level).{note}"),
+        table(["Corner"] + [f"Input P1dB, {gain} gain (dBm)" for gain in gains]
+              + [f"IIP3, {gain} gain (dBm)" for gain in gains], lines),
+    ])
+
+
+def low_gain_words(gain):
+    if gain == "high":
+        return ""
+    return ("In low gain the deck drives LG high, and its tolerances are tightened to "
+            f"`{LOW_GAIN_OPTIONS}`, because the products there sit about 11 dB lower.")
+
+
+def compression_section(records, gain="high"):
+    compression = records["linearity"][gain]["compression"]
     edge = available_dbm(FIT_EMF)
     power = compression[CORNERS[0]]["power"]
     lines = [[f"{value:.1f}"] + [f"{-compression[name]['compression'][index]:.3f}"
@@ -640,45 +756,51 @@ def compression_section(records):
         f"{compression[name]['point']:.1f}" if compression[name]["point"] is not None
         else f"above {edge:.1f}, beyond the fit" for name in CORNERS])
     return "\n\n".join([
-        "## Gain compression",
+        "## Gain compression" + (" in low gain" if gain == "low" else ""),
         paragraph(
             "One tone at 2.44 GHz steps through the levels below in a single transient of",
-            "bench/iip3.spice, with its two tone sources replaced by one. The gain in each step",
-            f"is read from {blocks.ONE_TONE_PERIODS} whole periods after",
+            "bench/iip3.spice, with its two tone sources replaced by one.",
+            low_gain_words(gain),
+            f"The gain in each step is read from {blocks.ONE_TONE_PERIODS} whole periods after",
             f"{blocks.ONE_TONE_SETTLE * 1e9:g} ns of settling, as the model bench's one-tone fit",
             f"reads them. The small-signal gain is the gain of a first step at {REFERENCE_DBM:g}",
-            "dBm, which must agree with the model's S21 from the model bench's sp run within",
-            f"{SMALL_SIGNAL_TOLERANCE_DB:g} dB. The table gives the gain compression (the",
-            f"small-signal gain less the gain) from {model_words(records['model_netlists'])}.",
+            "dBm, which must agree with the model's S21 in the same gain from the model bench's",
+            f"sp run within {SMALL_SIGNAL_TOLERANCE_DB:g} dB. The table gives the gain",
+            "compression (the small-signal gain less the gain) from",
+            f"{model_words(records['model_netlists'])}.",
             f"It was made by `make records` from the cards of `{' '.join(MODEL_COMMAND)}`."),
         table(["Available input power (dBm)"] + [f"{name} (dB)" for name in CORNERS], lines),
         paragraph(
             "The 1 dB point is interpolated between the steps inside the fit's range. A corner",
             f"whose compression stays under 1 dB up to {edge:.1f} dBm has its point beyond the",
             "fit, and the dashed part of the plot is no estimate of it."),
-        "![Gain compression](records_compression.png)",
+        f"![Gain compression in {gain} gain]({LINEARITY_PLOTS[gain][0]})",
     ])
 
 
-def iip3_section(records):
-    curves = records["iip3_curves"]
+def iip3_section(records, gain="high"):
+    curves = records["linearity"][gain]["iip3_curves"]
+    check = records["checks"][gain]
     edge = available_dbm(FIT_EMF / 2)
     power = curves[CORNERS[0]]["power"]
     lines = [[f"{value:.1f}"] + [f"{curves[name]['iip3'][index]:.2f}" for name in CORNERS]
              for index, value in enumerate(power) if value <= edge + 1e-9]
+    rows = {"high": "The iip3 row is a stretch row that binds at tt only.",
+            "low": "The iip3_lg row binds at tt only."}
     return "\n\n".join([
-        "## IIP3 against input power",
+        "## IIP3 against input power" + (" in low gain" if gain == "low" else ""),
         paragraph(
             "bench/iip3.spice is run with both tones set to each level and reduced by rf.iip3",
-            f"(the worse of the two sides), from {model_words(records['model_netlists'])}. It",
-            f"was made by `make records` from the cards of `{' '.join(MODEL_COMMAND)}`. The",
-            f"iip3 row ({records['settings'].pin_dbm:g} dBm a tone) is a stretch row that binds",
-            "at tt only."),
+            f"(the worse of the two sides), from {model_words(records['model_netlists'])}.",
+            low_gain_words(gain),
+            f"It was made by `make records` from the cards of `{' '.join(MODEL_COMMAND)}`.",
+            f"The plot marks the transistors' figure from the {check['bench']} bench at",
+            f"{check['transistors_dbm']:.0f} dBm a tone. {rows[gain]}"),
         table(["Power of each tone (dBm)"] + [f"{name} (dBm)" for name in CORNERS], lines),
         paragraph(
             "At the lowest levels the IIP3 tends to the intercept of the third-order terms",
             "alone, and it falls as the fifth-order products start to count."),
-        "![IIP3 against tone power](records_iip3.png)",
+        f"![IIP3 against tone power in {gain} gain]({LINEARITY_PLOTS[gain][1]})",
     ])
 
 
@@ -769,7 +891,7 @@ def read_networks():
     for name in CORNERS:
         folder = ROOT / MODEL_OUT / "spec" / "model" / name
         networks[name] = {side: read_s2p(folder / side / "sp.s2p")
-                          for side in ("model", "transistors")}
+                          for side in ("model", "transistors", "model_lg", "transistors_lg")}
     return networks
 
 
@@ -802,8 +924,11 @@ def model_section(records):
     rows = []
     for name in CORNERS:
         sides = records["networks"][name]
-        model, transistors = (s21_db(sides[side]) for side in ("model", "transistors"))
-        rows.append([name, f"{transistors:.2f}", f"{model:.2f}", f"{model - transistors:+.2f}"])
+        row = [name]
+        for suffix in SUFFIX.values():
+            model, transistors = (s21_db(sides[side + suffix]) for side in ("model", "transistors"))
+            row += [f"{transistors:.2f}", f"{model:.2f}", f"{model - transistors:+.2f}"]
+        rows.append(row)
     return "\n".join([
         "## Model against the transistors",
         "",
@@ -811,10 +936,11 @@ def model_section(records):
         "The plot shows both from 0.5 to 5 GHz, as the model bench wrote them in "
         f"{relative(ROOT / MODEL_OUT)}. The model's networks are fitted at 2.44 GHz. Its S11 dips "
         "1.3 to 1.6 dB deeper at the input resonance, and its S21 falls faster above 3.5 GHz, to "
-        "about 1.8 dB under the transistors at 5 GHz.",
+        "about 1.8 dB under the transistors at 5 GHz. The table also gives S21 in low gain, "
+        "from bench/sp_lg.spice on both.",
         "",
-        table(["Corner", "Transistors S21 (dB)", "Model S21 (dB)", "Model less transistors (dB)"],
-              rows),
+        table(["Corner"] + [f"{label}, {gain} gain (dB)" for gain in GAINS for label in
+                            ("Transistors S21", "Model S21", "Model less transistors")], rows),
         "",
         "![Model against transistors](records_model.png)",
     ])
@@ -823,8 +949,10 @@ def model_section(records):
 def write_record(records):
     sections = [intro(records), runs_section(records), check_section(records),
                 model_section(records)]
-    if records["passed"]:
-        sections += [compression_section(records), iip3_section(records)]
+    if records["linearity"]:
+        sections.append(linearity_summary(records))
+    for gain in records["linearity"]:
+        sections += [compression_section(records, gain), iip3_section(records, gain)]
     sections += [level_section(records), coupler_section(records)]
     (ROOT / RECORD).write_text("\n\n".join(sections) + "\n")
     print(f"records: wrote {RECORD}")
@@ -845,12 +973,12 @@ def main():
         run_signoff(IIP3_COMMAND, IIP3_OUT)
     corners = {name: read_corner(name) for name in CORNERS}
     calibration = corners[CALIBRATION_CORNER]
-    settings = iip3_settings()
+    settings = {gain: iip3_settings(bench) for gain, bench in IIP3_BENCHES.items()}
+    transistors = {gain: transistors_iip3(bench) for gain, bench in IIP3_BENCHES.items()}
     records = {"reuse": args.reuse, "corners": corners, "settings": settings,
                "model_rows": verdicts(MODEL_OUT), "iip3_rows": verdicts(IIP3_OUT),
                "model_netlists": netlist_words(MODEL_OUT),
-               "iip3_netlists": netlist_words(IIP3_OUT),
-               "transistors_iip3": transistors_iip3(), "limits": spec_limits("test_gain"),
+               "iip3_netlists": netlist_words(IIP3_OUT), "limits": spec_limits("test_gain"),
                "tester_k": testmode.read_calibration(ROOT / "tester/calibration.toml"),
                "calibration_emf": bench_tone_emf(), "corner_factor": calibration.corner_factor}
     if records["calibration_emf"] not in TONE_EMF:
@@ -858,25 +986,26 @@ def main():
                           "not one of the levels")
     shutil.rmtree(ROOT / RUNS, ignore_errors=True)
 
-    # IIP3 check, the bench as it is
-    folder = ROOT / RUNS / CALIBRATION_CORNER / "iip3"
-    run_decks([Deck(folder, "iip3", blocks.bench_deck(calibration.context(), "iip3", True))])
-    records["model_iip3"] = read_iip3(folder, settings, settings.pin_dbm)
-    records["difference"] = records["model_iip3"] - records["transistors_iip3"]
-    records["passed"] = abs(records["difference"]) <= IIP3_AGREEMENT_DB
+    # IIP3 check in each gain, the transistors' bench as it is
+    checks = [Deck(ROOT / RUNS / CALIBRATION_CORNER / bench, bench,
+                   blocks.bench_deck(calibration.context(), bench, True))
+              for bench in IIP3_BENCHES.values()]
+    run_decks(checks)
+    records["checks"] = {gain: agreement(deck.name, transistors[gain],
+                                         bench_iip3(deck.folder, settings[gain]))
+                         for gain, deck in zip(GAINS, checks)}
+    passed = [gain for gain in GAINS if records["checks"][gain]["passed"]]
 
     # model decks
     one_tone_emf, two_tone_dbm = tone_levels()
     decks, window = [], None
     for name, corner in corners.items():
-        context = corner.context()
-        if records["passed"]:
-            text, window = one_tone_deck(context, one_tone_emf)
-            decks.append(Deck(ROOT / RUNS / name / "one_tone", "one_tone", text))
-            decks += [Deck(ROOT / RUNS / name / f"two_tone_{dbm:g}", "iip3",
-                           two_tone_deck(context, settings, dbm)) for dbm in two_tone_dbm]
+        for gain in passed:
+            linearity, window = linearity_decks(corner, gain, settings["high"], one_tone_emf,
+                                                two_tone_dbm)
+            decks += linearity
         decks += [Deck(ROOT / RUNS / name / f"testmode_{emf:g}", "testmode",
-                       testmode_deck(context, emf)) for emf in TONE_EMF]
+                       testmode_deck(corner.context(), emf)) for emf in TONE_EMF]
 
     # coupler over the kit's cap corners
     records["kit"] = kit_spread(calibration.corner_factor)
@@ -892,7 +1021,7 @@ def main():
 
     began = time.monotonic()
     run_decks(decks)
-    print(f"records: {len(decks) + 1} model decks ({time.monotonic() - began:.0f} s)")
+    print(f"records: {len(decks) + len(checks)} model decks ({time.monotonic() - began:.0f} s)")
 
     # calibration and test error
     emf = records["calibration_emf"]
@@ -915,19 +1044,21 @@ def main():
     records["worst"] = largest_error({(name, emf): records["errors"][name][emf]
                                       for name in CORNERS for emf in TONE_EMF})
 
-    # linearity
-    if records["passed"]:
-        records["compression"] = {name: reduce_compression(corner, one_tone_emf, window)
-                                  for name, corner in corners.items()}
-        records["iip3_curves"] = {name: {"power": np.array(two_tone_dbm), "iip3": np.array([
-            read_iip3(ROOT / RUNS / name / f"two_tone_{dbm:g}", settings, dbm)
-            for dbm in two_tone_dbm])} for name in CORNERS}
-        plot_compression(records["compression"], available_dbm(FIT_EMF))
-        plot_iip3(records["iip3_curves"], available_dbm(FIT_EMF / 2),
-                  records["transistors_iip3"], settings)
-    else:
-        for name in LINEARITY_PLOTS:
-            (ROOT / "doc" / name).unlink(missing_ok=True)
+    # linearity in each gain whose check passed
+    records["linearity"] = {}
+    for gain in GAINS:
+        if gain not in passed:
+            for name in LINEARITY_PLOTS[gain]:
+                (ROOT / "doc" / name).unlink(missing_ok=True)
+            continue
+        compression = {name: reduce_compression(corner, one_tone_emf, window, gain)
+                       for name, corner in corners.items()}
+        curves = {name: {"power": np.array(two_tone_dbm), "iip3": np.array([
+            read_iip3(ROOT / RUNS / name / f"two_tone{SUFFIX[gain]}_{dbm:g}", settings["high"],
+                      dbm) for dbm in two_tone_dbm])} for name in CORNERS}
+        records["linearity"][gain] = {"compression": compression, "iip3_curves": curves}
+        plot_compression(compression, available_dbm(FIT_EMF), gain)
+        plot_iip3(curves, available_dbm(FIT_EMF / 2), records["checks"][gain], gain)
     records["networks"] = read_networks()
     plot_model_against_transistors(records["networks"])
     plot_test_level(records["errors"], records["calibration_emf"], records["limits"])
@@ -935,11 +1066,13 @@ def main():
 
     records["state"] = state_words(started, source_state(INPUTS))
     write_record(records)
-    if not records["passed"]:
-        raise RecordError(f"the model's IIP3 ({records['model_iip3']:.2f} dBm) is "
-                          f"{records['difference']:+.2f} dB from the transistors' "
-                          f"({records['transistors_iip3']:.2f} dBm), beyond "
-                          f"{IIP3_AGREEMENT_DB:g} dB, and {RECORD} says so")
+    failed = [f"in {gain} gain the model's IIP3 ({check['model']:.2f} dBm) is "
+              f"{check['difference']:+.2f} dB from the {check['bench']} bench's "
+              f"({check['transistors']:.2f} dBm)"
+              for gain, check in records["checks"].items() if not check["passed"]]
+    if failed:
+        raise RecordError(f"{', and '.join(failed)}, beyond {IIP3_AGREEMENT_DB:g} dB, so {RECORD} "
+                          "leaves out the linearity of that gain and says so")
     return 0
 
 

@@ -101,3 +101,13 @@ def two_tone_sides(time, voltage, f1, f2, pin_dbm, rload=50.0):
 def worse_side(time, voltage, f1, f2, pin_dbm, rload=50.0):
     lower, upper = two_tone_sides(time, voltage, f1, f2, pin_dbm, rload)
     return lower if lower.iip3_dbm <= upper.iip3_dbm else upper
+
+
+def im3_slopes(upper_level, lower_level, upper_pin_dbm, lower_pin_dbm):
+    """dB of IM3 a dB of input between two tone levels, lower side and upper side."""
+    step = upper_pin_dbm - lower_pin_dbm
+    if not step > 0:
+        raise MeasurementError(f"the second level ({lower_pin_dbm:g} dBm) must be below the first"
+                               f" ({upper_pin_dbm:g} dBm)")
+    return tuple((upper.im3_dbm - lower.im3_dbm) / step
+                 for upper, lower in zip(upper_level, lower_level))

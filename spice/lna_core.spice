@@ -1,5 +1,5 @@
 * easel-front amplifier core: floating-body cascode and bias mirror
-.subckt lna_core RFG LS DRN VG2 B2 IREF VBN IDET VDD VSS
+.subckt lna_core RFG LS DRN VG2 B2 IREF VBN IDET LG VDD VSS
 
 * input device
 * 72 x 4.2 um (36 mirror units) at about 10 uA/um keeps Cgs near 0.22 pF, so the
@@ -19,8 +19,10 @@ xm2 DRN VG2 MID B2 sky130_fd_pr__nfet_01v8 w=302.4 l=0.15 nf=72
 xrb B2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3.3
 
 * gate feed
-* 40 kohm keeps its noise and the mirror's under 0.1 dB of NF
-xrfeed VBN RFG VSS sky130_fd_pr__res_high_po w=0.35 l=42
+* 34 kohm keeps its noise and the mirror's near 0.1 dB of NF. RFG recharges the
+* board's 10 pF DC block through it and Rfilt on waking, so it is kept near the
+* 32 kohm that the noise allows.
+xrfeed VBN RFG VSS sky130_fd_pr__res_high_po w=0.35 l=36
 
 * mirror diode and detector leg, 2 x 4.2 um each
 * M1 and the follower sink are 36 units each
@@ -33,6 +35,34 @@ xmdet IDET VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=2
 
 * bias filter
 * with the VBN decap this keeps the diode's and the reference's noise out of
-* the sink and M1; it sits outside the diode's own loop, which stays one pole
-xrfilt IREF VBN VSS sky130_fd_pr__res_high_po w=0.35 l=9.8
+* the sink and M1; it sits outside the diode's own loop, which stays one pole.
+* 3.4 kohm puts the pole near 25 MHz, far under the band, and adds little to
+* the wake-up.
+xrfilt IREF VBN VSS sky130_fd_pr__res_high_po w=0.35 l=3
+
+* tank resistor
+* about 150 ohm across Ld sets the tank near 130 ohm, for about 17 dB of S21 and a
+* low, resistive source for the follower at every frequency
+* drawn as two bars of the widest standard width, 5.73 um; at 3.99 um long they
+* come within 0.2 % of one 10 um bar 3.3 um long
+xrt1 DRN VDD VSS sky130_fd_pr__res_high_po w=5.73 l=3.99
+xrt2 DRN VDD VSS sky130_fd_pr__res_high_po w=5.73 l=3.99
+
+* low-gain shunt on the tank
+* The MIM blocks DC, the resistor sets the low-gain tank and the switch closes
+* the path when LG is high.
+xclg DRN LGC sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* six 5.73 um bars 1.05 um long, within 0.1 % of one 34 um bar 1 um long
+xrlg1 LGC LGS VSS sky130_fd_pr__res_high_po w=5.73 l=1.05
+xrlg2 LGC LGS VSS sky130_fd_pr__res_high_po w=5.73 l=1.05
+xrlg3 LGC LGS VSS sky130_fd_pr__res_high_po w=5.73 l=1.05
+xrlg4 LGC LGS VSS sky130_fd_pr__res_high_po w=5.73 l=1.05
+xrlg5 LGC LGS VSS sky130_fd_pr__res_high_po w=5.73 l=1.05
+xrlg6 LGC LGS VSS sky130_fd_pr__res_high_po w=5.73 l=1.05
+* one row of 12 fingers with sources at both ends, so LGS has six strips
+xmlg LGS LG VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
++ ad=8.4 as=9.8 pd=63.36 ps=73.92
+* DC return of the MIM's far side, so that no charge is stored there with the
+* switch off
+xrlgdc LGC VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
 .ends lna_core

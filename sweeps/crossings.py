@@ -16,8 +16,8 @@ COPY = Path("build/crossings/easel_front_crossings.toml")
 RUNS = Path("build/crossings/runs")
 RECORD = Path("doc/crossings.md")
 
-# signoff sim keeps two simulations in flight even at -j 1, so two calls at once hold us to four.
-CALLS_AT_ONCE = 2
+# signoff sim keeps two simulations in flight even at -j 1, so four calls at once hold us to eight.
+CALLS_AT_ONCE = 4
 
 
 @dataclass(frozen=True)
@@ -35,6 +35,8 @@ CROSSINGS = [
     Crossing("ff_hot_low_supply", "ff", 1.71, 85, "high", "fast and hot at the low supply"),
     Crossing("ff_cold_passives_high", "ff", 1.89, -40, "high", "fast and cold, high R and C"),
     Crossing("ss_hot_passives_low", "ss", 1.71, 85, "low", "slow and hot, low R and C"),
+    Crossing("ff_hot_high_supply", "ff", 1.89, 85, "low",
+             "fast and hot at the high supply, the most leakage in power-down"),
 ]
 
 
@@ -140,7 +142,7 @@ def describe(left_out, sources):
     command = f"signoff sim {COPY} BENCH --corner CROSSING --samples 0"
     text += [
         f"The record was made with `{command}`, one call for each bench and crossing. "
-        f"{COPY} is {CONFIG} with these four corners added, and it is written again on every "
+        f"{COPY} is {CONFIG} with these corners added, and it is written again on every "
         "run. Mismatch rows are left out. The verdicts are those that signoff printed. Note that "
         "signoff sim judges every row of a bench at the corner it is given, so a row that binds "
         "at tt alone still shows a verdict here, and that verdict gates nothing.", "",

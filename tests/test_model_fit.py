@@ -4,9 +4,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import blocks, fit
+from model import bench, blocks, fit
 from model.spice import read_table
 from rf.errors import MeasurementError
+from rf.phasor import dft_phasor
+from rf.sparams import point_index
 
 F0 = 2.44e9
 OMEGA = 2 * math.pi * F0
@@ -76,6 +78,64 @@ def test_parallel_tank_rejects_a_negative_conductance():
     frequency = np.linspace(1e8, 1e10, 991)
     with pytest.raises(MeasurementError, match="conductance"):
         fit.parallel_tank(frequency, tank(frequency, -1e-3, 0.2e-12, 6.6e-9), F0)
+
+
+# low-gain shunt
+
+def test_switched_shunt_known_answer():
+    off = 7.0e-3 + 1j * OMEGA * 0.16e-12
+    on = off + 23.6e-3 + 1j * OMEGA * 0.68e-12
+    g, c = fit.switched_shunt(off, on, OMEGA)
+    assert g == pytest.approx(23.6e-3, rel=1e-9)
+    assert c == pytest.approx(0.68e-12, rel=1e-9)
+
+
+def test_switched_shunt_of_a_series_rc():
+    resistance, capacitance = 33.0, 4.0e-12
+    reactance = 1 / (OMEGA * capacitance)
+    g, c = fit.switched_shunt(0j, 1 / (resistance - 1j * reactance), OMEGA)
+    assert g == pytest.approx(resistance / (resistance**2 + reactance**2), rel=1e-9)
+    assert c == pytest.approx(reactance / (resistance**2 + reactance**2) / OMEGA, rel=1e-9)
+
+
+def test_switched_shunt_rejects_the_states_swapped():
+    off = 7.0e-3 + 1j * OMEGA * 0.16e-12
+    on = off + 23.6e-3 + 1j * OMEGA * 0.68e-12
+    with pytest.raises(MeasurementError, match="no conductance"):
+        fit.switched_shunt(on, off, OMEGA)
+
+
+@pytest.mark.parametrize("off, on", [(7e-3, complex("nan")), (complex("inf"), 30e-3)])
+def test_switched_shunt_rejects_a_garbled_admittance(off, on):
+    with pytest.raises(MeasurementError, match="not finite"):
+        fit.switched_shunt(off, on, OMEGA)
+
+
+def core_sweep(frequency, y22):
+    return {"y22": np.full(len(frequency), y22, complex)}
+
+
+def test_fit_shunt_reads_the_point_at_f0():
+    frequency = np.linspace(1e8, 1e10, 991)
+    off = core_sweep(frequency, 7e-3 + 2e-3j)
+    on = core_sweep(frequency, 7e-3 + 2e-3j)
+    on["y22"][point_index(frequency, F0)] += 23.6e-3 + 1j * OMEGA * 0.68e-12
+    values = bench.fit_shunt(frequency, off, frequency, on)
+    assert values == pytest.approx({"g_lg": 23.6e-3, "c_lg": 0.68e-12}, rel=1e-9)
+
+
+def test_fit_shunt_needs_the_same_sweep():
+    frequency = np.linspace(1e8, 1e10, 991)
+    with pytest.raises(MeasurementError, match="differ"):
+        bench.fit_shunt(frequency, core_sweep(frequency, 7e-3), frequency[:-1],
+                        core_sweep(frequency[:-1], 30e-3))
+
+
+def test_fit_shunt_needs_f0_on_the_grid():
+    frequency = np.linspace(1e8, 1e10, 990)
+    with pytest.raises(MeasurementError, match="no grid point"):
+        bench.fit_shunt(frequency, core_sweep(frequency, 7e-3), frequency,
+                        core_sweep(frequency, 30e-3))
 
 
 # third- and fifth-order terms
@@ -148,7 +208,7 @@ def sampled(periods, per_period=64, amplitude=0.1, phase=0.7):
 
 def test_dft_phasor_gives_peak_and_phase():
     time, value = sampled(40)
-    phasor = fit.dft_phasor(time, value, F0, 10 / F0, 16)
+    phasor = dft_phasor(time, value, F0, 10 / F0, 16)
     assert abs(phasor) == pytest.approx(0.1, rel=1e-9)
     assert np.angle(phasor) == pytest.approx(0.7, abs=1e-9)
 
@@ -157,13 +217,13 @@ def test_dft_phasor_rejects_a_grid_of_partial_periods():
     time = np.arange(40 * 50) / (50.5 * F0)
     value = np.cos(2 * np.pi * F0 * time)
     with pytest.raises(MeasurementError, match="samples a period"):
-        fit.dft_phasor(time, value, F0, 0, 16)
+        dft_phasor(time, value, F0, 0, 16)
 
 
 def test_dft_phasor_rejects_a_window_past_the_end():
     time, value = sampled(20)
     with pytest.raises(MeasurementError, match="past the end"):
-        fit.dft_phasor(time, value, F0, 10 / F0, 16)
+        dft_phasor(time, value, F0, 10 / F0, 16)
 
 
 # readers of the bench's own files

@@ -17,7 +17,7 @@ OWN = ROOT / "build/extracted/lna_core.own.spice"
 DIODE_HOLDERS = ["spice/easel_front.spice"]
 
 NETLIST = """\
-.subckt lna_core RFG LS DRN VG2 B2 IREF VBN IDET VDD VSS
+.subckt lna_core RFG LS DRN VG2 B2 IREF VBN IDET LG VDD VSS
 C0 B2 VDD 20f
 C1 VDD B2 30f
 C2 B2 VSS 5f

@@ -200,7 +200,7 @@ def corner_with_cards(tmp_path, c_c="3.9598424e-14"):
     (folder / "model_cards.spice").write_text(
         ".model ef_core easel_front_core c_in=4.27e-13 c_fb=7.06e-15\n"
         f".model ef_switch easel_front_switch c_c={c_c} g_series=0.0065 c_tone=1.43e-13\n")
-    return records.Corner("tt", folder, 1.8, 1.0, 17.5, {})
+    return records.Corner("tt", folder, 1.8, 1.0, {"high": 17.5, "low": 6.2}, {})
 
 
 def test_coupler_cards_scale_c_c_only(tmp_path):
@@ -247,10 +247,125 @@ def test_corner_header_without_vdd_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(records, "ROOT", tmp_path)
     folder = tmp_path / records.MODEL_OUT / "spec/model/tt"
     (folder / "model").mkdir(parents=True)
-    for name in ("header.spice", "model_cards.spice", "model/sp.s2p", "command.log"):
+    (folder / "model_lg").mkdir()
+    for name in ("header.spice", "model_cards.spice", "model/sp.s2p", "model_lg/sp.s2p",
+                 "command.log"):
         (folder / name).write_text(".param corner_factor=1\n")
     with pytest.raises(RecordError, match="vdd"):
         records.read_corner("tt")
+
+
+def test_corner_without_the_low_gain_run_names_it(tmp_path, monkeypatch):
+    monkeypatch.setattr(records, "ROOT", tmp_path)
+    folder = tmp_path / records.MODEL_OUT / "spec/model/tt"
+    (folder / "model").mkdir(parents=True)
+    for name in ("header.spice", "model_cards.spice", "model/sp.s2p", "command.log"):
+        (folder / name).write_text(".param corner_factor=1\n")
+    with pytest.raises(RecordError, match="model_lg/sp.s2p: not found"):
+        records.read_corner("tt")
+
+
+# low gain
+
+def test_low_gain_deck_drives_lg_high_with_tighter_tolerances(tmp_path):
+    settings = records.iip3_settings()
+    text = records.low_gain_deck(records.two_tone_deck(context(tmp_path), settings, -36.0),
+                                 "bench/iip3.spice")
+    assert text.count("\nxlgpin lg vdd pin_high\n") == 1 and "pin_low\nxdut" not in text
+    assert text.count(f"\n{records.LOW_GAIN_OPTIONS}\n") == 1 and "reltol=1e-4" not in text
+
+
+def test_low_gain_deck_needs_the_lg_pin():
+    with pytest.raises(RecordError, match="xlgpin"):
+        records.low_gain_deck("* deck\n.options reltol=1e-4\nxlgpin lg vdd pin_high\n", "deck")
+
+
+@pytest.mark.parametrize("gain, pin, folders", [
+    ("high", "xlgpin lg pin_low", ["one_tone", "two_tone_-36"]),
+    ("low", "xlgpin lg vdd pin_high", ["one_tone_lg", "two_tone_lg_-36"]),
+])
+def test_linearity_decks_of_each_gain(tmp_path, gain, pin, folders):
+    corner = corner_with_cards(tmp_path)
+    decks, _ = records.linearity_decks(corner, gain, records.iip3_settings(), [0.01, 0.02],
+                                       [-36.0])
+    assert [deck.folder.name for deck in decks] == folders
+    assert all(deck.text.count(f"\n{pin}\n") == 1 for deck in decks)
+
+
+def test_low_gain_bench_has_a_second_level():
+    settings = records.iip3_settings("iip3_lg")
+    assert settings.lower is not None and settings.lower_pin_dbm < settings.pin_dbm
+
+
+def test_read_level_of_the_iip3_bench():
+    figures = {"pout_dbm": -12.857, "im3_dbm": -49.34, "iip3_dbm": -11.759}
+    assert records.read_level(figures, "iip3") == pytest.approx(-30.0, abs=1e-3)
+    del figures["im3_dbm"]
+    with pytest.raises(RecordError, match="no im3_dbm"):
+        records.read_level(figures, "iip3")
+
+
+def two_tone_file(path, amplitudes, step=50e-12):
+    time = np.linspace(10e-9, 210e-9, round(200e-9 / step) + 1)
+    voltage = sum(amplitude * np.cos(2 * np.pi * frequency * time + phase) for amplitude,
+                  frequency, phase in zip(amplitudes, (2.435e9, 2.445e9, 2.425e9, 2.455e9),
+                                          (0.1, 0.7, 1.3, 2.9)))
+    path.write_text(" time            v(rfout)       \n"
+                    + "".join(f" {t:.8e}  {v:.8e} \n" for t, v in zip(time, voltage)))
+
+
+def test_bench_iip3_reads_both_levels_in_the_run_folder(tmp_path):
+    # -10 dBm of tone and -43.98 dBm of IM3 at -30 dBm in, and 3 to 1 below: -13.01 dBm
+    two_tone_file(tmp_path / "upper.dat", (0.1, 0.1, 2e-3, 2e-3))
+    two_tone_file(tmp_path / "lower.dat", (0.05, 0.05, 2.5e-4, 2.5e-4))
+    settings = iip3_post.build_parser().parse_args(
+        ["upper.dat", "--f1", "2.435e9", "--f2", "2.445e9", "--pin-dbm", "-30",
+         "--lower", "lower.dat", "--lower-pin-dbm", "-36.0206"])
+    figures = records.bench_iip3(tmp_path, settings)
+    assert figures["iip3_dbm"] == pytest.approx(-13.010, abs=0.01)
+    assert records.read_level(figures, "deck") in (pytest.approx(-30, abs=0.01),
+                                                   pytest.approx(-36.02, abs=0.01))
+
+
+def test_bench_iip3_needs_the_lower_run(tmp_path):
+    two_tone_file(tmp_path / "upper.dat", (0.1, 0.1, 2e-3, 2e-3))
+    settings = iip3_post.build_parser().parse_args(
+        ["upper.dat", "--f1", "2.435e9", "--f2", "2.445e9", "--pin-dbm", "-30",
+         "--lower", "lower.dat", "--lower-pin-dbm", "-36.0206"])
+    with pytest.raises(MeasurementError, match="lower.dat"):
+        records.bench_iip3(tmp_path, settings)
+
+
+def figures_at(iip3_dbm, pin_dbm=-33.0):
+    return {"pout_dbm": pin_dbm + 6, "im3_dbm": pin_dbm + 6 - 2 * (iip3_dbm - pin_dbm),
+            "iip3_dbm": iip3_dbm}
+
+
+@pytest.mark.parametrize("model, passed", [(-2.1, True), (-0.3, True), (-2.3, False),
+                                           (0.0, False)])
+def test_agreement_within_one_db_either_way(model, passed):
+    check = records.agreement("iip3_lg", figures_at(-1.2), figures_at(model, -39.0))
+    assert check["difference"] == pytest.approx(model + 1.2)
+    assert check["passed"] is passed
+    assert check["transistors_dbm"] == pytest.approx(-33.0)
+    assert check["model_dbm"] == pytest.approx(-39.0)
+
+
+def test_missing_low_gain_iip3_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(records, "ROOT", tmp_path)
+    with pytest.raises(RecordError, match="iip3_lg/tt/post.log: file not found, so bench "
+                                          "iip3_lg gave no IIP3"):
+        records.transistors_iip3("iip3_lg")
+
+
+@pytest.mark.parametrize("text", ["pout_dbm = -33.1\n", "iip3_dbm = \n", ""])
+def test_garbled_low_gain_iip3_fails(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(records, "ROOT", tmp_path)
+    path = tmp_path / records.IIP3_OUT / "spec/iip3_lg/tt/post.log"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    with pytest.raises(RecordError, match="iip3_lg"):
+        records.transistors_iip3("iip3_lg")
 
 
 def test_verdicts_need_the_saved_output(tmp_path, monkeypatch):

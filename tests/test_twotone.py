@@ -80,3 +80,49 @@ def test_bad_header_fails(tmp_path, failing_cli):
     with pytest.raises(MeasurementError, match="header"):
         read_waveform(tmp_path / "tt.txt")
     failing_cli("iip3", "tt.txt", "--f1", F1, "--f2", F2, "--pin-dbm", -30)
+
+
+# 6.0206 dB between the levels: the tones halve, and IM3 falls by 8 (3 to 1) or 16 (4 to 1)
+def two_levels(tmp_path, lower_im3):
+    write_wrdata(tmp_path / "upper.txt", *waveform((0.1, 0.1, 2e-3, 2e-3)))
+    write_wrdata(tmp_path / "lower.txt", *waveform((0.05, 0.05, *lower_im3)))
+    return ("iip3", "upper.txt", "--f1", F1, "--f2", F2, "--pin-dbm", -30,
+            "--lower", "lower.txt", "--lower-pin-dbm", -36.0206)
+
+
+def test_two_levels_at_three_to_one(tmp_path, run_cli):
+    result = run_cli(*two_levels(tmp_path, (2.5e-4, 2.5e-4)))
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    # -16.0206 dBm of tone and -62.0412 dBm of IM3 at -36.0206 dBm in: IIP3 -13.0103 dBm
+    assert found["iip3_dbm"] == pytest.approx(-13.0103, abs=2e-3)
+    assert found["im3_slope_low"] == pytest.approx(3.0, abs=1e-3)
+    assert found["im3_slope_high"] == pytest.approx(3.0, abs=1e-3)
+    assert found["im3_slope_error"] == pytest.approx(0.0, abs=1e-3)
+
+
+# one side at 4 to 1, each way round: the slope error reads 1 whichever side it is
+@pytest.mark.parametrize("lower_im3, slopes", [
+    ((1.25e-4, 2.5e-4), (4.0, 3.0)),
+    ((2.5e-4, 1.25e-4), (3.0, 4.0)),
+])
+def test_two_levels_off_the_slope(tmp_path, run_cli, lower_im3, slopes):
+    result = run_cli(*two_levels(tmp_path, lower_im3))
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert (found["im3_slope_low"], found["im3_slope_high"]) == pytest.approx(slopes, abs=1e-3)
+    assert found["im3_slope_error"] == pytest.approx(1.0, abs=1e-3)
+    # the side that fell 4 to 1 reads a higher intercept at the lower level, so the worse
+    # intercept stays that of the other side
+    assert found["iip3_dbm"] == pytest.approx(-13.0103, abs=2e-3)
+
+
+def test_lower_level_needs_its_power(tmp_path, failing_cli):
+    arguments = two_levels(tmp_path, (2.5e-4, 2.5e-4))
+    failing_cli(*arguments[:-2])
+
+
+def test_lower_level_above_the_first_fails(tmp_path, failing_cli):
+    arguments = list(two_levels(tmp_path, (2.5e-4, 2.5e-4)))
+    arguments[-1] = -24
+    failing_cli(*arguments)

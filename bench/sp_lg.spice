@@ -1,0 +1,42 @@
+* easel-front S-parameters, low gain, 0.1 to 10 GHz
+.include ../spice/coil.spice
+.include ../spice/lna_core.spice
+.include ../spice/lna_bias.spice
+.include ../spice/sf_buffer.spice
+.include ../spice/test_switch.spice
+.include ../spice/env_detector.spice
+.include ../spice/easel_front.spice
+.include board.spice
+
+vdd vdd 0 {vdd}
+xref iref vdd reference
+
+* ports
+vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
+xin p1 rfin board_input
+vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+* normal mode, tester off
+rtone tone 0 50
+xen ten pin_low
+xenb tenb vdd pin_high
+xselin selin pin_low
+xselout selout pin_low
+rmeter vdetp vdetn 10meg
+
+* enabled, low gain
+xenpin en vdd pin_high
+xlgpin lg vdd pin_high
+
+xdut vdd 0 rfin rfout iref tone ten tenb selin selout vdetp vdetn b2 en lg easel_front
+
+.control
+sp lin 991 1e8 1e10
+echo "! ports 1 RFIN 2 RFOUT" > sp.head
+echo "! sweep lin 991 1e8 1e10" >> sp.head
+let Rbase = 50
+wrs2p sp.s2p
+unlet Rbase
+shell sed -i 1rsp.head sp.s2p
+.endc
+.end

@@ -325,3 +325,71 @@ the 0.2 V where the selects start to conduct, and both square-law rows still rea
 at the four corners (detector bench). The test procedure's window on the tap step moves with the
 square of the tone, from 2.0 to 10 mV to 2.7 to 13.6 mV. At the old top, 7 of the 30 mismatch
 samples scaled to ss_cold with the tone 1 dB high would have failed a part with a good gain.
+
+## Wake-up through RB and Rfilt
+
+The first modes runs on the schematic read a wake-up of 2.63 us at tt, 2.98 us at ss_hot, 2.92 us
+at ss_cold and 2.24 us at ff_cold, against 3 us. RFG recharges the board's 10 pF DC block through
+RB (39.5 kohm) from VBN, and that charging current also flows through Rfilt (9.2 kohm) and pulls
+VBN down with it, so both settle with about (RB + Rfilt) x 10 pF, or 0.49 us. A scratch run that
+saved the bias nets showed VG2 settled within 0.3 us, while VBN and RFG were still 1 mV and 5 mV
+low at 3 us. RB is now 36 um long (34 kohm, still over the 32 kohm that its
+noise allows) and Rfilt 3 um (3.4 kohm, which puts the VBN filter's pole near 25 MHz). The
+wake-up fell to 2.26 us at ss_hot and 2.22 us at ss_cold, and NF at ss_hot stayed at 1.72 dB
+(modes and noise benches, schematic). core_nf rose by 0.006 dB (1.502 dB at tt, extracted).
+
+Note that the modes bench compares the tone's output amplitude with the source EMF, which is
+6 dB under S21 (11.3 dB at tt where S21 is 17.3 dB).
+
+## wrdata digits on a long transient
+
+wrdata writes eight significant digits by default. Over the 3.1 us wake-up run, with a 25.6 ps
+grid, that makes the written time steps differ by more than the 1e-4 that the phasor code
+allows, and the post script refused the file as not uniform. The modes bench sets `numdgt=12`.
+
+## Modes bench on the extracted leaves
+
+With every leaf extracted, a time step of the modes deck took about 2.3 ms against 0.25 ms on
+the schematic, so the wake-up run with a 10 ps ceiling took about 12 minutes at tt. The settled
+and wake-up runs now take the 25.6 ps output step as their ceiling. At ss_hot on the schematic
+that moved the wake-up by 2 ns (2.262 against 2.264 us) and the settled gain by 0.07 dB, which
+the wake-up criterion takes relative to a run with the same ceiling.
+
+## Power-down current of either sign
+
+The first extracted modes run read -0.45 nA in power-down at tt, while the operating point gave
++1.6 nA. With the tone on, the junctions on RFIN and DRN settle for a while, and the nanoamps of
+charge that moves then are as large as the leakage. The row takes the size of the mean current.
+
+## Low-gain IM3 slope
+
+The iip3_lg bench must read IM3 at two levels 6 dB apart and find it rising 3 dB a dB within 0.3.
+The low gain never gave that at a level that the transient resolves:
+
+1. At -30 and -36 dBm a tone, IM3 rose 3.44 dB a dB on the lower side (scratch run at tt,
+   schematic). A sweep from -30 to -42 dBm read 3.34, 3.40, 3.56 and 3.76 between neighbouring
+   levels 3 dB apart.
+2. At -39 and -45 dBm, IM3 sits about 90 dB under the tones at the lower level. There it moved by
+   several dB when vntol went from 1e-10 to 1e-11, and by up to 1.1 dB when the step went from
+   1.25 to 0.625 ps at reltol 1e-8. The slope read 3.01 to 3.30 with those settings, and 3.74
+   after Rt and the shunt resistor were split into their drawn bars (0.14% and 0.05% in value)
+   and the switch got its drawn junctions.
+   reltol 1e-9 does not start. At vntol 1e-11 the first time point also fails at the TEST_EN pin
+   unless the circuit is reset first. This lower level is beyond what the transient resolves.
+3. The low-gain resistor at four bars instead of six (S21 0.9 dB higher) gave 3.50 and 3.57 on
+   the two sides at -39 and -45 dBm, so the steep slope does not belong to one shunt value.
+
+The bench now uses -33 and -39 dBm, where reltol 1e-6, vntol 1e-9 and a 5 ps step read IM3
+within 0.2 dB of reltol 1e-8, vntol 1e-11 and 1.25 ps. It reads a slope of 3.39 and 3.40 on the
+two sides at tt with every leaf extracted, and an intercept of -2.70 dBm on the worse side
+(iip3_lg bench). The intercept row (at least -5 dBm) is met, and the slope row stands in
+signoff/pending as out of reach.
+
+## Extracted tank below the band
+
+After the redraw with Rt and the low-gain shunt in the core, the extracted high-gain S21 peaks at
+17.59 dB at 2.35 GHz, against 2.47 GHz on the schematic. A scratch run with the core on its
+schematic and the other leaves extracted put the peak at 2.46 GHz, so the shift comes from the
+core's extraction. Removing the shunt's wiring capacitance moved it only to 2.38 GHz. The rest
+was already there before the redraw (2.41 GHz extracted, 2.49 GHz on the schematic). The tank's
+loaded Q is about 1.3, so S21 at 2.44 GHz still reads 17.51 dB, and Ld was left at 6.5 nH.

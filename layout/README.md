@@ -5,18 +5,19 @@ klayout.db and writes `build/gds/NAME.gds` (top cell NAME). There is no generato
 router, so each device, contact and wire is a rectangle in a script. The primitives that the
 scripts share (contacted strips, finger rows and pairs, gate bars, tap rings, res_high_po bars and
 MIMs, with the rules they need) are in `draw.py`. `make layout` runs every script, and
-`make layout-png` renders the four leaves side by side to `doc/layout.png` through `plot.py`.
+`make layout-png` renders the five leaves side by side to `doc/layout.png` through `plot.py`.
 
 ![The drawn leaves](../doc/layout.png)
 
-From the left: lna_core, sf_buffer, test_switch and env_detector.
+From the left: lna_core, sf_buffer, test_switch, env_detector and lna_bias.
 
 | Leaf | Size | Script | Configuration | Own netlist step |
 |---|---|---|---|---|
-| lna_core | 46.6 um by 27.9 um | lna_core.py | signoff/lna_core.toml | gate resistance of M1 and M2, p-well overlap dropped |
+| lna_core | 46.8 um by 86.7 um | lna_core.py | signoff/lna_core.toml | gate resistance of M1 and M2, p-well overlap dropped |
 | sf_buffer | 143.4 um by 100.3 um | sf_buffer.py | signoff/sf_buffer.toml | gate resistance of the follower |
 | test_switch | 46.75 um by 33.27 um | test_switch.py | signoff/test_switch.toml | none, Magic's netlist as it is |
 | env_detector | 97.6 um by 43.5 um | env_detector.py | signoff/env_detector.toml | none, Magic's netlist as it is |
+| lna_bias | 123.24 um by 50.28 um | lna_bias.py | signoff/lna_bias.toml | none, Magic's netlist as it is |
 
 `make extract` draws the leaves and writes the netlists that the configurations simulate into
 build/extracted/. Each leaf passes DRC in Magic's full rules and in the kit's KLayout deck and LVS
@@ -41,10 +42,25 @@ right joins the two remaining outer bands to it.
 
 The mirror pair sits beside M1 in its own VSS ring, interleaved as MB MDET MDET MB on one
 diffusion. Its dummies each have a diffusion of their own with every terminal on VSS, because a
-dummy on the shared diffusion would be a device from IREF to VSS that LVS keeps. The three
-res_high_po bars are straight and 0.35 um wide. The gate feed RB (xrfeed) runs along the bottom,
-with its RFG end at the lower left where the M1 gate bus comes down. Rfilt lies above its VBN end,
-and the body return Rb stands next to the B2 ring.
+dummy on the shared diffusion would be a device from IREF to VSS that LVS keeps. The bias
+resistors are straight res_high_po bars 0.35 um wide. The gate feed RB (xrfeed) runs along the
+bottom, with its RFG end at the lower left where the M1 gate bus comes down. Rfilt lies above its
+VBN end, and the body return Rb stands next to the B2 ring.
+
+The tank resistor and the low-gain shunt lie above the tub, under Clg. Rt is two bars of 5.73 um,
+the widest standard res_high_po, lying along the tub's left end. Their DRN heads sit on the DRN
+strap, which leaves M2's inner band at the left edge and runs up to Rt on met2 and on to Clg's top
+plate on met3 and met4, 2 um wide and about 22 um long. Its met3 stops 1.2 um short of the bottom
+plate (capm.2b_a). The VDD heads drop onto a met1 rail over the top of the n-well ring.
+
+Clg (45 um square) covers the whole width of the cell at the top. Its top plate is on DRN, so the
+bottom plate's capacitance to the substrate (about 40 fF) stays on LGC. The bottom plate reaches
+down over the upper heads of Rlg, six 5.73 um bars side by side, and their lower heads share one
+met2 bus with the drains of the switch below them. The switch is one row of 12 fingers of 5 um
+in its own VSS ring under the middle of Rlg, so every bar is within about 15 um of bus from it.
+Its sources drop to a met1 rail over the bottom of the ring, and a met1 strap joins the rail to
+the mirror's ring. Rlgdc stands beside the switch with its LGC end on a met3 drop from the bottom
+plate and its VSS end on that strap.
 
 The source and drain strips of M1 and M2 are 0.28 um wide, a 0.17 um licon with 0.055 um to each
 gate (licon.11). They are kept at the minimum because the floating body of M2 depends on its
@@ -58,14 +74,15 @@ Every port is a label on the metal named here, in the top cell.
 |---|---|---|
 | RFG | met1 | left, on the drop from the M1 gate bar to RB |
 | LS | met2 | left, M1 inner band |
-| DRN | met2 | left, M2 inner band |
+| DRN | met2 | left, M2 inner band, where the DRN strap starts |
 | VG2 | met1 | left, M2 gate bus |
 | B2 | met1 | link from the B2 ring to Rb |
 | IREF | met2 | right of the mirror, lower band |
 | VBN | met1 | drop to the VBN ends of Rfilt and RB |
 | IDET | met2 | right of the mirror, upper band |
-| VDD | met1 | top of the n-well ring |
-| VSS | met1 | bottom of the M1 ring |
+| LG | met1 | right edge, from the switch's gate bar |
+| VDD | met1 | rail over the top of the n-well ring, under Rt's VDD heads |
+| VSS | met1 | bottom of the M1 ring, and the rail under the low-gain switch |
 
 ### Tub
 
@@ -110,8 +127,13 @@ The sheet values are the slow corners' (poly 53.52 ohm a square, licon 213.88 oh
 | RFG (M1) | 72 | 180 | 168 | 218.4 ohm | 3.03 ohm |
 | VG2 (M2) | 72 | 180 | 168 | 218.4 ohm | 3.03 ohm |
 
+LG is not given to the step. The switch's gate (12 fingers contacted at one end) works out at
+66 ohm, which is in series with the 1 kohm that drives the pin, and it only holds a DC level.
+
 The fault `tests/faults/b2_link_on_vss_end.patch` draws the B2 link at Rb's VSS end, and LVS must
-report B2 shorted to VSS.
+report B2 shorted to VSS. The fault `tests/faults/no_tank_resistor.patch`, run by
+signoff/easel_front.toml, leaves Rt out of the schematic and the drawing alike, so LVS passes and
+mu of the whole circuit must fall below 1.
 
 ### Resizing
 
@@ -119,7 +141,9 @@ The finger width, fingers per row, rows, gate length, strip width and the resist
 constants at the top of `lna_core.py`. Rows come in pairs around a gate bar, and more pairs stack
 upwards with their outer bands merged. The mirror is drawn for two fingers each. After a resize,
 the ad, as, pd and ps in `spice/lna_core.spice` must follow the new strip count (each strip is
-0.28 um by the finger width, counted with its full perimeter).
+0.28 um by the finger width, counted with its full perimeter). Rt and Rlg are groups of 5.73 um
+bars drawn by `wide_bars`, with their count and length among those constants, and the schematic
+has one instance for each bar.
 
 ## sf_buffer
 
@@ -243,3 +267,66 @@ quad. The quad sits directly above the rgate ends to keep GATE1 and GATE2 short.
 
 The pfet gate bars are the script's own, because Magic wants a poly contact 0.235 um from
 p-diffusion (licon.9 with psdm.5a), where draw.py's gate_bar keeps the n-side 0.19 um.
+
+## lna_bias
+
+The bias leaf is mostly its three MIMs, which stand in a row with their bottoms aligned: cg2
+(40 um) on VG2, cbn (30 um) on VBN and the supply decap cdd (50 um). Every bottom plate is VSS, so
+the plates are joined by met3 bridges across the 1.2 um gaps between them (capm.2b).
+
+### Floorplan
+
+The divider lies along the upper edge of cg2 as two straight res_high_po bars, 0.35 um wide.
+xrg2bot (28 um) has its VSS end on the left, and xrg2top (7.8 um) runs above it from VG2 to
+VDDG, with its VG2 head over that of xrg2bot. The legs are single bars of the schematic's
+lengths, because a ratio of 28 to 7.8 um leaves no practical unit bar (the largest common unit is
+0.2 um).
+
+The four MOS devices stand over cbn. The pull-down xpdn and the inverter's nfet are in a VSS ring,
+and xpd and the inverter's pfet above them in an n-well with a VDD ring, so that xpd stands over
+xpdn and the inverter's pfet over its nfet. The nfets are top-aligned and the pfets
+bottom-aligned, and every gate bar faces the 1 um gap between the rings, where EN runs on met1 and
+ENB on met2. Each gate reaches only its own net's rail, and `GATE_NETS` in `lna_bias.py` says
+which that is. The strips are 0.28 um, so the ad, as, pd and ps in `spice/lna_bias.spice` are those
+of the drawing.
+
+Each top plate leaves on a met4 arm to a via stack that keeps 1.2 um from every bottom plate
+(capm.2b_a). VG2 comes up under the divider's middle, VBN under the pull-down's drain, and VDD
+reaches the n-ring on an arm from cdd. The p-ring and the VSS end of xrg2bot go down to tabs on
+the upper edges of the bottom plates.
+
+### Ports
+
+| Port | Layer | Place |
+|---|---|---|
+| EN | met1 | top edge, right of the n-well |
+| VG2 | met1 | top edge, on the line that joins the heads of both legs |
+| VDD | met2 | top edge, from the stack over the n-ring |
+| VBN | met1 | the stack under the pull-down, over cbn's upper edge |
+| VSS | met1 | the drop from the p-ring to cbn's bottom plate |
+
+### Checks
+
+```
+python -m layout.lna_bias
+signoff run signoff/lna_bias.toml
+```
+
+The bench `bench/bias.spice` holds two copies of the leaf in one operating point. In the first,
+EN is asserted through 1 kohm and VBN is fed from the 100 uA reference through a copy of the
+core's mirror diode and Rfilt. In the second, EN is low and the reference's whole current flows
+through Rfilt into the pull-down. The rows, on the extracted leaf:
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| vg2_on, VG2 with EN asserted (V) | 0.98 to 1.71 | 1.350 | 1.282 | 1.279 | 1.417 |
+| vg2_off, VG2 with EN low (mV) | at most 5 | 0.024 | 0.069 | 0.0001 | 0.004 |
+| vbn_off, VBN with EN low and 100 uA into it (mV) | at most 100 | 40.4 | 56.9 | 37.9 | 27.8 |
+
+The lower limit of vg2_on is where M1 keeps 100 mV of VDS - VDSAT at ss_cold, with VG2 forced
+over the whole circuit (0.974 V). M2 keeps over 0.8 V even with VG2 at the supply, so the upper
+limit is only the supply of the low corners.
+
+The fault `tests/faults/vbn_pulldown_on_en.patch` gates xpdn by EN in the schematic and in
+`GATE_NETS` alike, so LVS still passes. The pull-down then holds VBN at VSS in normal mode, and
+S21 of the whole circuit must fail at every corner.

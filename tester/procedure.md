@@ -33,7 +33,7 @@ sim` writes to build/signoff/easel_front.sim.BENCH/ unless it is given `--out`.
 |---|---|
 | Supply | 1.80 V on VDD against VSS. The specification allows 1.71 to 1.89 V. K was made at 1.80 V and 27 C, and the corners and crossings cover the ends of that range. |
 | Reference current | 100 uA into IREF from a current source with at least 1 Mohm of output resistance. The bench's source has 1 Mohm and 20 pF of cable (bench/board.spice). |
-| Control pins | four static drivers, each to VDD (high) or 0 V (low) through 1 kohm |
+| Control pins | six static drivers, each to VDD (high) or 0 V (low) through 1 kohm |
 | RF input | port RFIN through the board's 10 pF DC block and 8.4 nH gate coil (Q 30), ended in 50 ohm |
 | RF output | RFOUT ended in 50 ohm to ground, DC-coupled |
 | Tone source | 2.44 GHz CW from 50 ohm, with RF on/off, into TEST_TONE (next section) |
@@ -58,9 +58,12 @@ parts needs a new K (see the calibration section below).
 | SEL_IN | high for readings 1 and 2 | never high together with SEL_OUT, and only while TEST_EN is high |
 | SEL_OUT | high for readings 3 and 4 | |
 | VDETP, VDETN | DC meter, VDETP less VDETN | Each output sits at 0.277 V (ff_cold) to 0.358 V (ss_hot) with the tone off (noise run). |
+| EN | high for the whole test | Low puts the IP in power-down, where no reading is valid. |
+| LG | low for the whole test | K holds for the high gain only. |
 | B2 | no connection | body of the cascode device, returned to VSS on chip |
 
 In normal mode, TEST_EN, SEL_IN and SEL_OUT are low and TEST_ENB is high (bench/noise.spice).
+Every test-mode bench holds EN high and LG low through the board's 1 kohm (bench/testmode.spice).
 
 ## Tone
 
@@ -91,7 +94,7 @@ state.
 
 | Step | TEST_EN | TEST_ENB | SEL_IN | SEL_OUT | Tone | Wait, then | Reading |
 |---|---|---|---|---|---|---|---|
-| 0 | low | high | low | low | off | apply VDD and IREF, wait at least 10 us | |
+| 0 | low | high | low | low | off | apply VDD and IREF with EN high and LG low, wait at least 10 us | |
 | 1 | low | **low** | low | low | off | TEST_ENB low first | |
 | 2 | **high** | low | low | low | off | then TEST_EN high | |
 | 3 | high | low | **high** | low | off | wait at least 10 us, then read | d_in_off |
