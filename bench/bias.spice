@@ -13,14 +13,14 @@ xonpin enon vddon pin_high
 xrefon irefon vref reference
 xmbon irefon irefon 0 0 sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=2
 + ad=2.352 as=1.176 pd=17.92 ps=8.96
-xrfilton irefon vbnon 0 sky130_fd_pr__res_high_po w=0.35 l=9.8
+xrfilton irefon vbnon 0 sky130_fd_pr__res_high_po w=0.35 l=3
 xon enon vg2on vbnon vddon 0 lna_bias
 
 * powered down with the reference left on
 * The diode is left out, so all 100 uA flows through Rfilt into the pull-down.
 xoffpin enoff pin_low
 xrefoff irefoff vref reference
-xrfiltoff irefoff vbnoff 0 sky130_fd_pr__res_high_po w=0.35 l=9.8
+xrfiltoff irefoff vbnoff 0 sky130_fd_pr__res_high_po w=0.35 l=3
 xoff enoff vg2off vbnoff vddoff 0 lna_bias
 
 .control

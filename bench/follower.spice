@@ -13,12 +13,13 @@ xref iref vref reference
 * A copy of the core's mirror diode, bias filter and VBN decap on the board's reference
 xmb iref iref 0 0 sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=2
 + ad=2.352 as=1.176 pd=17.92 ps=8.96
-xrfilt iref vbn 0 sky130_fd_pr__res_high_po w=0.35 l=9.8
+xrfilt iref vbn 0 sky130_fd_pr__res_high_po w=0.35 l=3
 xcbn vbn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* load tank at DRN, as in core_passives
+* load tank at DRN: Ld as in core_passives, and Rt's two bars as in lna_core
 xld in vdd coil l=6.5n q=10
-xrt in vdd 0 sky130_fd_pr__res_high_po w=10 l=3.3
+xrt1 in vdd 0 sky130_fd_pr__res_high_po w=5.73 l=3.99
+xrt2 in vdd 0 sky130_fd_pr__res_high_po w=5.73 l=3.99
 
 * cascode drain
 * M2 drives the tank as a current source with the core's output capacitance (about

@@ -2,12 +2,16 @@ Design review
 =============
 
 The plan was reviewed twice before design work and once more before the core was drawn, by
-reading and hand calculation only, and the drawn core was reviewed by measurement (G1 to G3). The
+reading and hand calculation only, the drawn core was reviewed by measurement (G1 to G3), and the
+plan's modes were reviewed by reading before they were built (M1 to M5). The
 table keeps each failing case that was shown, how it was fixed, and the run that now covers it.
 "signoff run" is ``make test``, which runs ``signoff run`` on the configuration of every drawn
-leaf and on signoff/easel_front.toml at tt, ss_hot, ss_cold and ff_cold. Its figures are from
-the four extracted leaves (``make extract``), unless a row says schematic; they are the same as
-those of the extracted run of ``make plots`` (build/plots/extracted) at commit 034585d.
+leaf and on signoff/easel_front.toml at tt, ss_hot, ss_cold and ff_cold. The figures of the R,
+L and G rows are from the four extracted leaves (``make extract``) at commit 034585d, unless a
+row says schematic, and are the same as those of the extracted run of ``make plots``
+(build/plots/extracted) there. Those of the M rows are from the five extracted leaves, with Rt
+and the low-gain shunt in the redrawn core, in the signoff run of easel_front that the README
+names.
 
 .. list-table::
    :header-rows: 1
@@ -180,3 +184,50 @@ those of the extracted run of ``make plots`` (build/plots/extracted) at commit 0
      - ``make mismatch`` (doc/mismatch.md): 30 samples at tt with every leaf extracted, test error
        -0.023 to +0.036 dB, sigma 0.014 dB. signoff run, row test_gain_mismatch (8 samples):
        within the same range.
+   * - M1
+     - Power-down pulls VBN and so RFG to VSS, and on waking RFG recharges the board's 10 pF DC
+       block through RB, so the gain is within 0.5 dB only after about 2 us, not 0.2 us.
+     - blocks the wake-up row as first planned
+     - The wake-up limit is 3 us, taken from the power-down operating point with EN and the
+       reference rising together. RB was shortened to 34 kohm (over the 32 kohm that its noise
+       allows) and Rfilt to 3.4 kohm, because the first design read 2.98 us at ss_hot on the
+       schematic (doc/design_notes.md, "Wake-up through RB and Rfilt").
+     - modes (signoff run, row wake): 2.02 us at tt, 2.30 us at ss_hot, 2.26 us at ss_cold and
+       1.72 us at ff_cold.
+   * - M2
+     - The low-gain shunt acts after M1, so it does not raise the input compression point, and
+       the planned -3 dBm of low-gain IIP3 could not be relied on.
+     - loses the row, misleads the strong-signal claim
+     - The low-gain IIP3 row is at least -5 dBm at tt, read at two tone levels with the IM3
+       slope checked, and the datasheet says that the low gain does not raise the input P1dB.
+     - iip3_lg (signoff run, tt): -2.70 dBm against -11.76 dBm in high gain (iip3). The slope
+       reads 3.40 dB a dB, not 3 within 0.3, at every level that the transient resolves, so the
+       row iip3_lg_slope stands in signoff/pending after three recorded attempts
+       (doc/attempts/).
+   * - M3
+     - A power-down row that read only the IP's VDD pin would pass with the reference left on,
+       which still flows through the mirror diode, a hundred times the limit.
+     - misleads a figure
+     - The bench's reference is switched with EN (reference_switched in bench/board.spice), the
+       row reads the IP's VDD pin with the reference off, and the datasheet states the 100 uA
+       that a reference left on costs.
+     - modes (signoff run, row pd_current): 0.3 to 3.0 nA over the four corners against 1 uA.
+       lna_bias's own row vbn_off holds VBN at 57 mV at most with the reference's 100 uA still
+       flowing.
+   * - M4
+     - A Magic extraction of the placed macro would hold neither the gate resistors nor the
+       dropped tub overlap that the core's own netlist step adds.
+     - misleads figures once the leaves are placed
+     - One post-extraction step is to serve every netlist that holds lna_core.
+     - Open. The leaves are not placed yet, so only the core's own netlist step runs (``make
+       extract``, tests/test_gate_resistance.py and tests/test_pwell_junction.py).
+   * - M5
+     - Nothing stored charge across an LG edge as first drawn, and a deck that toggled LG within
+       2 us of EN rising would have measured M1's bias tail, so the LG settling row could not
+       fail as planned.
+     - a row that checks nothing
+     - The limit is 20 ns. LG toggles only once the gain has settled, with a -20 dBm tone on, and
+       the node between the shunt's MIM and its switch keeps a DC path to VSS through about
+       19 kohm.
+     - modes (signoff run, row lg_settle): 0.82 ns at tt and ff_cold, 1.23 ns at ss_hot and
+       1.64 ns at ss_cold, for the worse of the two edges.

@@ -82,7 +82,7 @@ ROWS = [
     Row("Least mu in low gain, 0.1 to 10 GHz", "mu_lg"),
     Row("IIP3 in low gain (dBm)", "iip3_lg", digits=1),
     Row("Low-gain IM3 slope, distance from 3 (dB/dB)", "iip3_lg_slope"),
-    Row("Supply current in power-down (nA)", "pd_current", digits=1, scale=1e3),
+    Row("Supply current in power-down (nA)", "pd_current", digits=2, scale=1e3),
     Row("Wake-up from power-down (us)", "wake"),
     Row("Gain settling after an LG edge (ns)", "lg_settle", digits=1),
 ]

@@ -35,6 +35,7 @@ RES_W = 0.35
 RES_HEAD = 2.08         # contact slot of 2.0 um plus 0.08 of poly past it
 BAND_GAP = 0.3          # between met2 bands; met2 wider than 3 um needs 0.28
 CAPM_ENCLOSURE = 0.14   # met3 round capm, and capm round via3
+WIRE = 0.3              # met1 and met2 routing
 MET3_TO_PLATE = 1.2     # other met3 to a MIM's bottom plate
 
 
@@ -325,3 +326,11 @@ def mim(sheet, x, y, width, length):
     bottom = (x - edge, y - edge, x + width + edge, y + length + edge)
     sheet.box("met3", *bottom)
     return {"top": top, "bottom": bottom, "capm": capm}
+
+
+def hwire(sheet, layer, x1, x2, y, width=WIRE):
+    sheet.box(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+
+def vwire(sheet, layer, x, y1, y2, width=WIRE):
+    sheet.box(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)

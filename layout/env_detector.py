@@ -2,8 +2,9 @@
 
 import os
 
-from layout.draw import (CAPM_ENCLOSURE, CONTACT, DIFF_TO_TAP, IMPLANT, OUTER_CLEAR, POLY_CONTACT_TO_DIFF,
-                         RES_HEAD, TAP_W, Sheet, gate_bar, mim, resistor, ring, row, strip_vias)
+from layout.draw import (CAPM_ENCLOSURE, CONTACT, DIFF_TO_TAP, IMPLANT, OUTER_CLEAR,
+                         POLY_CONTACT_TO_DIFF, RES_HEAD, TAP_W, WIRE, Sheet, gate_bar, hwire, mim,
+                         resistor, ring, row, strip_vias, vwire)
 
 # sizes
 STRIP_W = 0.28
@@ -32,7 +33,6 @@ Y_TRACK = {"SRC2": 27.6, "SRC1": 28.4, "BIAS": 29.2, "VSS": 30.0}
 Y_ROW = 33.0            # diffusion bottom of the enable, the pfet mirror and the tails
 Y_VDD = 43.5
 X_VSS = -1.0
-WIRE = 0.3              # met1 and met2 routing
 TRACK = 0.4             # met2 tracks
 PAD = 0.32              # met1 and met2 round a via1
 WELL = 0.18             # n-well past its tap ring
@@ -59,14 +59,6 @@ def via3(sheet, x, y):
     sheet.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     sheet.box("met3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
     sheet.box("met4", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-
-
-def hwire(sheet, layer, x1, x2, y, width=WIRE):
-    sheet.box(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
-
-
-def vwire(sheet, layer, x, y1, y2, width=WIRE):
-    sheet.box(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
 
 
 def centre(x):

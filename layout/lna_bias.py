@@ -2,8 +2,9 @@
 
 import os
 
-from layout.draw import (CAPM_ENCLOSURE, CONTACT, DIFF_TO_TAP, IMPLANT, MET3_TO_PLATE, OUTER_CLEAR, RES_HEAD,
-                         TAP_W, VIA, Sheet, gate_bar, mim, resistor, ring, row, strip_vias, via_stack)
+from layout.draw import (CAPM_ENCLOSURE, CONTACT, DIFF_TO_TAP, IMPLANT, MET3_TO_PLATE, OUTER_CLEAR,
+                         RES_HEAD, TAP_W, VIA, WIRE, Sheet, gate_bar, hwire, mim, resistor, ring, row,
+                         strip_vias, via_stack, vwire)
 
 # sizes
 GATE_L = 0.15
@@ -31,7 +32,6 @@ RING_GAP = 1.0          # between the p-ring and the n-ring, for the EN and ENB 
 NMOS_Y = 33.16          # diffusion bottom of xpdn
 STACK_CLEAR = MET3_TO_PLATE + CAPM_ENCLOSURE + 0.3      # capm edge to a via stack's centre
 RAIL_OFFSET = 0.25      # EN and ENB rails either side of the gap's centre
-WIRE = 0.3
 PAD = 0.32              # met1 and met2 round a via1
 WELL = 0.18             # n-well past its tap ring
 # Magic wants a poly contact 0.235 um from p-diffusion (licon.9 with psdm.5a), more than the 0.19 of n
@@ -42,14 +42,6 @@ def via1(sheet, x, y):
     sheet.box("via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
     sheet.box("met1", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
     sheet.box("met2", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
-
-
-def hwire(sheet, layer, x1, x2, y, width=WIRE):
-    sheet.box(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
-
-
-def vwire(sheet, layer, x, y1, y2, width=WIRE):
-    sheet.box(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
 
 
 def centre(x):

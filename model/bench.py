@@ -73,6 +73,44 @@ def gate_share(core):
                 * math.hypot(1, OMEGA * core["tau_gm"]))
 
 
+def terms(*values):
+    """Card parameters of k3, k5 and on, each complex, as the real and quadrature parts."""
+    cards = {}
+    for order, value in zip(range(3, 2 * len(values) + 3, 2), values):
+        cards.update({f"k{order}": value.real, f"k{order}_quadrature": value.imag})
+    return cards
+
+
+def phasors(tone, names, what):
+    values = [np.asarray(tone[name], complex) for name in names]
+    if any(value.shape != values[0].shape for value in values):
+        raise MeasurementError(f"{what}: {', '.join(names)} have different lengths")
+    return values
+
+
+def core_terms(tone, core):
+    """The core's odd terms, from its current into the held DRN against the lagged gate's peak."""
+    gate, current = phasors(tone, ["gate", "current"], "the core's one-tone run")
+    if np.any(np.abs(gate) == 0):
+        raise MeasurementError("the core's one-tone run has no tone at RFG")
+    # M1's current flattens and then falls again over the core's run, and a fifth-order fit
+    # over all of it halves k3, so the core takes a seventh-order term as well.
+    return terms(*fit.odd_terms(np.abs(gate) * gate_share(core), current / gate, highest=7))
+
+
+def follower_terms(tone):
+    """The follower's odd terms, from its output over the drive into DRN against DRN's peak.
+
+    The output is taken over the drive and not over DRN, because the model's follower has a
+    linear gate and the bending of DRN by its gate current has to go into its transfer.
+    """
+    drive, drain, output = phasors(tone, ["drive", "drain", "output"],
+                                   "the follower's one-tone run")
+    if np.any(np.abs(drive) == 0):
+        raise MeasurementError("the follower's one-tone run has no drive at DRN")
+    return terms(*fit.odd_terms(np.abs(drain), output / drive))
+
+
 def fit_follower(frequency, follower, load):
     index = point_index(frequency, F0)
     y11, y12, y21, y22 = (follower[name][index] for name in ("y11", "y12", "y21", "y22"))
@@ -179,7 +217,7 @@ def measure():
     lg_frequency, core_lg = blocks.core_y(context, op, low_gain=True)
     follower_frequency, follower_y, i_follower = blocks.follower_y(context, op)
     switch_y = blocks.switch_y(context, op, loads)
-    tone = blocks.chain_one_tone(context)
+    core_tone = blocks.core_one_tone(context, op)
     steps = blocks.detector_steps(context, op, loads)
     core_inoise = blocks.core_noise(context)
 
@@ -191,13 +229,10 @@ def measure():
     follower = fit_follower(follower_frequency, follower_y, load)
     detector, detector_error_db = fit_detector(steps)
 
-    # third- and fifth-order terms
-    core_terms = fit.odd_terms(np.abs(tone["gate"]) * gate_share(core),
-                               tone["drain"] / tone["gate"])
-    follower_terms = fit.odd_terms(np.abs(tone["drain"]), tone["output"] / tone["drain"])
-    for values, (k3, k5) in ((core, core_terms), (follower, follower_terms)):
-        values.update({"k3": k3.real, "k3_quadrature": k3.imag,
-                       "k5": k5.real, "k5_quadrature": k5.imag})
+    # third- and fifth-order terms, each block on its own
+    follower_tone = blocks.follower_one_tone(context, op, core, loads)
+    core.update(core_terms(core_tone, core))
+    follower.update(follower_terms(follower_tone))
 
     # input-referred noise
     reference = REFERENCE + (context.vdd - op["v_iref"]) / REFERENCE_RESISTANCE
@@ -241,6 +276,12 @@ def measure():
         ("core_k3_quadrature", core["k3_quadrature"]),
         ("follower_k3", follower["k3"]),
         ("follower_k3_quadrature", follower["k3_quadrature"]),
+        ("core_k5", core["k5"]),
+        ("core_k5_quadrature", core["k5_quadrature"]),
+        ("core_k7", core["k7"]),
+        ("core_k7_quadrature", core["k7_quadrature"]),
+        ("follower_k5", follower["k5"]),
+        ("follower_k5_quadrature", follower["k5_quadrature"]),
         ("detector_fit_err_db", detector_error_db),
     ]
 

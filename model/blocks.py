@@ -19,8 +19,12 @@ SWEEP = "lin 991 1e8 1e10"
 PERIOD = 1 / F0
 SAMPLES_PER_PERIOD = 64
 
-# one-tone levels, peak EMF of the 50 ohm source (-42.0 to -20.5 dBm available)
-TONE_LEVELS = [0.005, 0.01, 0.02, 0.03, 0.045, 0.06]
+# one-tone levels of the core, peak EMF of the 50 ohm source (-42.0 to -6.5 dBm available)
+# The transistors' low gain compresses 1 dB near -12 dBm at tt and the model's near -10 dBm,
+# so the core's run goes on to -6.5 dBm to hold the low gain's 1 dB point at every corner.
+TONE_LEVELS = [0.005, 0.01, 0.02, 0.03, 0.045, 0.06, 0.08, 0.1, 0.13, 0.16, 0.2, 0.25, 0.3]
+# one-tone drive of the follower, peak current into DRN (0.03 to 0.47 V at DRN at tt)
+FOLLOWER_DRIVES = [0.25e-3, 0.5e-3, 1e-3, 1.5e-3, 2.25e-3, 3e-3, 3.75e-3]
 ONE_TONE_SETTLE = 8e-9
 ONE_TONE_PERIODS = 16
 
@@ -223,17 +227,18 @@ def core_noise(context):
     return float(inoise[point_index(frequency, F0)])
 
 
-def chain_one_tone(context):
-    """Fundamentals at RFG, DRN and the follower's output at each source level, with the core
-    between its coils driving sf_buffer into 50 ohm.
+def core_one_tone(context, op):
+    """Fundamentals at RFG and of the current into DRN at each source level, with the core
+    between its coils and DRN held at its operating point.
 
-    The follower is swept where it sits, fed from the tank, because its input loads the tank
-    and the tank's source impedance changes its distortion.
+    Holding DRN keeps the follower's distortion, and its bending of DRN, out of the core's
+    terms. In low gain DRN swings about a quarter as far as in high gain, so there the held
+    DRN is close to the real one.
     """
     window = ONE_TONE_SETTLE + ONE_TONE_PERIODS * PERIOD
     step = PERIOD / SAMPLES_PER_PERIOD
     stop = window * len(TONE_LEVELS)
-    deck = f"""* lna_core driving sf_buffer, one-tone sweep
+    deck = f"""* lna_core one-tone sweep, DRN held
 {context.includes("spice/coil.spice", "spice/easel_front.spice", "bench/board.spice")}
 vdd vdd 0 {{vdd}}
 xref iref vdd reference
@@ -241,31 +246,30 @@ venv env 0 pwl({_staircase(TONE_LEVELS, window)})
 bsrc emf 0 v = v(env) * sin(6.283185307e0 * {F0:.6e} * time)
 rsource emf p1 50
 xin p1 rfg board_input
-xpass ls drn b2 vdd 0 core_passives
+vd d 0 dc {op["v_drn"]:.10g}
+vsense_d d drn 0
+xpass ls d b2 vdd 0 core_passives
 xenpin en vdd pin_high
 xbias en vg2 vbn vdd 0 lna_bias
 xcore rfg ls drn vg2 b2 iref vbn 0 lg vdd 0 lna_core
 xlgpin lg pin_low
-xbuf drn out vbn vdd 0 sf_buffer
-rload out 0 50
 .options reltol=1e-4
 .control
-save v(rfg) v(drn) v(out)
+save v(rfg) i(vsense_d)
 tran {step:.6e} {stop:.6e} 0 {step:.6e}
-linearize v(rfg) v(drn) v(out)
+linearize v(rfg) i(vsense_d)
 let gate = v(rfg)
-let drain = v(drn)
-let output = v(out)
+let current = i(vsense_d)
 set wr_vecnames
 set wr_singlescale
-wrdata chain_tone.dat gate drain output
+wrdata core_tone.dat gate current
 .endc
 .end
 """
     folder = context.folder / "blocks"
-    run_deck(folder, "chain_tone", deck)
-    time, columns = read_table(folder / "chain_tone.dat", ["gate", "drain", "output"])
-    return _window_phasors(time, columns, ["gate", "drain", "output"], TONE_LEVELS, window,
+    run_deck(folder, "core_tone", deck)
+    time, columns = read_table(folder / "core_tone.dat", ["gate", "current"])
+    return _window_phasors(time, columns, ["gate", "current"], TONE_LEVELS, window,
                            ONE_TONE_SETTLE, ONE_TONE_PERIODS)
 
 
@@ -295,6 +299,53 @@ echo "i_follower = $&supply"
     log = run_deck(folder, "follower_y", deck)
     frequency, matrix = _read_two_port(folder, "follower")
     return frequency, matrix, printed(log, "i_follower")
+
+
+def follower_one_tone(context, op, core, loads):
+    """Fundamentals of the drive, DRN and the output at each drive level, with sf_buffer
+    alone into 50 ohm, driven by a current into DRN that sees the tank's impedance.
+
+    The load at DRN is the core's passives, the core's fitted output admittance and DRN's
+    wire load, returned to a rail at DRN's operating point so that the follower keeps its
+    bias. The follower's gate current is nonlinear too, and the tank turns it into distortion
+    at DRN.
+    """
+    window = ONE_TONE_SETTLE + ONE_TONE_PERIODS * PERIOD
+    step = PERIOD / SAMPLES_PER_PERIOD
+    stop = window * len(FOLLOWER_DRIVES)
+    deck = f"""* sf_buffer one-tone sweep, driven at DRN through the tank
+{context.includes("spice/coil.spice", "spice/easel_front.spice")}
+vdd vdd 0 {{vdd}}
+vrail rail 0 dc {op["v_drn"]:.10g}
+vbn vbn 0 dc {op["v_vbn"]:.10g}
+venv env 0 pwl({_staircase(FOLLOWER_DRIVES, window)})
+bdrive 0 feed i = v(env) * sin(6.283185307e0 * {F0:.6e} * time)
+vsense feed drn 0
+xpass 0 drn 0 rail 0 core_passives
+rcore drn rail {1 / core["g_out"]:.8g}
+ccore drn 0 {core["c_out"]:.8g}
+cw_drn drn 0 {loads["DRN"]:.6e}
+xbuf drn out vbn vdd 0 sf_buffer
+rload out 0 50
+.options reltol=1e-4
+.control
+save v(drn) v(out) i(vsense)
+tran {step:.6e} {stop:.6e} 0 {step:.6e}
+linearize v(drn) v(out) i(vsense)
+let drive = i(vsense)
+let drain = v(drn)
+let output = v(out)
+set wr_vecnames
+set wr_singlescale
+wrdata follower_tone.dat drive drain output
+.endc
+.end
+"""
+    folder = context.folder / "blocks"
+    run_deck(folder, "follower_tone", deck)
+    time, columns = read_table(folder / "follower_tone.dat", ["drive", "drain", "output"])
+    return _window_phasors(time, columns, ["drive", "drain", "output"], FOLLOWER_DRIVES,
+                           window, ONE_TONE_SETTLE, ONE_TONE_PERIODS)
 
 
 # test switch and detector

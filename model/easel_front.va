@@ -21,6 +21,8 @@ module easel_front_core(rfin, drn, lg, vdd, vss);
     parameter real k3_quadrature = 0;
     parameter real k5 = 0;
     parameter real k5_quadrature = 0;
+    parameter real k7 = 0;
+    parameter real k7_quadrature = 0;
     parameter real f0 = 2.44e9 from (0:inf);
     parameter real c_fb = 0 from [0:inf);
     parameter real g_out = 0;
@@ -50,11 +52,12 @@ module easel_front_core(rfin, drn, lg, vdd, vss);
         // transconductance, lag as a one-pole node in volts
         I(lagged, vss) <+ V(lagged, vss) + tau_gm * ddt(V(lagged, vss)) - V(gate, vss);
         // The quadrature terms are in phase with dv/dt at f0, so k3 and k3_quadrature are
-        // the real and imaginary parts of the one-tone cubic term (k5 likewise).
+        // the real and imaginary parts of the one-tone cubic term (k5 and k7 likewise).
         v = V(lagged, vss);
-        I(drn, vss) <+ gm * (v + (k3 + k5 * v * v) * v * v * v
-                             + (3 * k3_quadrature + 5 * k5_quadrature * v * v) * v * v
-                               * ddt(v) / (`M_TWO_PI * f0));
+        I(drn, vss) <+ gm * (v + (k3 + (k5 + k7 * v * v) * v * v) * v * v * v
+                             + (3 * k3_quadrature
+                                + (5 * k5_quadrature + 7 * k7_quadrature * v * v) * v * v)
+                               * v * v * ddt(v) / (`M_TWO_PI * f0));
         I(drn, vss) <+ white_noise(gm * gm * en2, "input");
 
         // output admittance and tank

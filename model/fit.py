@@ -92,29 +92,35 @@ def output_impedance(impedance, omega):
     return impedance.real, 0.0, impedance.imag / omega
 
 
-def odd_terms(amplitude, gain):
-    """k3 and k5 of y = g (x + k3 x^3 + k5 x^5) from the complex fundamental gain against the
-    input's peak amplitude A, whose law is g (1 + 3/4 k3 A^2 + 5/8 k5 A^4).
+def odd_terms(amplitude, gain, highest=5):
+    """k3, k5 and so on up to k{highest} of y = g (x + k3 x^3 + k5 x^5 + ...) from the complex
+    fundamental gain against the input's peak amplitude A, whose law is
+    g (1 + 3/4 k3 A^2 + 5/8 k5 A^4 + 35/64 k7 A^6 + ...).
 
-    Both come out complex: the imaginary parts are the AM-PM that the quadrature terms of the
+    All come out complex: the imaginary parts are the AM-PM that the quadrature terms of the
     model carry.
     """
     amplitude = np.asarray(amplitude, float)
     gain = np.asarray(gain, complex)
     _finite(amplitude, "amplitudes")
     _finite(gain, "gains")
-    if amplitude.shape != gain.shape or len(amplitude) < 4:
-        raise MeasurementError("need at least four levels with a gain each")
+    if highest not in (3, 5, 7):
+        raise MeasurementError(f"the highest term must be of order 3, 5 or 7, not {highest}")
+    orders = range(3, highest + 1, 2)
+    if amplitude.shape != gain.shape or len(amplitude) < len(orders) + 2:
+        raise MeasurementError(f"need at least {len(orders) + 2} levels with a gain each")
     if np.any(amplitude <= 0) or np.any(np.diff(amplitude) <= 0):
         raise MeasurementError("levels must be positive and rise")
     if np.any(np.abs(gain) == 0):
         raise MeasurementError("gains must not be zero")
     square = amplitude**2
-    matrix = np.vstack([np.ones_like(square), square, square**2]).T.astype(complex)
-    small, second, fourth = np.linalg.lstsq(matrix, gain, rcond=None)[0]
+    matrix = np.vstack([square**power for power in range(len(orders) + 1)]).T.astype(complex)
+    small, *higher = np.linalg.lstsq(matrix, gain, rcond=None)[0]
     if abs(small) == 0:
         raise MeasurementError("small-signal gain of the fit is zero")
-    return complex(4 * second / (3 * small)), complex(8 * fourth / (5 * small))
+    # fundamental of x^n for x = A cos(wt): C(n, (n - 1) / 2) A^n / 2^(n - 1)
+    return tuple(complex(value * 2**(order - 1) / (math.comb(order, (order - 1) // 2) * small))
+                 for order, value in zip(orders, higher))
 
 
 def detector_curve(peak, step):

@@ -153,6 +153,23 @@ def test_odd_terms_recover_k3_and_k5_with_their_signs():
     assert k3 == pytest.approx(0.7, rel=1e-6)
 
 
+def test_odd_terms_recover_a_seventh_order_term():
+    amplitude = np.linspace(0.02, 0.4, 9)
+    gain = fundamental_gain(amplitude, -2.0 - 2.5j, k5=30.0) \
+        + 0.8 * 35 / 64 * (-200 + 100j) * amplitude**6
+    k3, k5, k7 = fit.odd_terms(amplitude, gain, highest=7)
+    assert k3 == pytest.approx(-2.0 - 2.5j, rel=1e-6)
+    assert k5 == pytest.approx(30.0, rel=1e-6)
+    assert k7 == pytest.approx(-200 + 100j, rel=1e-6)
+
+
+@pytest.mark.parametrize("levels, highest", [(4, 7), (3, 5), (6, 4), (6, 9)])
+def test_odd_terms_reject_too_few_levels_or_an_even_order(levels, highest):
+    amplitude = np.linspace(0.02, 0.3, levels)
+    with pytest.raises(MeasurementError):
+        fit.odd_terms(amplitude, fundamental_gain(amplitude, -0.7), highest=highest)
+
+
 def test_odd_terms_need_rising_levels():
     amplitude = np.linspace(0.3, 0.02, 6)
     with pytest.raises(MeasurementError, match="rise"):
@@ -166,6 +183,78 @@ def test_odd_terms_reject_a_garbled_gain():
     with pytest.raises(MeasurementError):
         fit.odd_terms(amplitude, gain)
 
+
+
+CORE = {"r_in": 48.5, "c_in": 0.44e-12, "tau_gm": 27e-12}
+
+
+def core_tone(k3, k5=0.0, k7=0.0):
+    """Gate and drain-current phasors of a core whose lagged gate sees the share of RFG."""
+    gate = np.linspace(0.007, 0.45, 10) * np.exp(0.4j)
+    lagged = np.abs(gate) * bench.gate_share(CORE)
+    law = fundamental_gain(lagged, k3, k5, g=1.0) + 35 / 64 * k7 * lagged**6
+    return {"gate": gate, "current": -0.035j * gate * law}
+
+
+def test_core_terms_known_answer_on_the_lagged_gate():
+    values = bench.core_terms(core_tone(-1.7 - 1.6j, k5=16.0, k7=-80.0), CORE)
+    assert values["k3"] == pytest.approx(-1.7, rel=1e-6)
+    assert values["k3_quadrature"] == pytest.approx(-1.6, rel=1e-6)
+    assert values["k5"] == pytest.approx(16.0, rel=1e-6)
+    assert values["k5_quadrature"] == pytest.approx(0.0, abs=1e-5)
+    assert values["k7"] == pytest.approx(-80.0, rel=1e-6)
+
+
+def test_core_terms_reject_a_silent_gate():
+    tone = core_tone(-1.7)
+    tone["gate"][3] = 0
+    with pytest.raises(MeasurementError, match="no tone at RFG"):
+        bench.core_terms(tone, CORE)
+
+
+def test_core_terms_reject_a_garbled_current():
+    tone = core_tone(-1.7)
+    tone["current"] = tone["current"][:-1]
+    with pytest.raises(MeasurementError):
+        bench.core_terms(tone, CORE)
+
+
+def follower_tone(k3, k5=0.0):
+    """Drive, DRN and output phasors of a follower behind a tank of 125 ohm at -75 degrees."""
+    drive = -1j * np.array([0.25e-3, 0.5e-3, 1e-3, 1.5e-3, 2.25e-3, 3e-3, 3.75e-3])
+    drain = 125 * np.exp(-1.31j) * drive
+    output = 0.62 * drain * fundamental_gain(np.abs(drain), k3, k5, g=1.0)
+    return {"drive": drive, "drain": drain, "output": output}
+
+
+def test_follower_terms_known_answer_over_the_drive():
+    values = bench.follower_terms(follower_tone(-0.92 - 0.31j, k5=-1.7))
+    assert values["k3"] == pytest.approx(-0.92, rel=1e-6)
+    assert values["k3_quadrature"] == pytest.approx(-0.31, rel=1e-6)
+    assert values["k5"] == pytest.approx(-1.7, rel=1e-6)
+    assert "k7" not in values
+
+
+def test_follower_terms_take_the_output_over_the_drive():
+    tone = follower_tone(-0.92)
+    # DRN bending with a linear output must come out as the follower's own compression
+    tone["drain"] = tone["drain"] * fundamental_gain(np.abs(tone["drain"]), 0.5, g=1.0)
+    tone["output"] = 0.62 * 125 * np.exp(-1.31j) * tone["drive"]
+    assert bench.follower_terms(tone)["k3"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_follower_terms_reject_a_missing_drive():
+    tone = follower_tone(-0.92)
+    tone["drive"][0] = 0
+    with pytest.raises(MeasurementError, match="no drive"):
+        bench.follower_terms(tone)
+
+
+def test_follower_terms_reject_a_falling_drain():
+    tone = follower_tone(-0.92)
+    tone["drain"] = tone["drain"][::-1]
+    with pytest.raises(MeasurementError, match="rise"):
+        bench.follower_terms(tone)
 
 # detector curve
 

@@ -37,6 +37,22 @@ def test_available_power_needs_a_positive_emf(emf):
         records.available_dbm(emf)
 
 
+
+@pytest.mark.parametrize("gain, edge_dbm", [("high", -20.458), ("low", -6.478)])
+def test_tone_levels_rise_through_the_edge_of_each_gain(gain, edge_dbm):
+    one_tone, two_tone = records.tone_levels(gain)
+    power = [records.available_dbm(emf) for emf in one_tone]
+    assert np.all(np.diff(power) > 0) and np.all(np.diff(two_tone) > 0)
+    assert power[0] == pytest.approx(records.REFERENCE_DBM)
+    assert edge_dbm in [pytest.approx(value, abs=1e-3) for value in power]
+    assert edge_dbm - 6.02 in [pytest.approx(value, abs=1e-2) for value in two_tone]
+    assert records.iip3_settings().pin_dbm in two_tone
+
+
+def test_low_gain_fit_edge_is_the_core_run_top():
+    assert records.FIT_EMF["low"] == max(blocks.TONE_LEVELS)
+    assert records.FIT_EMF["high"] < records.FIT_EMF["low"]
+
 # one-tone staircase
 
 def staircase(emfs, gain_db, window, periods=4):

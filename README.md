@@ -7,7 +7,9 @@ res_high_po of about 4 kohm, so the body floats at RF. A source follower drives 
 that stands for the mixer input. A production test mode lets a tester check the gain with one CW
 tone and a DC meter: the tone is injected through a 40 fF MIM coupler, and a squaring envelope
 detector reads first a tap of the tone and then the output, so the square law cancels in the
-ratio. It runs from 1.71 to 1.89 V over -40 to 85 C.
+ratio. It runs from 1.71 to 1.89 V over -40 to 85 C. Two control pins serve the radio: EN low
+puts the IP in power-down, where it draws a few nanoamps, and LG high shunts the load tank for a
+low gain about 12 dB under the normal one.
 
 ```
  board (testbench)               |  easel_front
@@ -20,8 +22,10 @@ ratio. It runs from 1.71 to 1.89 V over -40 to 85 C.
                                  |        |        |     B2 -- Rb -- VSS          +-- B2
  100 uA reference ---------------+-- IREF ------------ mirror                     |
                                  |        |        |  DRN -- Ld (Q 10) || Rt -- VDD
-                                 |        |        |  VG2 <-- divider + decap     |
+                                 |        |        |  DRN -- MIM, Rlg, switch (LG)+-- LG
                                  |        |        +--------------+---------------+
+ radio -- EN --------------------------------------- lna_bias (VG2 divider, decaps,
+                                 |        |          VBN pull-down) -- VG2, VBN to the core
                                  |        |                       | DRN
                                  |        |              sf_buffer (follower, sink, Cout)
  port 2 -------------------------+-- RFOUT -----------------------+
@@ -31,51 +35,67 @@ ratio. It runs from 1.71 to 1.89 V over -40 to 85 C.
 
 ## Results
 
-Every row of the whole circuit runs on the four extracted leaves (lna_core, sf_buffer,
-test_switch and env_detector), with the gate resistance of M1, M2 and the follower in their
-netlists, and a Verilog-A model of the whole IP, fitted at each corner from block runs on the
+Every row of the whole circuit runs on the five extracted leaves (lna_core, lna_bias,
+sf_buffer, test_switch and env_detector), with the gate resistance of M1, M2 and the follower in
+their netlists, and a Verilog-A model of the whole IP, fitted at each corner from block runs on the
 extracted leaves, stands beside them. Each cell gives the schematic figure, the extracted one and,
 where the model gives it, the model's. The schematic figures come from the schematic run of
 `make datasheet`, and the extracted ones from `make test` (the clean-clone CI run named under
 "Using it"), which takes them from each run's spec/values.csv. The model's S21, S11, NF and mu
 come from its bench `model`, and its test error and IIP3 from `make records`
-(doc/records.md), whose test error uses the model's own one-point calibration at tt.
+(doc/records.md), whose test error uses the model's own one-point calibration at tt. The rows
+marked "own row" are the project's own, beyond the specification. The low-gain rows run with LG
+high and every other row with LG low, all with EN high, except the power-down, wake-up and LG
+settling rows, which switch the two pins themselves (modes bench).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | at least 10 | 17.12 / 17.07 / 16.95 | 17.28 / 17.26 / 17.07 | 17.97 / 17.91 / 17.75 | 17.88 / 17.88 / 17.82 |
-| NF at 2.44 GHz (dB) | at most 4.5 | 1.36 / 1.56 / 1.50 | 1.72 / 1.97 / 1.91 | 1.05 / 1.23 / 1.18 | 0.90 / 1.04 / 1.00 |
-| NF without the gate resistance (dB) | | 1.38, extracted | 1.77, extracted | 1.08, extracted | 0.89, extracted |
-| S11, 2.40 to 2.48 GHz (dB) | at most -6 | -12.8 / -14.2 / -15.7 | -12.5 / -13.3 / -14.8 | -13.6 / -14.2 / -15.7 | -12.6 / -15.8 / -17.8 |
+| S21 at 2.44 GHz (dB) | at least 10 | 17.35 / 17.51 / 17.40 | 17.63 / 17.86 / 17.70 | 18.26 / 18.44 / 18.29 | 18.01 / 18.19 / 18.15 |
+| NF at 2.44 GHz (dB) | at most 4.5 | 1.36 / 1.57 / 1.51 | 1.72 / 1.98 / 1.92 | 1.05 / 1.23 / 1.19 | 0.91 / 1.04 / 1.01 |
+| S11, 2.40 to 2.48 GHz (dB) | at most -6 | -13.1 / -14.9 / -16.6 | -12.9 / -14.0 / -15.7 | -14.0 / -14.8 / -16.5 | -12.9 / -16.9 / -19.1 |
 | mu, 0.1 to 10 GHz | above 1 | 1.19 / 1.20 / 1.07 | 1.27 / 1.29 / 1.07 | 1.23 / 1.24 / 1.08 | 1.11 / 1.12 / 1.07 |
-| Normal-mode supply power (mW) | at most 15, tt | 12.52 / 12.52 | | | |
-| Test gain less S21, after calibration (dB) | within 2 | -0.56 / 0.00 / 0.06 | 0.51 / 0.91 / 1.09 | 0.58 / 1.01 / 1.15 | -1.79 / -1.08 / -1.11 |
-| Test gain less S21, 8 mismatch samples (dB) | within 2 | -0.007 to 0.018, extracted | | | |
-| Tone gain in transient, function (dB) | at least 10 | 17.12 / 17.07 | 17.28 / 17.26 | 17.97 / 17.91 | 17.87 / 17.88 |
-| Idle output peak-to-peak after a kick (uV) | at most 1000 | 1.4 / 1.3 | 1.0 / 0.9 | 1.1 / 1.1 | 1.8 / 1.8 |
-| mu in test mode (own row) | above 1 | 1.19 / 1.20 | 1.27 / 1.29 | 1.23 / 1.24 | 1.11 / 1.12 |
+| Normal-mode supply power (mW) | at most 15, tt | 12.53 / 12.53 |  |  |  |
+| Test gain less S21, after calibration (dB) | within 2 | -0.55 / -0.00 / 0.06 | 0.49 / 0.86 / 1.04 | 0.57 / 0.93 / 1.08 | -1.77 / -1.06 / -1.08 |
+| Test gain less S21, 8 mismatch samples (dB) | within 2 | MISMATCH_CI, extracted | | | |
+| Tone gain in transient, function (dB) | at least 10 | 17.35 / 17.50 | 17.63 / 17.85 | 18.25 / 18.42 | 18.00 / 18.18 |
+| Idle output peak-to-peak after a kick (uV) | at most 1000 | 1.7 / 1.7 | 1.5 / 1.5 | 1.6 / 1.6 | 1.7 / 1.8 |
+| mu in test mode (own row) | above 1 | 1.19 / 1.21 | 1.27 / 1.29 | 1.23 / 1.24 | 1.11 / 1.12 |
 | Detector square law, tone tap (dB, own row) | 6.02 +/- 0.2 | 6.08 / 6.07 | 6.08 / 6.07 | 6.04 / 6.04 | 6.07 / 6.06 |
 | Detector square law, RFOUT (dB, own row) | 6.02 +/- 0.2 | 6.07 / 6.06 | 6.07 / 6.07 | 6.05 / 6.04 | 6.06 / 6.06 |
-| S21 over the grounded-body twin (stretch, dB) | at least 1, tt | -0.24 / -0.33, unmet | | | |
-| IIP3 (stretch, dBm) | at least -12, tt | -10.6 / -10.82 / -10.67 | | | |
-| Verilog-A model S21 less the transistors' (dB) | within 0.5 | -0.12 | -0.19 | -0.16 | -0.06 |
+| S21 over the grounded-body twin (stretch, dB) | at least 1, tt | -0.23 / -0.29 |  |  |  |
+| IIP3 (stretch, dBm) | at least -12, tt | -10.95 / -11.76 / -10.95 |  |  |  |
+| S21 in low gain (dB, own row) | 3 to 9 | 6.08 / 5.51 / 5.60 | 6.50 / 5.85 / 5.89 | 6.56 / 5.92 / 5.99 | 6.79 / 6.35 / 6.49 |
+| NF in low gain (dB, own row) | at most 4.5 | 2.94 / 3.28 / 2.06 | 3.51 / 3.93 / 2.52 | 2.33 / 2.65 / 1.65 | 1.91 / 2.13 / 1.40 |
+| S11 in low gain, 2.40 to 2.48 GHz (dB, own row) | at most -6 | -12.7 / -16.4 / -17.1 | -12.8 / -15.9 / -16.7 | -13.6 / -17.3 / -18.0 | -11.9 / -16.2 / -16.5 |
+| mu in low gain (own row) | above 1 | 1.19 / 1.20 | 1.27 / 1.29 | 1.23 / 1.24 | 1.11 / 1.12 |
+| IIP3 in low gain (dBm, own row) | at least -5, tt | -2.39 / -2.70 |  |  |  |
+| Low-gain IM3 slope, distance from 3 (dB/dB, own row) | at most 0.3, tt | 0.47 / 0.40 |  |  |  |
+| Supply current in power-down (nA, own row) | at most 1000 | 1.23 / 0.33 | 4.96 / 2.97 | 0.03 / 2.34 | 0.31 / 1.15 |
+| Wake-up from power-down (us, own row) | at most 3 | 2.00 / 2.02 | 2.26 / 2.30 | 2.22 / 2.26 | 1.71 / 1.72 |
+| Gain settling after an LG edge (ns, own row) | at most 20 | 0.82 / 0.82 | 0.82 / 1.23 | 1.23 / 1.64 | 0.82 / 0.82 |
+| Verilog-A model S21 less the transistors' (dB) | within 0.5 | -0.11 | -0.17 | -0.14 | -0.04 |
+| Verilog-A model S21 less the transistors' in low gain (dB, own row) | within 0.5 | +0.09 | +0.05 | +0.07 | +0.15 |
 
 The schematics carry no gate resistance and no wiring inside the leaves, and the calibration is
-made on the extracted leaves, so the schematic's test error is offset by about -0.5 dB. The row
-without the gate resistance is a scratch run of the noise bench on the same netlists with the
-gate resistors of the core and the follower left out (doc/design_notes.md, "Gate resistance of M1
-and M2"). Each leaf's own row, on that leaf alone, is under "Layout". The grounded-body row is
-out of reach after three recorded attempts (doc/design_notes.md) and is printed as unmet. It is
-the one row in `signoff/pending`. doc/datasheet.md holds the same table by corner, with the runs
-named and the plots.
+made on the extracted leaves, so the schematic's test error is offset by about -0.5 dB. Each
+leaf's own row, on that leaf alone, is under "Layout". Two rows are out of reach after three
+recorded attempts and are printed as unmet, and they are the two rows in `signoff/pending`. The
+grounded-body stretch row is one (doc/design_notes.md). The other is the low-gain IM3 slope: IM3
+rises 3.4 dB a dB at every level that the transient resolves, so the low-gain intercept, which
+meets its own row, is read where orders above the third still bend it (doc/attempts/ and
+doc/design_notes.md, "Low-gain IM3 slope"). doc/datasheet.md holds the same table by corner, with
+the runs named and the plots.
 
 The corners were also crossed once outside CI (slow and cold with low passives, fast and hot at
-1.71 V, fast and cold with high passives, slow and hot with low passives), and every row held on
-the extracted leaves. The closest figures there are S11 of -11.4 dB, fast and hot at 1.71 V, and
-a test error of -1.255 dB, slow and hot with low passives. The record is doc/crossings.md
-(`make crossings`). A 30-sample mismatch run of the test mode at tt, with the tone tap's and the
-detector mirror's units each drawing its own mismatch, gave a test error from -0.02 to +0.04 dB
-and S21 from 16.4 to 17.8 dB, extracted leaves (doc/mismatch.md, `make mismatch`).
+1.71 V, fast and cold with high passives, slow and hot with low passives, and fast and hot at
+1.89 V, where power-down leaks most), and every row that binds there held on the extracted
+leaves. The closest figures are S11 of -12.0 dB, fast and hot at 1.71 V, a test error of
+-1.23 dB, slow and hot with low passives, NF in low gain of 4.34 dB at the same crossing, and a
+power-down current of 178 nA, fast and hot at 1.89 V. The record is doc/crossings.md (`make
+crossings`). A 30-sample mismatch run of the test mode at tt, with the tone tap's and the
+detector mirror's units each drawing its own mismatch, gave a test error from -0.024 to
++0.028 dB and S21 from 17.0 to 17.9 dB, extracted leaves (doc/mismatch.md, `make
+mismatch`).
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
@@ -84,16 +104,18 @@ What is not met or not built yet is listed in `signoff/pending`, which CI prints
 model/easel_front.va holds the core, the follower, the test switch and the detector as Verilog-A
 modules, and model/easel_front_model.spice joins them into a subcircuit `easel_front` with the
 transistor top level's pins. The model bench fits every parameter at each corner from runs of the
-blocks on the transistors (the core's Y matrix between its coils and its .noise, the follower's
-Y matrix, one-tone sweeps of the core driving the follower, the test switch in both modes, and
-the detector's step against tone level), so its S21, S11 and NF are predictions, not fits to the
-whole circuit. The planted fault tests/faults/follower_drain_on_tank.patch wires the follower's
-drain to DRN in easel_front.spice, and model_s21 catches it at every corner. doc/records.md
-(`make records`) uses the model for the linearity and test-error sweeps that are too long for
-CI, after it checks the model's IIP3 against the iip3 bench at tt (-10.67 against -10.82 dBm).
+blocks on the transistors (the core's Y matrix between its coils, with LG low and high, and its
+.noise, the follower's Y matrix, one-tone sweeps of the core alone and of the follower alone,
+the test switch in both modes, and the detector's step against tone level), so its S21, S11 and
+NF are predictions, not fits to the whole circuit. The low gain is a switched conductance at DRN.
+The planted fault tests/faults/follower_drain_on_tank.patch wires the follower's drain to DRN in
+easel_front.spice, and model_s21 catches it at every corner. doc/records.md (`make records`)
+uses the model for the linearity and test-error sweeps that are too long for CI, after it checks
+the model's IIP3 against the transistors' at tt in each gain (-10.95 against -11.76 dBm in high
+gain, -2.35 against -2.70 dBm in low gain). Power-down is not modelled.
 
 tester/procedure.md is the production test: pin order, a 0.35 V tone, the four readings with
-20 ms of averaging, the one-point calibration (`make cal`, k_db = 19.5666 dB, extracted leaves)
+20 ms of averaging, the one-point calibration (`make cal`, k_db = 19.5952 dB, extracted leaves)
 and a pass limit of 11.9 dB of test gain, which holds a guard band of 1.9 dB over the
 specification's 10 dB.
 
@@ -101,11 +123,14 @@ specification's 10 dB.
 
 ![The drawn leaves](doc/layout.png)
 
-Every on-chip block is drawn by its own klayout.db script in layout/, from the left above:
-lna_core (46.6 um by 27.9 um), sf_buffer (143.4 um by 100.3 um, most of it the 20 pF Cout),
-test_switch (46.8 um by 33.3 um) and env_detector (97.6 um by 43.5 um). In the core, M1 is two
-rows of 36 fingers in the substrate, and M2 has the same pattern directly above it in its own
-p-well over deep n-well, joined to M1 by a short, wide MID strap. Every gate of M1, M2 and the
+Every on-chip device is drawn, each block by its own klayout.db script in layout/, and only the
+three coils and the wiring between the blocks are models. From the left above: lna_core (46.8 um
+by 86.7 um, most of it the low-gain MIM), sf_buffer (143.4 um by 100.3 um, most of it the 20 pF
+Cout), test_switch (46.8 um by 33.3 um), env_detector (97.6 um by 43.5 um) and lna_bias
+(123.2 um by 50.3 um, most of it the three decaps). In the core, M1 is two rows of 36 fingers in
+the substrate, and M2 has the same pattern directly above it in its own p-well over deep n-well,
+joined to M1 by a short, wide MID strap. Rt and the low-gain shunt sit above M2, on a short DRN
+strap from its drain band. Every gate of M1, M2 and the
 follower is contacted at both ends of its finger. The tone tap's seven units form a
 common-centroid array inside a ring of dummy units, and the detector's pair and replica form one
 common-centroid quad with dummies. Each leaf passes DRC in Magic and in the kit's KLayout deck
@@ -114,13 +139,16 @@ signoff/NAME.toml`:
 
 | Leaf | Own row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| lna_core | core_nf, NF of the core between its coils (dB) | at most 4.5 | 1.49 | 1.89 | 1.18 | 1.02 |
+| lna_core | core_nf, NF of the core between its coils (dB) | at most 4.5 | 1.50 | 1.90 | 1.19 | 1.03 |
 | sf_buffer | follower_gain, IN to the 50 ohm port (dB) | at least -5 | -4.30 | -4.66 | -4.30 | -3.57 |
 | test_switch | coupler_transfer, RFG over the tester's EMF (dB) | -16.7 to -13.5 | -15.11 | -13.97 | -13.81 | -16.38 |
 | env_detector | square_law, full over half step through the output select (dB) | 5.92 to 6.12 | 6.06 | 6.06 | 6.04 | 6.05 |
+| lna_bias | vg2_on, VG2 with EN high (V) | at least 0.98 | 1.350 | 1.282 | 1.279 | 1.417 |
+| lna_bias | vg2_off, VG2 with EN low (mV) | at most 5 | 0.024 | 0.069 | 0.000 | 0.004 |
+| lna_bias | vbn_off, VBN with EN low and 100 uA still in Rfilt (mV) | at most 100 | 40.4 | 56.9 | 37.9 | 27.8 |
 
 These are extracted figures from `signoff run` on each configuration in the CI run named under
-"Using it". On the schematic, core_nf reads 1.31 dB at tt, without the gate resistance. The extraction is capacitance only. `make extract` adds to the own netlists of the
+"Using it". On the schematic, core_nf reads 1.32 dB at tt, without the gate resistance. The extraction is capacitance only. `make extract` adds to the own netlists of the
 core and the follower a resistor in series with every finger's gate, worked out from the drawn
 contacts at the slow corners' sheet values (3.03 ohm for M1, 3.41 ohm for the follower), and
 takes the p-well over deep n-well overlap out of the core's, because the pw2dn diode at the top
@@ -166,7 +194,7 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make sim B=noise C=ss_hot` | one bench at one corner |
-| `make layout` | draws the four leaves into build/gds/ |
+| `make layout` | draws the five leaves into build/gds/ |
 | `make layout-png` | renders the leaves side by side to doc/layout.png |
 | `make extract` | the layout, Magic's extraction of the core and the follower, and their own netlists with the gate resistance, in build/extracted/ |
 | `make cal` | renews the one-point test-gain calibration in tester/calibration.toml from the testmode bench at tt |
@@ -184,11 +212,11 @@ These records run the benches' post scripts, so they need the venv's Python
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file (lna_core, sf_buffer, test_switch, env_detector), the top level easel_front.spice and the coil model |
+| spice/ | one block a file (lna_core, lna_bias, sf_buffer, test_switch, env_detector), the top level easel_front.spice and the coil model |
 | bench/ | plain ngspice testbenches and board.spice (ports, gate coil, reference, tester drive) |
-| rf/ | measurement code: Touchstone reduction, NF, detector ratio, two-tone IIP3, reading repeatability |
+| rf/ | measurement code: Touchstone reduction, NF, detector ratio, two-tone IIP3 and its slope, mode timing, reading repeatability |
 | model/ | the Verilog-A model, its drop-in subcircuit, the model bench with its parameter fit, and the records generator |
-| layout/ | the klayout.db script of the core, its PNG renderer and the p-well junction step of the extraction |
+| layout/ | the klayout.db script of every leaf, their PNG renderer, and the gate resistance and p-well junction steps of the extraction |
 | sweeps/ | the generators of the crossings and mismatch records |
 | tester/ | the production test procedure, the calibration generator and its output |
 | signoff/ | the locked limits copies, the configurations of the whole circuit and of the core, and the pending list |
@@ -207,6 +235,10 @@ These records run the benches' post scripts, so they need the venv's Python
 | testmode | .tran through the four tester readings with a 0.35 V tone, then .sp in normal mode | gain_err_db and the detector steps |
 | twin | .sp with B2 open and with B2 at VSS | delta_db |
 | iip3 | .tran with two -30 dBm tones 10 MHz apart | iip3_dbm |
+| sp_lg | .sp from 0.1 to 10 GHz in low gain (LG high) | s21_db, s11_db, mu_min, mu_min_ghz |
+| noise_lg | .noise at 2.44 GHz in low gain | nf_db |
+| iip3_lg | .tran in low gain with two tones 10 MHz apart, at -33 and then -39 dBm a tone | iip3_dbm, the IM3 slope on each side and its distance from 3 |
+| modes | .tran: an enabled run at -40 dBm, then from the power-down operating point with the tone on, EN and the reference rising at 20 ns, then LG up and down with a -20 dBm tone | pd_current_ua, wake_us, lg_settle_ns and the gains they are read from |
 | detector | test_switch and env_detector alone, with a second 50 ohm tone source on RFOUT: .op, then off, full and half tone on each input | IDET, the detector's other legs, its node voltages and headroom, the steps, law_in_db, law_out_db |
 | detector_noise | .noise of the detector output in test mode with the tone off, SEL_IN then SEL_OUT, 0.01 Hz to 10 MHz. No row uses it, so only `signoff sim` runs it, for tester/procedure.md | the noise of one reading step over the meter's 20 ms average |
 | model | a command (model/bench.py): block runs of the core between its coils, the follower, the test switch and the detector, the parameter fit, then .sp and .noise of the model and of the transistors | s21_err_db, the model's S21, S11 and NF beside the transistors' |
@@ -214,5 +246,6 @@ These records run the benches' post scripts, so they need the venv's Python
 | follower | sf_buffer alone, fed from the load tank into the 50 ohm port, the sink on a copy of the mirror diode: .op and .ac (signoff/sf_buffer.toml) | current_ma, gain_db, rout_ohm, s22_100mhz_db |
 | coupler | test_switch alone in test mode, the tester's tone into the coupler with RFG loaded as the amplifier input, .tran (signoff/test_switch.toml) | coupler_db, tap_db, rfg_over_tap_db |
 | detector_law | env_detector alone, driven from RFOUT through a copy of the output select: .op, then off, full and half level (signoff/env_detector.toml) | bias_v, ngate_v, pair_headroom_mv, tail_vds_mv, det_peak_v, step_mv, law_db |
+| bias | lna_bias alone, with the reference's 100 uA into VBN through a copy of Rfilt: .op with EN high and with EN low (signoff/lna_bias.toml) | vg2_on_v, vbn_on_v, idd_on_ua, vg2_off_mv, vbn_off_mv |
 
 The package names are those of the specification; all of them are served by PyPI.

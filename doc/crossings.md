@@ -10,30 +10,41 @@ The locked corners pair slow transistors with high resistance and capacitance, a
 | ff_hot_low_supply | ff | 1.71 | 85 | high |
 | ff_cold_passives_high | ff | 1.89 | -40 | high |
 | ss_hot_passives_low | ss | 1.71 | 85 | low |
+| ff_hot_high_supply | ff | 1.89 | 85 | low |
 
-The record was made with `signoff sim build/crossings/easel_front_crossings.toml BENCH --corner CROSSING --samples 0`, one call for each bench and crossing. build/crossings/easel_front_crossings.toml is signoff/easel_front.toml with these four corners added, and it is written again on every run. Mismatch rows are left out. The verdicts are those that signoff printed. Note that signoff sim judges every row of a bench at the corner it is given, so a row that binds at tt alone still shows a verdict here, and that verdict gates nothing.
+The record was made with `signoff sim build/crossings/easel_front_crossings.toml BENCH --corner CROSSING --samples 0`, one call for each bench and crossing. build/crossings/easel_front_crossings.toml is signoff/easel_front.toml with these corners added, and it is written again on every run. Mismatch rows are left out. The verdicts are those that signoff printed. Note that signoff sim judges every row of a bench at the corner it is given, so a row that binds at tt alone still shows a verdict here, and that verdict gates nothing.
 
-The runs were made from commit 034585d, with no change to bench, spice, rf, signoff/*.toml, tester, layout.
+The runs were made from commit 95d5114 with these files changed or added: bench/bias.spice, bench/follower.spice, signoff/easel_front.toml, tester/calibration.toml, tester/procedure.md.
 
 Benches left out: twin (it serves stretch rows only), iip3 (it serves stretch rows only).
 
 ## Rows
 
-| Row | Bench | Limit | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low |
-|---|---|---|---|---|---|---|
-| s21 | sp | at least 10 dB | 16.042 dB, met | 17.0453 dB, met | 19.7137 dB, met | 15.4129 dB, met |
-| s11 | sp | at most -6 dB | -16.2831 dB, met | -11.4004 dB, met | -14.6078 dB, met | -14.9167 dB, met |
-| mu | sp | at least 1 | 1.1705, met | 1.241, met | 1.1618, met | 1.2029, met |
-| nf | noise | at most 4.5 dB | 1.3139 dB, met | 1.8435 dB, met | 0.9774 dB, met | 2.1088 dB, met |
-| power (binds at tt only) | power | at most 15 mW | 10.5581 mW, met | 12.448 mW, met | 14.82 mW, met | 11.4468 mW, met |
-| function_tt (binds at tt only) | func | at least 10 dB | 16.0377 dB, met | 17.0407 dB, met | 19.7061 dB, met | 15.4107 dB, met |
-| function | func | at least 10 dB | 16.0377 dB, met | 17.0407 dB, met | 19.7061 dB, met | 15.4107 dB, met |
-| stable | func | at most 0.001 V | 1.9533e-06 V, met | 8.38178e-07 V, met | 1.02218e-06 V, met | 1.80176e-06 V, met |
-| test_gain | testmode | at least -2, at most 2 dB | -1.135 dB, met | 1.0161 dB, met | 1.0921 dB, met | -1.255 dB, met |
-| mu_testmode | sp_testmode | at least 1 | 1.171, met | 1.2412, met | 1.1621, met | 1.2033, met |
-| square_law_in | detector | at least 5.82, at most 6.22 dB | 6.04445 dB, met | 6.07285 dB, met | 6.06317 dB, met | 6.06647 dB, met |
-| square_law_out | detector | at least 5.82, at most 6.22 dB | 6.04422 dB, met | 6.06455 dB, met | 6.05687 dB, met | 6.06109 dB, met |
-| model_s21 | model | at least -0.5, at most 0.5 dB | -0.0694 dB, met | -0.1933 dB, met | -0.1543 dB, met | -0.0925 dB, met |
+| Row | Bench | Limit | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low | ff_hot_high_supply |
+|---|---|---|---|---|---|---|---|
+| s21 | sp | at least 10 dB | 16.3003 dB, met | 17.6091 dB, met | 20.2821 dB, met | 15.7321 dB, met | 16.4893 dB, met |
+| s11 | sp | at most -6 dB | -17.1886 dB, met | -12.0346 dB, met | -15.8244 dB, met | -15.7644 dB, met | -14.7174 dB, met |
+| mu | sp | at least 1 | 1.171, met | 1.2412, met | 1.162, met | 1.2033, met | 1.1575, met |
+| nf | noise | at most 4.5 dB | 1.3284 dB, met | 1.8423 dB, met | 0.9775 dB, met | 2.1253 dB, met | 1.8095 dB, met |
+| power (binds at tt only) | power | at most 15 mW | 10.5188 mW, met | 12.4797 mW, met | 14.8711 mW, met | 11.4198 mW, met | 15.5847 mW, missed |
+| function_tt (binds at tt only) | func | at least 10 dB | 16.2904 dB, met | 17.6041 dB, met | 20.27 dB, met | 15.7271 dB, met | 16.4869 dB, met |
+| function | func | at least 10 dB | 16.2904 dB, met | 17.6041 dB, met | 20.27 dB, met | 15.7271 dB, met | 16.4869 dB, met |
+| stable | func | at most 0.001 V | 1.70751e-06 V, met | 1.40464e-06 V, met | 1.6428e-06 V, met | 1.65201e-06 V, met | 1.64456e-06 V, met |
+| test_gain | testmode | at least -2, at most 2 dB | -1.1179 dB, met | 0.9948 dB, met | 1.0304 dB, met | -1.2269 dB, met | -1.1454 dB, met |
+| mu_testmode | sp_testmode | at least 1 | 1.1714, met | 1.2415, met | 1.1624, met | 1.2037, met | 1.158, met |
+| square_law_in | detector | at least 5.82, at most 6.22 dB | 6.04445 dB, met | 6.07285 dB, met | 6.06317 dB, met | 6.06647 dB, met | 6.07914 dB, met |
+| square_law_out | detector | at least 5.82, at most 6.22 dB | 6.04422 dB, met | 6.06455 dB, met | 6.05687 dB, met | 6.06109 dB, met | 6.07003 dB, met |
+| model_s21 | model | at least -0.5, at most 0.5 dB | -0.0557 dB, met | -0.1726 dB, met | -0.1371 dB, met | -0.0786 dB, met | -0.0708 dB, met |
+| model_s21_lg | model | at least -0.5, at most 0.5 dB | 0.1087 dB, met | 0.0465 dB, met | 0.1015 dB, met | 0.086 dB, met | 0.1069 dB, met |
+| s21_lg | sp_lg | at least 3, at most 9 dB | 4.8208 dB, met | 5.8129 dB, met | 7.4424 dB, met | 4.7208 dB, met | 5.5275 dB, met |
+| s11_lg | sp_lg | at most -6 dB | -17.4766 dB, met | -14.1023 dB, met | -16.6314 dB, met | -16.2082 dB, met | -15.3591 dB, met |
+| mu_lg | sp_lg | at least 1 | 1.1709, met | 1.2412, met | 1.162, met | 1.2033, met | 1.1575, met |
+| nf_lg | noise_lg | at most 4.5 dB | 2.9479 dB, met | 3.5815 dB, met | 1.9301 dB, met | 4.3381 dB, met | 3.5457 dB, met |
+| iip3_lg (binds at tt only) | iip3_lg | at least -5 dBm | -4.6107 dBm, met | -1.4287 dBm, met | -5.0052 dBm, missed | -3.2538 dBm, met | -0.9182 dBm, met |
+| iip3_lg_slope (binds at tt only) | iip3_lg | at most 0.3 dB/dB | 0.1994 dB/dB, met | 0.7446 dB/dB, missed | 0.1032 dB/dB, met | 0.5661 dB/dB, missed | 0.999 dB/dB, missed |
+| pd_current | modes | at most 1 uA | 0.00157129 uA, met | 0.126018 uA, met | 0.00216669 uA, met | 0.00373499 uA, met | 0.177747 uA, met |
+| wake | modes | at most 3 us | 1.7291 us, met | 2.3213 us, met | 2.2549 us, met | 1.7574 us, met | 1.7393 us, met |
+| lg_settle | modes | at most 20 ns | 0.8197 ns, met | 0.4098 ns, met | 1.2295 ns, met | 0.8197 ns, met | 0.4098 ns, met |
 
 ## Figures
 
@@ -41,162 +52,230 @@ Every figure that each bench printed, as signoff printed it, in the bench's unit
 
 ### sp
 
-| Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low |
-|---|---|---|---|---|
-| s21_db | 16.042 | 17.045 | 19.714 | 15.413 |
-| s11_db | -16.283 | -11.4 | -14.608 | -14.917 |
-| mu_min | 1.1705 | 1.241 | 1.1618 | 1.2029 |
-| mu_min_ghz | 0.1 | 0.1 | 0.1 | 0.1 |
+| Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low | ff_hot_high_supply |
+|---|---|---|---|---|---|
+| s21_db | 16.3 | 17.609 | 20.282 | 15.732 | 16.489 |
+| s11_db | -17.189 | -12.035 | -15.824 | -15.764 | -14.717 |
+| mu_min | 1.171 | 1.2412 | 1.162 | 1.2033 | 1.1575 |
+| mu_min_ghz | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
 
 ### noise
 
-| Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low |
-|---|---|---|---|---|
-| nf_db | 1.3139 | 1.8435 | 0.9774 | 2.1088 |
+| Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low | ff_hot_high_supply |
+|---|---|---|---|---|---|
+| nf_db | 1.3284 | 1.8423 | 0.9775 | 2.1253 | 1.8095 |
 
 ### power
 
-| Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low |
-|---|---|---|---|---|
-| supply_a | -0.0061743 | -0.0072795 | -0.0078413 | -0.006694 |
-| rfg_start | 0.8395 | 0.7087 | 0.74384 | 0.78933 |
-| rfg_end | 0.8395 | 0.7087 | 0.74384 | 0.78933 |
-| vg2_start | 1.281 | 1.283 | 1.417 | 1.282 |
-| vg2_end | 1.281 | 1.283 | 1.417 | 1.282 |
-| power_mw | 10.558 | 12.448 | 14.82 | 11.447 |
-| rfg_v | 0.8395 | 0.7087 | 0.74384 | 0.78933 |
-| vg2_v | 1.281 | 1.283 | 1.4169 | 1.282 |
-| rfg_drift_mv | 0 | 0 | 0 | 0 |
-| vg2_drift_mv | 0.001 | 0 | 0 | 0 |
+| Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low | ff_hot_high_supply |
+|---|---|---|---|---|---|
+| supply_a | -0.0061513 | -0.0072981 | -0.0078683 | -0.0066782 | -0.0082459 |
+| rfg_start | 0.8395 | 0.7087 | 0.74384 | 0.78933 | 0.70883 |
+| rfg_end | 0.8395 | 0.7087 | 0.74384 | 0.78933 | 0.70883 |
+| vg2_start | 1.2672 | 1.29 | 1.4262 | 1.2708 | 1.4193 |
+| vg2_end | 1.2672 | 1.29 | 1.4262 | 1.2708 | 1.4193 |
+| power_mw | 10.519 | 12.48 | 14.871 | 11.42 | 15.585 |
+| rfg_v | 0.8395 | 0.7087 | 0.74384 | 0.78933 | 0.70883 |
+| vg2_v | 1.2672 | 1.29 | 1.4262 | 1.2708 | 1.4193 |
+| rfg_drift_mv | 0 | 0.0001 | 0 | 0 | 0 |
+| vg2_drift_mv | 0 | 0 | 0 | 0 | 0 |
 
 ### func
 
-| Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low |
-|---|---|---|---|---|
-| idle_max | 2.1039e-06 | 1.0911e-06 | 1.2913e-06 | 1.9648e-06 |
-| idle_min | 1.506e-07 | 2.5295e-07 | 2.691e-07 | 1.6301e-07 |
-| out_max | 0.020224 | 0.022776 | 0.030984 | 0.018812 |
-| out_min | -0.019858 | -0.022212 | -0.030162 | -0.018478 |
-| rfg_start | 0.8395 | 0.7087 | 0.74384 | 0.78933 |
-| rfg_end | 0.83951 | 0.7087 | 0.74386 | 0.78934 |
-| vg2_start | 1.281 | 1.283 | 1.417 | 1.282 |
-| vg2_end | 1.2811 | 1.283 | 1.417 | 1.2821 |
-| idle_vpp_v | 1.9533e-06 | 8.3818e-07 | 1.0222e-06 | 1.8018e-06 |
-| gain_db | 16.038 | 17.041 | 19.706 | 15.411 |
-| rfg_v | 0.83951 | 0.7087 | 0.74386 | 0.78934 |
-| vg2_v | 1.2811 | 1.283 | 1.417 | 1.2821 |
-| rfg_drift_mv | 0.0093 | 0.0018 | 0.0151 | 0.0075 |
-| vg2_drift_mv | 0.043 | 0.029 | 0.047 | 0.041 |
+| Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low | ff_hot_high_supply |
+|---|---|---|---|---|---|
+| idle_max | 1.7294e-06 | 1.4816e-06 | 1.7115e-06 | 1.6842e-06 | 1.678e-06 |
+| idle_min | 2.1874e-08 | 7.6982e-08 | 6.8697e-08 | 3.2224e-08 | 3.3455e-08 |
+| out_max | 0.020779 | 0.024224 | 0.032949 | 0.019471 | 0.021212 |
+| out_min | -0.020486 | -0.023779 | -0.032298 | -0.019203 | -0.020997 |
+| rfg_start | 0.8395 | 0.7087 | 0.74384 | 0.78933 | 0.70883 |
+| rfg_end | 0.83951 | 0.70869 | 0.74385 | 0.78933 | 0.70883 |
+| vg2_start | 1.2672 | 1.29 | 1.4262 | 1.2708 | 1.4193 |
+| vg2_end | 1.2673 | 1.29 | 1.4262 | 1.2708 | 1.4193 |
+| idle_vpp_v | 1.7075e-06 | 1.4046e-06 | 1.6428e-06 | 1.652e-06 | 1.6446e-06 |
+| gain_db | 16.29 | 17.604 | 20.27 | 15.727 | 16.487 |
+| rfg_v | 0.8395 | 0.70869 | 0.74385 | 0.78933 | 0.70883 |
+| vg2_v | 1.2673 | 1.29 | 1.4262 | 1.2708 | 1.4193 |
+| rfg_drift_mv | 0.0051 | -0.0034 | 0.0104 | -0.0023 | -0.0041 |
+| vg2_drift_mv | 0.044 | 0.027 | 0.048 | 0.032 | 0.023 |
 
 ### testmode
 
-| Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low |
-|---|---|---|---|---|
-| d_in_off | -2.2674e-11 | 5.7475e-14 | -1.6255e-13 | -9.5215e-12 |
-| d_in_on | 0.0065506 | 0.0049834 | 0.0073434 | 0.0040485 |
-| d_out_on | 0.0022411 | 0.0035635 | 0.0098477 | 0.0011659 |
-| d_out_off | 7.447e-07 | 3.9766e-05 | 7.9583e-05 | 6.6282e-07 |
-| out_peak | 0.079889 | 0.12023 | 0.16661 | 0.073337 |
-| rfg_start | 0.8395 | 0.7087 | 0.74384 | 0.78933 |
-| rfg_exit | 0.83948 | 0.70867 | 0.74381 | 0.7893 |
-| rfg_entry | 0.8395 | 0.70869 | 0.74384 | 0.78933 |
-| rfout_peak_v | 0.079889 | 0.12023 | 0.16661 | 0.073337 |
-| rfg_exit_mv | -0.022 | -0.0267 | -0.0271 | -0.0289 |
-| rfg_entry_mv | 0.0007 | -0.0033 | -0.0034 | 0.0008 |
-| d_in_mv | 6.5506 | 4.9834 | 7.3434 | 4.0485 |
-| d_out_mv | 2.2404 | 3.5238 | 9.7681 | 1.1653 |
-| gain_test_db | 14.907 | 18.061 | 20.806 | 14.158 |
-| s21_db | 16.042 | 17.045 | 19.714 | 15.413 |
-| gain_err_db | -1.135 | 1.0161 | 1.0921 | -1.255 |
+| Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low | ff_hot_high_supply |
+|---|---|---|---|---|---|
+| d_in_off | -8.7838e-12 | 1.5549e-14 | -3.6733e-13 | -3.7535e-12 | -5.0329e-14 |
+| d_in_on | 0.0065403 | 0.0049719 | 0.0073272 | 0.0040407 | 0.0038023 |
+| d_out_on | 0.0023684 | 0.004002 | 0.01097 | 0.0012523 | 0.0014297 |
+| d_out_off | 7.5634e-07 | 4.4822e-05 | 8.8994e-05 | 6.7858e-07 | 1.0454e-06 |
+| out_peak | 0.081288 | 0.12527 | 0.17268 | 0.07532 | 0.082857 |
+| rfg_start | 0.8395 | 0.7087 | 0.74384 | 0.78933 | 0.70883 |
+| rfg_exit | 0.83949 | 0.70868 | 0.74382 | 0.78931 | 0.70881 |
+| rfg_entry | 0.8395 | 0.7087 | 0.74384 | 0.78933 | 0.70884 |
+| rfout_peak_v | 0.081288 | 0.12527 | 0.17268 | 0.07532 | 0.082857 |
+| rfg_exit_mv | -0.0114 | -0.0151 | -0.0152 | -0.0154 | -0.0205 |
+| rfg_entry_mv | 0.0013 | 0.0016 | 0.001 | 0.0018 | 0.0021 |
+| d_in_mv | 6.5403 | 4.9719 | 7.3272 | 4.0407 | 3.8023 |
+| d_out_mv | 2.3676 | 3.9572 | 10.881 | 1.2516 | 1.4286 |
+| gain_test_db | 15.182 | 18.604 | 21.312 | 14.505 | 15.344 |
+| s21_db | 16.3 | 17.609 | 20.282 | 15.732 | 16.489 |
+| gain_err_db | -1.1179 | 0.9948 | 1.0304 | -1.2269 | -1.1454 |
 
 ### sp_testmode
 
-| Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low |
-|---|---|---|---|---|
-| s21_db | 15.984 | 16.939 | 19.635 | 15.342 |
-| s11_db | -16.642 | -11.846 | -15.083 | -15.302 |
-| mu_min | 1.171 | 1.2412 | 1.1621 | 1.2033 |
-| mu_min_ghz | 0.1 | 0.1 | 0.1 | 0.1 |
+| Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low | ff_hot_high_supply |
+|---|---|---|---|---|---|
+| s21_db | 16.243 | 17.506 | 20.206 | 15.662 | 16.424 |
+| s11_db | -17.578 | -12.463 | -16.228 | -16.179 | -15.08 |
+| mu_min | 1.1714 | 1.2415 | 1.1624 | 1.2037 | 1.158 |
+| mu_min_ghz | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
 
 ### detector
 
-| Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low |
-|---|---|---|---|---|
-| idet_ua | 78.799 | 95.721 | 92.265 | 92.942 |
-| legs_ua | 153.45 | 195.15 | 186.23 | 186.15 |
-| pair_headroom_mv | 613.86 | 468.28 | 650.24 | 570.88 |
-| tail_vds_mv | 219.56 | 391.99 | 359.53 | 276.44 |
-| tail_vgs_mv | 775.12 | 711.36 | 753.25 | 744 |
-| in_off | 5.3197e-14 | 3.9351e-13 | -1.3323e-13 | -1.4348e-13 |
-| in_full | 0.0069693 | 0.0052874 | 0.007697 | 0.0043641 |
-| in_half | 0.0017328 | 0.0013061 | 0.0019055 | 0.0010796 |
-| out_off | 1.7811e-12 | 1.9039e-08 | 1.2252e-08 | 3.5704e-12 |
-| out_full | 0.005596 | 0.0041614 | 0.0060057 | 0.003518 |
-| out_half | 0.0013914 | 0.0010299 | 0.001489 | 0.00087135 |
-| rfout_peak | 0.11989 | 0.11988 | 0.11992 | 0.11985 |
-| rfout_peak_v | 0.11989 | 0.11988 | 0.11992 | 0.11985 |
-| step_in_mv | 6.9693 | 5.2874 | 7.697 | 4.3641 |
-| step_out_mv | 5.596 | 4.1614 | 6.0057 | 3.518 |
-| law_in_db | 6.0445 | 6.0728 | 6.0632 | 6.0665 |
-| law_out_db | 6.0442 | 6.0645 | 6.0569 | 6.0611 |
+| Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low | ff_hot_high_supply |
+|---|---|---|---|---|---|
+| idet_ua | 78.799 | 95.721 | 92.265 | 92.942 | 111.39 |
+| legs_ua | 153.45 | 195.15 | 186.23 | 186.15 | 229.22 |
+| pair_headroom_mv | 613.86 | 468.28 | 650.24 | 570.88 | 676.3 |
+| tail_vds_mv | 219.56 | 391.99 | 359.53 | 276.44 | 354.48 |
+| tail_vgs_mv | 775.12 | 711.36 | 753.25 | 744 | 728.13 |
+| in_off | 5.3197e-14 | 3.9351e-13 | -1.3323e-13 | -1.4348e-13 | -2.5598e-13 |
+| in_full | 0.0069693 | 0.0052874 | 0.007697 | 0.0043641 | 0.0040661 |
+| in_half | 0.0017328 | 0.0013061 | 0.0019055 | 0.0010796 | 0.0010029 |
+| out_off | 1.7811e-12 | 1.9039e-08 | 1.2252e-08 | 3.5704e-12 | 9.9696e-12 |
+| out_full | 0.005596 | 0.0041614 | 0.0060057 | 0.003518 | 0.0032441 |
+| out_half | 0.0013914 | 0.0010299 | 0.001489 | 0.00087135 | 0.00080185 |
+| rfout_peak | 0.11989 | 0.11988 | 0.11992 | 0.11985 | 0.1199 |
+| rfout_peak_v | 0.11989 | 0.11988 | 0.11992 | 0.11985 | 0.1199 |
+| step_in_mv | 6.9693 | 5.2874 | 7.697 | 4.3641 | 4.0661 |
+| step_out_mv | 5.596 | 4.1614 | 6.0057 | 3.518 | 3.2441 |
+| law_in_db | 6.0445 | 6.0728 | 6.0632 | 6.0665 | 6.0791 |
+| law_out_db | 6.0442 | 6.0645 | 6.0569 | 6.0611 | 6.07 |
 
 ### detector_noise
 
-| Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low |
-|---|---|---|---|---|
-| in_vdetp_v | 0.21937 | 0.39243 | 0.35998 | 0.27627 |
-| in_offset_uv | -6.9389e-09 | 4.2411e-08 | -2.0817e-08 | -1.3545e-08 |
-| in_sel_in_v | 1.71 | 1.71 | 1.89 | 1.71 |
-| in_sel_out_v | 0 | 0 | 0 | 0 |
-| iref_v | 0.8395 | 0.7087 | 0.74384 | 0.78933 |
-| test_supply_ma | 6.4063 | 7.5708 | 8.1202 | 6.9729 |
-| in_total_uv | 144.18 | 180.64 | 152.92 | 170.7 |
-| out_vdetp_v | 0.21937 | 0.39243 | 0.35998 | 0.27627 |
-| out_offset_uv | -6.9389e-09 | 4.2411e-08 | -2.0817e-08 | -1.3545e-08 |
-| out_sel_in_v | 0 | 0 | 0 | 0 |
-| out_sel_out_v | 1.71 | 1.71 | 1.89 | 1.71 |
-| out_total_uv | 144.19 | 180.64 | 152.91 | 170.72 |
-| in_nv_1hz | 11720 | 12989 | 12138 | 12665 |
-| in_nv_100khz | 98.766 | 114.68 | 103.92 | 109.26 |
-| step_noise_in_uv | 24.691 | 27.366 | 25.572 | 26.682 |
-| out_nv_1hz | 11720 | 12989 | 12138 | 12665 |
-| out_nv_100khz | 98.766 | 114.68 | 103.92 | 109.26 |
-| step_noise_out_uv | 24.691 | 27.366 | 25.572 | 26.682 |
-| step_noise_worst_uv | 24.691 | 27.366 | 25.572 | 26.682 |
+| Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low | ff_hot_high_supply |
+|---|---|---|---|---|---|
+| in_vdetp_v | 0.21937 | 0.39243 | 0.35998 | 0.27627 | 0.35488 |
+| in_offset_uv | -4.7185e-10 | 2.8033e-08 | -3.7304e-08 | 1.199e-08 | -4.2522e-08 |
+| in_sel_in_v | 1.71 | 1.71 | 1.89 | 1.71 | 1.89 |
+| in_sel_out_v | 0 | 0 | 0 | 0 | 0 |
+| iref_v | 0.8395 | 0.7087 | 0.74384 | 0.78933 | 0.70883 |
+| test_supply_ma | 6.3834 | 7.5893 | 8.1472 | 6.9571 | 8.5869 |
+| in_total_uv | 144.18 | 180.64 | 152.93 | 170.7 | 175.53 |
+| out_vdetp_v | 0.21937 | 0.39243 | 0.35998 | 0.27627 | 0.35488 |
+| out_offset_uv | -4.7185e-10 | 2.8033e-08 | -3.7304e-08 | 1.199e-08 | -4.2522e-08 |
+| out_sel_in_v | 0 | 0 | 0 | 0 | 0 |
+| out_sel_out_v | 1.71 | 1.71 | 1.89 | 1.71 | 1.89 |
+| out_total_uv | 144.19 | 180.64 | 152.91 | 170.72 | 175.54 |
+| in_nv_1hz | 11720 | 12989 | 12138 | 12665 | 13144 |
+| in_nv_100khz | 98.766 | 114.68 | 103.92 | 109.26 | 113.21 |
+| step_noise_in_uv | 24.691 | 27.366 | 25.572 | 26.682 | 27.693 |
+| out_nv_1hz | 11720 | 12989 | 12138 | 12665 | 13144 |
+| out_nv_100khz | 98.766 | 114.68 | 103.92 | 109.26 | 113.21 |
+| step_noise_out_uv | 24.691 | 27.366 | 25.572 | 26.682 | 27.693 |
+| step_noise_worst_uv | 24.691 | 27.366 | 25.572 | 26.682 | 27.693 |
 
 ### model
 
-| Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low |
-|---|---|---|---|---|
-| s21_err_db | -0.0694 | -0.1933 | -0.1543 | -0.0925 |
-| model_s21_db | 15.973 | 16.852 | 19.559 | 15.32 |
-| s21_db | 16.042 | 17.045 | 19.714 | 15.413 |
-| model_s11_db | -18.315 | -12.71 | -16.679 | -16.742 |
-| s11_db | -16.283 | -11.4 | -14.608 | -14.917 |
-| model_nf_db | 1.2277 | 1.7985 | 0.9673 | 1.965 |
-| nf_db | 1.3139 | 1.8435 | 0.9774 | 2.1088 |
-| core_nf_db | 1.2321 | 1.7643 | 0.9776 | 1.9645 |
-| gm_ms | 40.019 | 33.992 | 45.807 | 36.126 |
-| core_k3 | -4.8314 | -0.9818 | -3.2384 | -3.1341 |
-| core_k3_quadrature | -4.529 | -3.9085 | -5.8821 | -3.3943 |
-| follower_k3 | -1.2305 | -0.8218 | -0.7674 | -1.1317 |
-| follower_k3_quadrature | 0.2177 | 0.1192 | 0.0139 | 0.2496 |
-| detector_fit_err_db | 0.0729 | 0.0274 | 0.0203 | 0.0115 |
+| Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low | ff_hot_high_supply |
+|---|---|---|---|---|---|
+| s21_err_db | -0.0557 | -0.1726 | -0.1371 | -0.0786 | -0.0708 |
+| model_s21_db | 16.245 | 17.436 | 20.145 | 15.653 | 16.419 |
+| s21_db | 16.3 | 17.609 | 20.282 | 15.732 | 16.489 |
+| model_s11_db | -19.323 | -13.526 | -18.028 | -17.804 | -16.619 |
+| s11_db | -17.189 | -12.035 | -15.824 | -15.764 | -14.717 |
+| model_nf_db | 1.2409 | 1.7992 | 0.9681 | 1.9808 | 1.7245 |
+| nf_db | 1.3284 | 1.8423 | 0.9775 | 2.1253 | 1.8095 |
+| s21_lg_err_db | 0.1087 | 0.0465 | 0.1015 | 0.086 | 0.1069 |
+| model_s21_lg_db | 4.9295 | 5.8594 | 7.5439 | 4.8067 | 5.6344 |
+| s21_lg_db | 4.8208 | 5.8129 | 7.4424 | 4.7208 | 5.5275 |
+| model_s11_lg_db | -18.045 | -14.851 | -17.115 | -16.855 | -15.98 |
+| s11_lg_db | -17.477 | -14.102 | -16.631 | -16.208 | -15.359 |
+| model_nf_lg_db | 1.7131 | 2.438 | 1.3512 | 2.6127 | 2.3195 |
+| nf_lg_db | 2.9479 | 3.5815 | 1.9301 | 4.3381 | 3.5457 |
+| core_nf_db | 1.245 | 1.7661 | 0.9794 | 1.9801 | 1.7242 |
+| gm_ms | 39.797 | 34.165 | 46.127 | 35.996 | 37.462 |
+| g_lg_ms | 24.19 | 20.918 | 25.303 | 21.89 | 22.342 |
+| c_lg_ff | 830.16 | 391.14 | 632.85 | 623.71 | 663.25 |
+| core_k3 | -2.6765 | -0.6921 | -3.1514 | -2.0468 | -1.3102 |
+| core_k3_quadrature | -0.9623 | -1.7225 | -2.1701 | -0.7224 | -1.688 |
+| follower_k3 | -1.1293 | -0.9468 | -0.7646 | -1.0318 | -0.5782 |
+| follower_k3_quadrature | -0.388 | -0.2744 | -0.3322 | -0.3058 | -0.1986 |
+| core_k5 | 17.351 | 9.267 | 41.888 | 6.526 | 14.405 |
+| core_k5_quadrature | 14.194 | 18.317 | 26.21 | 11.815 | 18.928 |
+| core_k7 | -61.98 | -39.364 | -154.67 | -18.646 | -48.159 |
+| core_k7_quadrature | -50.234 | -59.387 | -97.756 | -42.246 | -64.392 |
+| follower_k5 | -3.2271 | -0.56 | -1.7785 | -1.6647 | -1.8382 |
+| follower_k5_quadrature | 1.5654 | 0.7325 | 0.8306 | 1.0368 | 0.3788 |
+| detector_fit_err_db | 0.0729 | 0.0274 | 0.0203 | 0.0115 | 0.0153 |
+
+### sp_lg
+
+| Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low | ff_hot_high_supply |
+|---|---|---|---|---|---|
+| s21_db | 4.8208 | 5.8129 | 7.4424 | 4.7208 | 5.5275 |
+| s11_db | -17.477 | -14.102 | -16.631 | -16.208 | -15.359 |
+| mu_min | 1.1709 | 1.2412 | 1.162 | 1.2033 | 1.1575 |
+| mu_min_ghz | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+
+### noise_lg
+
+| Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low | ff_hot_high_supply |
+|---|---|---|---|---|---|
+| nf_db | 2.9479 | 3.5815 | 1.9301 | 4.3381 | 3.5457 |
+
+### iip3_lg
+
+| Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low | ff_hot_high_supply |
+|---|---|---|---|---|---|
+| pout_dbm | -28.197 | -27.186 | -25.616 | -28.288 | -27.508 |
+| im3_dbm | -84.975 | -90.329 | -81.605 | -87.78 | -91.672 |
+| iip3_dbm | -4.6107 | -1.4287 | -5.0052 | -3.2538 | -0.9182 |
+| im3_slope_low | 3.1973 | 3.7446 | 3.1032 | 3.5282 | 3.9981 |
+| im3_slope_high | 3.1994 | 3.7357 | 3.0998 | 3.5661 | 3.999 |
+| im3_slope_error | 0.1994 | 0.7446 | 0.1032 | 0.5661 | 0.999 |
+
+### modes
+
+| Figure | ss_cold_passives_low | ff_hot_low_supply | ff_cold_passives_high | ss_hot_passives_low | ff_hot_high_supply |
+|---|---|---|---|---|---|
+| pd_current | -1.5713e-09 | 1.2602e-07 | -2.1667e-09 | 3.735e-09 | 1.7775e-07 |
+| vg2_asleep | 8.3289e-05 | 0.0039377 | 8.6837e-05 | 0.00013332 | 0.0042377 |
+| rfg_asleep | 0.013952 | 0.014263 | 0.01427 | 0.013906 | 0.014065 |
+| pd_current_ua | 0.0015713 | 0.12602 | 0.0021667 | 0.003735 | 0.17775 |
+| pd_op_ua | 0.00044244 | 0.12901 | 0.00068048 | 0.0049965 | 0.17973 |
+| vg2_asleep_v | 8.329e-05 | 0.0039378 | 8.6837e-05 | 0.00013332 | 0.0042377 |
+| rfg_asleep_v | 0.013952 | 0.014263 | 0.01427 | 0.013906 | 0.014065 |
+| settled_gain_db | 10.205 | 11.519 | 14.204 | 9.6433 | 10.4 |
+| wake_us | 1.7291 | 2.3213 | 2.2549 | 1.7574 | 1.7393 |
+| lg_gain_db | -1.4495 | -0.3495 | 1.1727 | -1.5032 | -0.6208 |
+| hg_gain_db | 8.6921 | 10.198 | 11.929 | 8.5202 | 9.6179 |
+| lg_up_settle_ns | 0.8197 | 0.4098 | 1.2295 | 0.8197 | 0.4098 |
+| lg_down_settle_ns | 0.4098 | 0.4098 | 0.4098 | 0.4098 | 0.4098 |
+| lg_settle_ns | 0.8197 | 0.4098 | 1.2295 | 0.8197 | 0.4098 |
 
 ## Runs
 
 | Bench | Crossings | Netlists | Failed at |
 |---|---|---|---|
-| sp | every crossing | env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
-| noise | every crossing | env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
-| power | every crossing | env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
-| func | every crossing | env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
-| testmode | every crossing | env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
-| sp_testmode | every crossing | env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
+| sp | every crossing | env_detector extracted layout, lna_bias extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
+| noise | every crossing | env_detector extracted layout, lna_bias extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
+| power | every crossing | env_detector extracted layout, lna_bias extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
+| func | every crossing | env_detector extracted layout, lna_bias extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
+| testmode | every crossing | env_detector extracted layout, lna_bias extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
+| sp_testmode | every crossing | env_detector extracted layout, lna_bias extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
 | detector | every crossing | env_detector extracted layout, test_switch extracted layout, schematic for the rest | none |
-| detector_noise | every crossing | env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
-| model | every crossing | env_detector extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
+| detector_noise | every crossing | env_detector extracted layout, lna_bias extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
+| model | every crossing | env_detector extracted layout, lna_bias extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
+| sp_lg | every crossing | env_detector extracted layout, lna_bias extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
+| noise_lg | every crossing | env_detector extracted layout, lna_bias extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
+| iip3_lg | every crossing | env_detector extracted layout, lna_bias extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
+| modes | every crossing | env_detector extracted layout, lna_bias extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | none |
 
 ## Misses and failed runs
 
-Every run gave its figures and no row was missed.
+- Row power at ff_hot_high_supply (power): `power, missed: 15.5847 mW (at most 15) at ff_hot_high_supply`. The row binds at tt only.
+- Row iip3_lg_slope at ff_hot_low_supply (iip3_lg): `iip3_lg_slope, missed: 0.7446 dB/dB (at most 0.3) at ff_hot_low_supply`. The row binds at tt only.
+- Row iip3_lg at ff_cold_passives_high (iip3_lg): `iip3_lg, missed: -5.0052 dBm (at least -5) at ff_cold_passives_high`. The row binds at tt only.
+- Row iip3_lg_slope at ss_hot_passives_low (iip3_lg): `iip3_lg_slope, missed: 0.5661 dB/dB (at most 0.3) at ss_hot_passives_low`. The row binds at tt only.
+- Row iip3_lg_slope at ff_hot_high_supply (iip3_lg): `iip3_lg_slope, missed: 0.999 dB/dB (at most 0.3) at ff_hot_high_supply`. The row binds at tt only.

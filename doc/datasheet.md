@@ -5,7 +5,7 @@ easel-front is a 2.44 GHz low-noise amplifier for the receiver of a SKY130 (sky1
 and a source follower drives the 50 ohm port that stands for the mixer input. The common-gate
 device M2 sits in its own p-well over deep n-well, and its body (pin B2) returns to VSS only
 through a res_high_po of about 4 kohm, so the body floats at RF. Every on-chip block is drawn,
-and every figure below marked extracted comes from the four leaves' extracted netlists, with the
+and every figure below marked extracted comes from the five leaves' extracted netlists, with the
 gate resistance of M1, M2 and the follower in them.
 
 A production test mode lets a tester check the gain with one CW tone and a DC meter. The tone
@@ -28,6 +28,8 @@ cancels in their ratio.
 | VDETP | output | detector output, signal pair | detector off | DC, read against VDETN |
 | VDETN | output | detector output, replica | detector off | DC reference of the reading |
 | B2 | analog | body of M2, held at 0 V DC through Rb | leave open | leave open |
+| EN | input | enable, low for power-down | high (VDD) | high (VDD) |
+| LG | input | low gain, shunts the load tank | low for high gain, high for low gain | low (VSS) |
 
 The RFIN levels are V(RFG) from the power bench at the four corners (0.77 V at tt), extracted
 run. B2 is brought out only to tie the body to VSS for the grounded-body comparison (twin bench).
@@ -50,36 +52,96 @@ its own. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 
 ff_cold (1.89 V, -40 C). The slow corners take resistors and capacitors high and the fast corner
 takes them low, as in signoff/easel_front.limits.toml.
 
+## Modes
+
+| Mode | EN | LG | TEST_EN | What runs |
+|---|---|---|---|---|
+| High gain (normal) | high | low | low | everything but the detector |
+| Low gain | high | high | low | as high gain, with the tank shunted |
+| Power-down | low | either | low | nothing, and no current from VDD |
+| Test | high | low | high | high gain, with the coupler driven and the detector on |
+
+Power-down is made in lna_bias. A pfet at the top of the VG2 divider opens, so VG2 falls to VSS
+through the bottom leg, and an nfet pulls VBN to VSS, which turns off M1 (through RB), the
+follower's sink and the detector leg. The inverter that makes ENB from EN draws no static
+current. The radio must switch the 100 uA reference off together with EN. A reference left on
+in power-down still flows through the mirror diode to VSS, so it costs its full 100 uA, a
+hundred times the power-down limit, although the pull-down keeps VBN under 57 mV and the rest of
+the IP off (lna_bias's own row vbn_off). With the reference off, the IP draws 0.3 to 3 nA at the
+four corners and 178 nA at most, fast and hot at 1.89 V (modes bench, extracted, and
+doc/crossings.md).
+
+On waking, VG2 recovers within about 0.3 us, but RFG has to recharge the board's 10 pF DC block
+through RB and Rfilt (about 37 kohm in all), and its charging current holds VBN low meanwhile. The gain is within 0.5 dB of its settled
+value after 2.0 to 2.3 us (modes bench, table below). The LG pin switches a MIM, a 22 ohm
+resistor and an nfet from DRN to VSS. The tank falls from about 130 ohm to about 33 ohm, so S21
+drops by about 12 dB, while M1, M2, the input match and the bias stay as they are. The gain
+settles within about 1 ns of either LG edge. The node between the MIM and the switch keeps a DC
+path to VSS through about 19 kohm, so a strong tone cannot pump charge onto it.
+
+The plan expected the low gain to leave the input compression point where it was, on the
+reasoning that M1's 3 mA is fully swung near -21 dBm at the input in either gain. That does not
+hold here. In high gain the follower compresses first, and the low gain, which swings the
+follower a quarter as far, raises the input P1dB by about 10 dB. At -20 dBm at tt the high gain
+is already 1.5 dB compressed and the low gain 0.2 dB (modes bench, its LG run against its
+settled run, extracted). The model puts the 1 dB points at -20.5 dBm in high gain and -9.8 dBm in
+low gain at tt (doc/records.md, `make records`), and a scratch one-tone sweep of the
+transistors at tt put them at -21.5 and -12.0 dBm, so the model's low-gain figure is about 2 dB
+optimistic. The low gain's IIP3 is about 9 dB higher than the high gain's (-2.7 against
+-11.8 dBm at tt, extracted, iip3_lg and iip3 benches).
+
+| Corner | Input P1dB, high gain (dBm) | Input P1dB, low gain (dBm) |
+|---|---|---|
+| tt | -20.5 | -9.8 |
+| ss_hot | -21.6 | -11.9 |
+| ss_cold | -22.7 | -12.5 |
+| ff_cold | above -20.5, beyond the model's fit | -10.1 |
+
+These are the model's figures (doc/records.md), with the cards fitted at each corner from the
+extracted leaves.
+
 ## Results
 
-Every row runs at the four corners, once with every block as a schematic and once with the four
+Every row runs at the four corners, once with every block as a schematic and once with the five
 extracted leaves, which are what signoff judges. The schematics carry no gate resistance and no
 wiring inside the leaves. A row whose limit says "tt only" binds at the typical corner, but the
 runs give it everywhere. The detector rows simulate test_switch and env_detector alone, drawn or
-as schematics.
+as schematics. The low-gain rows run with LG high, and the power-down, wake-up and LG settling
+rows come from the modes bench, which switches EN and LG itself. Every other row runs with EN
+high and LG low. The low-gain IM3 slope row is out of reach and stands in signoff/pending
+(doc/attempts/).
 
 <!-- results: generated by doc/results.py (make datasheet) from the runs named below. Do not edit by hand. -->
 
 | Row | Limit | tt schematic | tt extracted | tt model | ss_hot schematic | ss_hot extracted | ss_hot model | ss_cold schematic | ss_cold extracted | ss_cold model | ff_cold schematic | ff_cold extracted | ff_cold model |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | at least 10 | 17.12 | 17.07 | 16.95 | 17.28 | 17.26 | 17.07 | 17.97 | 17.91 | 17.75 | 17.88 | 17.88 | 17.82 |
-| NF at 2.44 GHz (dB) | at most 4.5 | 1.36 | 1.56 | 1.50 | 1.72 | 1.97 | 1.91 | 1.05 | 1.23 | 1.18 | 0.90 | 1.04 | 1.00 |
-| Worst S11, 2.40 to 2.48 GHz (dB) | at most -6 | -12.8 | -14.2 | -15.7 | -12.5 | -13.3 | -14.8 | -13.6 | -14.2 | -15.7 | -12.6 | -15.8 | -17.8 |
+| S21 at 2.44 GHz (dB) | at least 10 | 17.35 | 17.51 | 17.40 | 17.63 | 17.86 | 17.70 | 18.26 | 18.44 | 18.29 | 18.01 | 18.19 | 18.15 |
+| NF at 2.44 GHz (dB) | at most 4.5 | 1.36 | 1.57 | 1.51 | 1.72 | 1.98 | 1.92 | 1.05 | 1.23 | 1.19 | 0.91 | 1.04 | 1.01 |
+| Worst S11, 2.40 to 2.48 GHz (dB) | at most -6 | -13.1 | -14.9 | -16.6 | -12.9 | -14.0 | -15.7 | -14.0 | -14.8 | -16.5 | -12.9 | -16.9 | -19.1 |
 | Least mu, 0.1 to 10 GHz | at least 1 | 1.19 | 1.20 | 1.07 | 1.27 | 1.29 | 1.07 | 1.23 | 1.24 | 1.08 | 1.11 | 1.12 | 1.07 |
-| Least mu in test mode, 0.1 to 10 GHz | at least 1 | 1.19 | 1.20 | - | 1.27 | 1.29 | - | 1.23 | 1.24 | - | 1.11 | 1.12 | - |
-| Normal-mode supply power (mW) | at most 15, tt only | 12.52 | 12.52 | - | 11.65 | 11.42 | - | 10.79 | 10.53 | - | 14.49 | 14.85 | - |
-| Tone gain in transient (dB) | at least 10 | 17.12 | 17.07 | - | 17.28 | 17.26 | - | 17.97 | 17.91 | - | 17.87 | 17.88 | - |
-| Idle output peak-to-peak (uV) | at most 1000 | 1.4 | 1.3 | - | 1.0 | 0.9 | - | 1.1 | 1.1 | - | 1.8 | 1.8 | - |
-| Test gain less S21, after calibration (dB) | -2 to 2 | -0.56 | 0.00 | 0.06 | 0.51 | 0.91 | 1.09 | 0.58 | 1.01 | 1.15 | -1.79 | -1.08 | -1.11 |
-| Test gain less S21, 30 mismatch samples (dB) | -2 to 2 | not run | -0.02 to 0.04 | - |  |  |  |  |  |  |  |  |  |
+| Least mu in test mode, 0.1 to 10 GHz | at least 1 | 1.19 | 1.21 | - | 1.27 | 1.29 | - | 1.23 | 1.24 | - | 1.11 | 1.12 | - |
+| Normal-mode supply power (mW) | at most 15, tt only | 12.53 | 12.53 | - | 11.65 | 11.42 | - | 10.78 | 10.53 | - | 14.50 | 14.85 | - |
+| Tone gain in transient (dB) | at least 10 | 17.35 | 17.50 | - | 17.63 | 17.85 | - | 18.25 | 18.42 | - | 18.00 | 18.18 | - |
+| Idle output peak-to-peak (uV) | at most 1000 | 1.7 | 1.7 | - | 1.5 | 1.5 | - | 1.6 | 1.6 | - | 1.7 | 1.8 | - |
+| Test gain less S21, after calibration (dB) | -2 to 2 | -0.55 | -0.00 | 0.06 | 0.49 | 0.86 | 1.04 | 0.57 | 0.93 | 1.08 | -1.77 | -1.06 | -1.08 |
+| Test gain less S21, 30 mismatch samples (dB) | -2 to 2 | not run | -0.02 to 0.03 | - |  |  |  |  |  |  |  |  |  |
 | Detector square law, tone tap (dB) | 5.82 to 6.22 | 6.08 | 6.07 | - | 6.08 | 6.07 | - | 6.04 | 6.04 | - | 6.07 | 6.06 | - |
 | Detector square law, RFOUT (dB) | 5.82 to 6.22 | 6.07 | 6.06 | - | 6.07 | 6.07 | - | 6.05 | 6.04 | - | 6.06 | 6.06 | - |
-| S21 over the grounded-body twin (dB) | at least 1, stretch, tt only | -0.24 | -0.33 | - | -0.30 | -0.42 | - | -0.31 | -0.43 | - | -0.19 | -0.25 | - |
-| IIP3 (dBm) | at least -12, stretch, tt only | -10.6 | -10.8 | -10.7 | -11.1 | -11.6 | -11.4 | -12.4 | -12.9 | -12.6 | -10.8 | -11.0 | -10.8 |
+| S21 over the grounded-body twin (dB) | at least 1, stretch, tt only | -0.23 | -0.29 | - | -0.27 | -0.35 | - | -0.29 | -0.37 | - | -0.18 | -0.23 | - |
+| IIP3 (dBm) | at least -12, stretch, tt only | -10.9 | -11.8 | -11.0 | -11.6 | -12.9 | -12.3 | -12.8 | -14.0 | -13.4 | -11.0 | -11.5 | -10.0 |
+| S21 in low gain (dB) | 3 to 9 | 6.08 | 5.51 | - | 6.50 | 5.85 | - | 6.56 | 5.92 | - | 6.79 | 6.35 | - |
+| NF in low gain (dB) | at most 4.5 | 2.94 | 3.28 | - | 3.51 | 3.93 | - | 2.33 | 2.65 | - | 1.91 | 2.13 | - |
+| Worst S11 in low gain, 2.40 to 2.48 GHz (dB) | at most -6 | -12.7 | -16.4 | - | -12.8 | -15.9 | - | -13.6 | -17.3 | - | -11.9 | -16.2 | - |
+| Least mu in low gain, 0.1 to 10 GHz | at least 1 | 1.19 | 1.20 | - | 1.27 | 1.29 | - | 1.23 | 1.24 | - | 1.11 | 1.12 | - |
+| IIP3 in low gain (dBm) | at least -5, tt only | -2.4 | -2.7 | - | -3.7 | -3.8 | - | -4.8 | -5.1 | - | -4.1 | -4.6 | - |
+| Low-gain IM3 slope, distance from 3 (dB/dB) | at most 0.3, tt only | 0.47 | 0.40 | - | 0.46 | 0.49 | - | 0.17 | 0.17 | - | 0.14 | 0.12 | - |
+| Supply current in power-down (nA) | at most 1000 | 1.23 | 0.33 | - | 4.96 | 2.97 | - | 0.03 | 2.34 | - | 0.31 | 1.15 | - |
+| Wake-up from power-down (us) | at most 3 | 2.00 | 2.02 | - | 2.26 | 2.30 | - | 2.22 | 2.26 | - | 1.71 | 1.72 | - |
+| Gain settling after an LG edge (ns) | at most 20 | 0.8 | 0.8 | - | 0.8 | 1.2 | - | 1.2 | 1.6 | - | 0.8 | 0.8 | - |
 
-The schematic columns come from `signoff sim signoff/easel_front.toml sp sp_testmode noise power func testmode twin iip3 detector --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --schematic --out build/plots/schematic` (make datasheet).
+The schematic columns come from `signoff sim signoff/easel_front.toml sp sp_testmode noise power func testmode twin iip3 detector sp_lg noise_lg iip3_lg modes --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 8 --schematic --out build/plots/schematic` (make datasheet).
 
-The extracted columns come from `signoff sim signoff/easel_front.toml sp sp_testmode noise power func testmode twin iip3 detector --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/plots/extracted` (make plots), with lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout, env_detector extracted layout.
+The extracted columns come from `signoff sim signoff/easel_front.toml sp sp_testmode noise power func testmode twin iip3 detector sp_lg noise_lg iip3_lg modes --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 8 --out build/plots/extracted` (make plots), with lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout, env_detector extracted layout, lna_bias extracted layout.
 
 The mismatch row comes from `signoff sim signoff/easel_front.toml testmode --corner tt --samples 30 -j 4 --out build/mismatch/testmode` (make mismatch). Its nominal run at tt printed the same testmode figures as the extracted run, which doc/results.py checks.
 
@@ -121,6 +183,8 @@ and limits are in tester/procedure.md.
   (about 84 aF/um2), although the capm screens it: 1.9 fF across the 40 fF coupler and about
   0.84 pF across the 20 pF Cout. We simulate Magic's netlist as it is.
 - No pad, ESD device or bond wire appears in any bench.
+- Power-down is not modelled. The model's EN pin draws nothing and changes nothing, so the
+  power-down current and the wake-up come from the transistors only (modes bench).
 
 ## Behavioural model
 
@@ -135,19 +199,25 @@ model_cards.spice in its run folder, for example
 | Part | Model | Block run it comes from |
 |---|---|---|
 | input network | series r_in and c_in at RFIN, with the coupler's and the wiring's load beside it | Y matrix of lna_core between its coils, test_switch in normal mode |
-| transconductance | gm with one lag onto DRN, with third- and fifth-order terms and their AM-PM | the same Y matrix, and a one-tone sweep of the core driving the follower |
-| output and tank | the core's output admittance and a parallel G, C and L for Ld and Rt | the same Y matrix, and the admittance of the passives at DRN |
-| follower | open-circuit gain behind its output impedance, its loaded input admittance | Y matrix of sf_buffer, and the one-tone sweep above |
+| transconductance | gm with one lag onto DRN, with third-, fifth- and seventh-order terms and their AM-PM | the same Y matrix, and a one-tone sweep of the core alone with DRN held at its operating point |
+| output and tank | the core's output admittance (Rt included, since it is drawn in the core) and a parallel G, C and L for Ld | the same Y matrix, and the admittance of the passives at DRN |
+| low-gain shunt | a conductance and a capacitance at DRN, switched in when LG is above half VDD, with the conductance's thermal noise | the change in the core's Y matrix at DRN with LG high |
+| follower | open-circuit gain behind its output impedance, its loaded input admittance, and its own third- and fifth-order terms | Y matrix of sf_buffer, and a one-tone sweep of sf_buffer alone driven into DRN through the tank's impedance |
 | noise | one source on M1's controlling voltage, and the tank's and the coupler's thermal noise | .noise of the core between its coils |
 | test mode | the coupler with its switch resistances, the tone tap and the select | Y matrices of test_switch in both modes, and the detector sweep |
 | detector | squaring, the 10 ns output filter, and the step as a curve in the squared peak | the detector's step against tone level on both inputs |
 
-The model must match the transistors' S21 at 2.44 GHz within 0.5 dB at every corner (row
-model_s21). The model bench also prints the model's S11 and NF beside the transistors'. It
-leaves out the follower's noise (the model's NF is about 0.06 dB low), the follower's reverse
-transfer, and the detector's and switches' supply current. Its nonlinear terms are fitted up to
-0.06 V peak EMF at the input (-20.5 dBm available) and are an extrapolation beyond it. B2 and
-TEST_ENB have no function in the model.
+The model must match the transistors' S21 at 2.44 GHz within 0.5 dB at every corner, in high
+gain (row model_s21) and in low gain (row model_s21_lg). The model bench also prints the model's
+S11 and NF beside the transistors'. It leaves out the follower's noise (the model's NF is about
+0.06 dB low in high gain and about 1.2 dB low in low gain, where the follower's share is larger),
+the follower's reverse transfer, and the detector's and switches' supply current. The core's
+nonlinear terms are fitted up to 0.3 V peak EMF at the input (-6.5 dBm available) and the
+follower's up to about 0.47 V at DRN, so the fit covers -20.5 dBm in high gain and -6.5 dBm in
+low gain and is an extrapolation beyond. `make records` uses the model for the linearity records
+of a gain only after its IIP3 in that gain agrees with the transistors' bench at tt within 1 dB
+(high gain -10.95 against -11.76 dBm, low gain -2.35 against -2.70 dBm). Power-down is not
+modelled, and B2, EN and TEST_ENB have no function in the model.
 
 ## Running it
 
@@ -180,8 +250,9 @@ the 2.40 to 2.48 GHz band is shaded.
 
 ![The drawn leaves](layout.png)
 
-The four drawn leaves side by side, from the left lna_core (46.6 um by 27.9 um), sf_buffer
-(143.4 um by 100.3 um), test_switch (46.8 um by 33.3 um) and env_detector (97.6 um by 43.5 um),
+The five drawn leaves side by side, from the left lna_core (46.8 um by 86.7 um), sf_buffer
+(143.4 um by 100.3 um), test_switch (46.8 um by 33.3 um), env_detector (97.6 um by 43.5 um) and
+lna_bias (123.2 um by 50.3 um),
 rendered from build/gds/ by `make layout-png` (layout/plot.py). layout/README.md describes them.
 
 ![S21 and S11](sparameters.png)

@@ -393,3 +393,39 @@ schematic and the other leaves extracted put the peak at 2.46 GHz, so the shift 
 core's extraction. Removing the shunt's wiring capacitance moved it only to 2.38 GHz. The rest
 was already there before the redraw (2.41 GHz extracted, 2.49 GHz on the schematic). The tank's
 loaded Q is about 1.3, so S21 at 2.44 GHz still reads 17.51 dB, and Ld was left at 6.5 nH.
+
+## High-gain IIP3 with the low-gain shunt off
+
+With the shunt in the core and LG low, the high-gain IIP3 fell from -10.82 to -11.76 dBm at tt
+(iip3 bench, extracted), 0.24 dB over the stretch row's -12 dBm. On the schematic it fell from
+-10.64 to -10.95 dBm, and a scratch copy without the shunt's MIM read -10.64 dBm again with
+S21 back at 17.13 dB. The off shunt (the MIM in series with the switch's junctions and Rlg) adds
+capacitance at DRN that moves the tank and raises S21 by 0.2 dB on the schematic and 0.4 dB
+extracted, and the follower's output IP3 stays where it was, so the input figure falls by about
+as much and a little more. The stretch row is still met, and no change was made.
+
+## Model: one set of distortion terms for two gains
+
+The model first carried the distortion of the core and the follower as one set of terms on the
+core's transconductance, fitted from a one-tone run of the core driving the follower in high
+gain. In low gain the follower swings a quarter as far, but the lumped terms stayed, so the
+model's low-gain IIP3 read -5.32 dBm against the transistors' -2.70 dBm at tt (iip3_lg bench,
+extracted), and `make records` refused the low-gain records. A fit on low-gain data alone read
++7.9 dBm, because the low gain compresses only 0.05 dB over the fitted levels. The core's terms
+now come from a one-tone run of the core alone with DRN held at its operating point, and the
+follower has its own terms from a run of sf_buffer alone driven through the tank's impedance.
+Over the wider range that the low gain needs (to 0.3 V EMF), M1's current flattens and falls
+again, and a fifth-order fit halved k3, so the core got a seventh-order term. The check now
+reads -10.95 against -11.76 dBm in high gain and -2.35 against -2.70 dBm in low gain (make
+records, tt).
+
+## Low gain raises the input P1dB
+
+The plan expected the input P1dB to be the same in both gains, set by M1's 3 mA near -21 dBm.
+With a -20 dBm tone at tt, the modes bench reads the high gain 1.5 dB under its settled gain and
+the low gain only 0.2 dB under (extracted). A scratch one-tone sweep of the transistors at tt put
+the 1 dB points at -21.5 dBm in high gain and -12.0 dBm in low gain, so in high gain the follower
+compresses first. The model gives -20.5 and -9.8 dBm. It is about 2 dB optimistic in low gain,
+where the follower compresses more than at the same DRN swing in high gain (0.93 against
+0.36 dB at 0.24 V). That extra compression was not traced. The datasheet gives the model's
+figures and this offset.

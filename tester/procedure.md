@@ -7,10 +7,17 @@ once at a capacitive tap (SEL_IN) and once at the amplifier output RFOUT (SEL_OU
 taken with the tone on and with the tone off. The ratio of the two steps is the amplifier's power
 gain up to a constant K. K is set once, by simulation at the typical corner.
 
-Every figure below comes from simulation on the extracted layout. All four leaves (lna_core,
-sf_buffer, test_switch and env_detector) are simulated from their extracted netlists (`make
+Every figure below comes from simulation on the extracted layout. Every leaf (lna_core,
+lna_bias, sf_buffer, test_switch and env_detector) is simulated from its extracted netlist (`make
 extract`), with the gate resistance of M1, M2 and the follower in the own netlists of lna_core and
 sf_buffer. Nothing here has been measured on silicon.
+
+The steps, noise figures and guard-band shares below were made before lna_bias was drawn and
+before Rt and the low-gain shunt moved into the redrawn core (commit 633ac4c), except K and the
+output step at the pass limit, which follow the present calibration. The redraw raised S21 at tt
+by 0.44 dB and K by 0.029 dB, and `make cal` now reads steps of 5.366 mV on the tap and 3.317 mV
+on RFOUT at tt, against 5.377 and 3.029 mV before. The test errors of every corner stay within
+1.1 dB (make test), so the pass limit and its guard band were not reworked.
 
 ## Runs behind the figures
 
@@ -173,7 +180,7 @@ From the four readings:
 
     dD_in  = d_in_on  - d_in_off
     dD_out = d_out_on - d_out_off
-    test gain (dB) = 10 log10(dD_out / dD_in) + K,  with K = 19.5666 dB
+    test gain (dB) = 10 log10(dD_out / dD_in) + K,  with K = 19.5952 dB
 
 The detector squares, so each step is proportional to the power at its input, and the ratio takes
 10 log10. K stands for the tap divider, the coupler into RFG and the difference between the two
@@ -181,7 +188,7 @@ inputs of the detector. It is one constant for every part, read from tester/cali
 (`k_db`). The tester does not measure it part by part.
 
 K is the one-point calibration at the typical corner. `make cal` (tester/calibrate.py) runs the
-testmode bench at tt without mismatch, with all four leaves extracted. It sets K to S21 at 2.44 GHz
+testmode bench at tt without mismatch, with every leaf extracted. It sets K to S21 at 2.44 GHz
 from the same run's normal-mode S-parameters, less 10 log10(dD_out / dD_in) from the bench's four
 readings. The header of the file names the netlists. `make cal` must run again after any change to
 the circuit, to the board model in bench/board.spice or to the tone level. The test program then
@@ -296,7 +303,7 @@ A part at the limit has a small output step, so its reading is the noisiest. The
 limit, 3.596 mV, is the smallest tap step of the corners and crossings, 4.049 mV
 (ss_hot_passives_low, make crossings), scaled by the smallest of the mismatch samples at tt against
 their nominal (4.776 / 5.377 mV, make mismatch). The output step follows from the limit: dD_out =
-dD_in x 10^((11.9 - 19.5666) / 10) = 0.6153 mV. The same steps give 0.187 dB with the tt noise,
+dD_in x 10^((11.9 - 19.5952) / 10) = 0.6113 mV. The same steps give 0.187 dB with the tt noise,
 0.177 dB with ss_cold and 0.178 dB with ff_cold.
 
 To narrow the guard band, the tester can average several alternating pairs of short readings
