@@ -82,7 +82,7 @@ plots:
 	$(PYTHON) -m doc.plots
 
 # the model bench at the four corners and the iip3 and iip3_lg benches at tt, then the model's
-# sweeps in both gains in doc/records.md and doc/records_*.png (about 10 minutes)
+# sweeps in both gains in doc/records.md and doc/records_*.png (about 12 minutes)
 records: model
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) -m model.records

@@ -56,7 +56,7 @@ settling rows, which switch the two pins themselves (modes bench).
 | mu, 0.1 to 10 GHz | above 1 | 1.19 / 1.20 / 1.07 | 1.27 / 1.29 / 1.07 | 1.23 / 1.24 / 1.08 | 1.11 / 1.12 / 1.07 |
 | Normal-mode supply power (mW) | at most 15, tt | 12.53 / 12.53 |  |  |  |
 | Test gain less S21, after calibration (dB) | within 2 | -0.55 / -0.00 / 0.06 | 0.49 / 0.86 / 1.04 | 0.57 / 0.93 / 1.08 | -1.77 / -1.06 / -1.08 |
-| Test gain less S21, 8 mismatch samples (dB) | within 2 | MISMATCH_CI, extracted | | | |
+| Test gain less S21, 8 mismatch samples (dB) | within 2 | -0.024 to 0.028, extracted | | | |
 | Tone gain in transient, function (dB) | at least 10 | 17.35 / 17.50 | 17.63 / 17.85 | 18.25 / 18.42 | 18.00 / 18.18 |
 | Idle output peak-to-peak after a kick (uV) | at most 1000 | 1.7 / 1.7 | 1.5 / 1.5 | 1.6 / 1.6 | 1.7 / 1.8 |
 | mu in test mode (own row) | above 1 | 1.19 / 1.21 | 1.27 / 1.29 | 1.23 / 1.24 | 1.11 / 1.12 |
@@ -173,21 +173,22 @@ pending list):
     make test
 
 `.ci/run` installs numpy, scikit-rf, pytest and klayout into `build/venv` and then calls `make
-test`, which also compiles the model. A whole CI run from a clean clone of commit a14ab05, with an
-empty HOME, took 8 min 10 s on 8 cores (7 min 55 s in `make test`, the rest in installing). Of
-that, 321 s went to the spec check of easel_front, where every bench runs on the four extracted
-leaves and the model bench fits the model at each corner, and 97 s to its faults. The twelve
-testmode runs (four corners and eight mismatch samples) are the longest part. 218 pytest tests
-passed, all five configurations gave SIGNOFF PASS, and `signoff/pending` printed only the
-grounded-body stretch row. Its figures are the same, value for value, as those of the extracted
-run of `make plots` named in doc/datasheet.md.
+test`, which also compiles the model. A whole CI run from a clean clone of commit 3252a20, with an
+empty HOME, took 18 min 10 s on 8 cores (17 min 49 s in `make test`, the rest in installing). Of
+that, 681 s went to the spec check of easel_front, where every bench runs on the five extracted
+leaves and the model bench fits the model at each corner, and 309 s to its three faults. The
+modes bench (a 3.1 us wake-up at each corner) and the model bench are the longest parts. 279
+pytest tests passed, the five leaves' configurations gave SIGNOFF PASS, and easel_front gave
+SIGNOFF OPEN, because the low-gain IM3 slope row is unmet and stands in `signoff/pending` beside
+the grounded-body stretch row. Its figures are the same, value for value, as those of the
+extracted run of `make plots` named in doc/datasheet.md.
 
-The release check, `signoff run --release` on each of the five configurations, also compares the
-locked copies where the lock exists. Run in the main checkout at commit e3336c5, it gave SIGNOFF
-PASS on all five, with the lock check passing on each. Only lna_core and easel_front include a
-locked limits file; the three other leaves' limits are their own. The one row that stands is the grounded-body
-stretch row (-0.33 dB against at least 1 dB at tt), which gates nothing and is out of reach after
-three recorded attempts.
+The release check, `signoff run --release` on each configuration, also compares the locked
+copies where the lock exists. It was last run at commit e3336c5, before the modes were added, and
+gave SIGNOFF PASS on all five configurations of that time. It has not been run on the present
+commit. The rows that stand are the grounded-body stretch row (-0.29 dB against at least 1 dB at
+tt, extracted) and the low-gain IM3 slope row (0.40 against at most 0.3 at tt), both out of reach
+after three recorded attempts.
 
 Other targets:
 
@@ -198,10 +199,10 @@ Other targets:
 | `make layout-png` | renders the leaves side by side to doc/layout.png |
 | `make extract` | the layout, Magic's extraction of the core and the follower, and their own netlists with the gate resistance, in build/extracted/ |
 | `make cal` | renews the one-point test-gain calibration in tester/calibration.toml from the testmode bench at tt |
-| `make crossings` | every bench with a binding row at the four crossings, written to doc/crossings.md (about 20 minutes) |
+| `make crossings` | every bench with a binding row at the five crossings, written to doc/crossings.md (33 minutes on 8 cores, shared with other runs) |
 | `make mismatch` | the testmode bench at tt with 30 fixed seeds, written to doc/mismatch.md (about 20 minutes) |
 | `make model` | compiles model/easel_front.va with OpenVAF into build/model/easel_front.osdi |
-| `make records` | the model bench at the four corners, then the model's linearity and test-error records in doc/records.md |
+| `make records` | the model bench at the four corners and the iip3 and iip3_lg benches at tt, then the model's linearity records in both gains and its test-error records in doc/records.md (about 12 minutes) |
 | `make plots` | every bench at the four corners on the extracted leaves, then the datasheet's plots in doc/ |
 | `make datasheet` | a schematic run of every bench, then the results table of doc/datasheet.md |
 
