@@ -190,7 +190,7 @@ names.
      - blocks the wake-up row as first planned
      - The wake-up limit is 3 us, taken from the power-down operating point with EN and the
        reference rising together. RB was shortened to 34 kohm (over the 32 kohm that its noise
-       allows) and Rfilt to 3.4 kohm, because the first design read 2.98 us at ss_hot on the
+       allows) and Rfilt to 3.7 kohm, because the first design read 2.98 us at ss_hot on the
        schematic (doc/design_notes.md, "Wake-up through RB and Rfilt").
      - modes (signoff run, row wake): 2.02 us at tt, 2.30 us at ss_hot, 2.26 us at ss_cold and
        1.72 us at ff_cold.

@@ -36,7 +36,7 @@ xmdet IDET VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=2
 * bias filter
 * with the VBN decap this keeps the diode's and the reference's noise out of
 * the sink and M1; it sits outside the diode's own loop, which stays one pole.
-* 3.4 kohm puts the pole near 25 MHz, far under the band, and adds little to
+* 3.7 kohm puts the pole near 25 MHz, far under the band, and adds little to
 * the wake-up.
 xrfilt IREF VBN VSS sky130_fd_pr__res_high_po w=0.35 l=3
 

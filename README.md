@@ -184,11 +184,12 @@ the grounded-body stretch row. Its figures are the same, value for value, as tho
 extracted run of `make plots` named in doc/datasheet.md.
 
 The release check, `signoff run --release` on each configuration, also compares the locked
-copies where the lock exists. It was last run at commit e3336c5, before the modes were added, and
-gave SIGNOFF PASS on all five configurations of that time. It has not been run on the present
-commit. The rows that stand are the grounded-body stretch row (-0.29 dB against at least 1 dB at
-tt, extracted) and the low-gain IM3 slope row (0.40 against at most 0.3 at tt), both out of reach
-after three recorded attempts.
+copies where the lock exists. Run in the main checkout at commit b758217, it gave SIGNOFF PASS on
+the five leaves and SIGNOFF OPEN on easel_front, with the lock check passing on all six. The two
+rows that stand are the grounded-body stretch row (-0.29 dB against at least 1 dB at tt,
+extracted), which gates nothing, and the low-gain IM3 slope row (0.40 against at most 0.3 at tt),
+which signoff reports as recorded out of reach. Both are out of reach after three recorded
+attempts.
 
 Other targets:
 

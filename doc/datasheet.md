@@ -72,23 +72,22 @@ four corners and 178 nA at most, fast and hot at 1.89 V (modes bench, extracted,
 doc/crossings.md).
 
 On waking, VG2 recovers within about 0.3 us, but RFG has to recharge the board's 10 pF DC block
-through RB and Rfilt (about 37 kohm in all), and its charging current holds VBN low meanwhile. The gain is within 0.5 dB of its settled
-value after 2.0 to 2.3 us (modes bench, table below). The LG pin switches a MIM, a 22 ohm
+through RB and Rfilt (about 38 kohm in all), and its charging current holds VBN low meanwhile.
+The gain is within 0.5 dB of its settled value after 2.0 to 2.3 us (modes bench, table below). The LG pin switches a MIM, a 22 ohm
 resistor and an nfet from DRN to VSS. The tank falls from about 130 ohm to about 33 ohm, so S21
 drops by about 12 dB, while M1, M2, the input match and the bias stay as they are. The gain
 settles within about 1 ns of either LG edge. The node between the MIM and the switch keeps a DC
 path to VSS through about 19 kohm, so a strong tone cannot pump charge onto it.
 
-The plan expected the low gain to leave the input compression point where it was, on the
-reasoning that M1's 3 mA is fully swung near -21 dBm at the input in either gain. That does not
-hold here. In high gain the follower compresses first, and the low gain, which swings the
-follower a quarter as far, raises the input P1dB by about 10 dB. At -20 dBm at tt the high gain
-is already 1.5 dB compressed and the low gain 0.2 dB (modes bench, its LG run against its
-settled run, extracted). The model puts the 1 dB points at -20.5 dBm in high gain and -9.8 dBm in
-low gain at tt (doc/records.md, `make records`), and a scratch one-tone sweep of the
-transistors at tt put them at -21.5 and -12.0 dBm, so the model's low-gain figure is about 2 dB
-optimistic. The low gain's IIP3 is about 9 dB higher than the high gain's (-2.7 against
--11.8 dBm at tt, extracted, iip3_lg and iip3 benches).
+The low gain raises the input compression point by about 10 dB. In high gain the follower
+compresses before M1's 3 mA is fully swung, and the low gain swings the follower a quarter as
+far. With a -20 dBm tone at tt, the high gain reads 1.5 dB under its small-signal gain and the
+low gain 0.2 dB under (modes bench at -20 dBm against its settled run at -40 dBm and the sp_lg
+bench, extracted). The model puts the 1 dB points at -20.5 dBm in high gain and -9.8 dBm in low
+gain at tt (doc/records.md, `make records`), and a scratch one-tone sweep of the transistors at
+tt put them at -21.5 and -12.0 dBm, so the model's low-gain figure is about 2 dB optimistic. The
+low gain's IIP3 is about 9 dB higher than the high gain's (-2.7 against -11.8 dBm at tt,
+extracted, iip3_lg and iip3 benches).
 
 | Corner | Input P1dB, high gain (dBm) | Input P1dB, low gain (dBm) |
 |---|---|---|

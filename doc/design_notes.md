@@ -330,11 +330,11 @@ samples scaled to ss_cold with the tone 1 dB high would have failed a part with 
 
 The first modes runs on the schematic read a wake-up of 2.63 us at tt, 2.98 us at ss_hot, 2.92 us
 at ss_cold and 2.24 us at ff_cold, against 3 us. RFG recharges the board's 10 pF DC block through
-RB (39.5 kohm) from VBN, and that charging current also flows through Rfilt (9.2 kohm) and pulls
-VBN down with it, so both settle with about (RB + Rfilt) x 10 pF, or 0.49 us. A scratch run that
+RB (39.6 kohm) from VBN, and that charging current also flows through Rfilt (9.9 kohm) and pulls
+VBN down with it, so both settle with about (RB + Rfilt) x 10 pF, or 0.50 us. A scratch run that
 saved the bias nets showed VG2 settled within 0.3 us, while VBN and RFG were still 1 mV and 5 mV
 low at 3 us. RB is now 36 um long (34 kohm, still over the 32 kohm that its
-noise allows) and Rfilt 3 um (3.4 kohm, which puts the VBN filter's pole near 25 MHz). The
+noise allows) and Rfilt 3 um (3.7 kohm, which puts the VBN filter's pole near 25 MHz). The
 wake-up fell to 2.26 us at ss_hot and 2.22 us at ss_cold, and NF at ss_hot stayed at 1.72 dB
 (modes and noise benches, schematic). core_nf rose by 0.006 dB (1.502 dB at tt, extracted).
 

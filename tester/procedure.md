@@ -132,7 +132,7 @@ The time constants of the part are these:
 |---|---|---|
 | detector input high-pass (50 fF on 80 kohm, with about 8 fF of gate) | about 5 ns | spice/env_detector.spice |
 | detector output filters (res_high_po into a 12 um MIM, each side) | about 10 ns | spice/env_detector.spice |
-| RFG bias (the 34 kohm feed and the 3.4 kohm bias filter against the board's 10 pF DC block) | 0.37 us | spice/lna_core.spice, and doc/design_notes.md, "Wake-up through RB and Rfilt" |
+| RFG bias (the 34 kohm feed and the 3.7 kohm bias filter against the board's 10 pF DC block) | 0.38 us | spice/lna_core.spice, and doc/design_notes.md, "Wake-up through RB and Rfilt" |
 
 After a change of tone or select, the output filter sets the settling. The testmode bench reads each
 window 49 to 50 ns after the change, for 50 ns, and it runs with reltol 1e-4, vntol 1e-8 and an 8 ps
