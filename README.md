@@ -173,10 +173,10 @@ pending list):
     make test
 
 `.ci/run` installs numpy, scikit-rf, pytest and klayout into `build/venv` and then calls `make
-test`, which also compiles the model. A whole CI run from a clean clone of commit 3252a20, with an
-empty HOME, took 18 min 10 s on 8 cores (17 min 49 s in `make test`, the rest in installing). Of
-that, 681 s went to the spec check of easel_front, where every bench runs on the five extracted
-leaves and the model bench fits the model at each corner, and 309 s to its three faults. The
+test`, which also compiles the model. A whole CI run from a clean clone of commit b233617, with an
+empty HOME, took 17 min 9 s on 8 cores (16 min 50 s in `make test`, the rest in installing). Of
+that, 634 s went to the spec check of easel_front, where every bench runs on the five extracted
+leaves and the model bench fits the model at each corner, and 304 s to its three faults. The
 modes bench (a 3.1 us wake-up at each corner) and the model bench are the longest parts. 279
 pytest tests passed, the five leaves' configurations gave SIGNOFF PASS, and easel_front gave
 SIGNOFF OPEN, because the low-gain IM3 slope row is unmet and stands in `signoff/pending` beside
@@ -221,9 +221,9 @@ These records run the benches' post scripts, so they need the venv's Python
 | layout/ | the klayout.db script of every leaf, their PNG renderer, and the gate resistance and p-well junction steps of the extraction |
 | sweeps/ | the generators of the crossings and mismatch records |
 | tester/ | the production test procedure, the calibration generator and its output |
-| signoff/ | the locked limits copies, the configurations of the whole circuit and of the core, and the pending list |
+| signoff/ | the locked limits copies, the configurations of the whole circuit and of every leaf, and the pending list |
 | tests/ | pytest, with cases/ and faults/ (planted bugs as patches) |
-| doc/ | the datasheet and its plots, design notes, the design review, and the crossings, mismatch and model records |
+| doc/ | the datasheet and its plots, design notes, the records of the attempts at a row out of reach (attempts/), the design review, and the crossings, mismatch and model records |
 
 ## Testbenches
 
