@@ -136,7 +136,10 @@ names.
      - The model bench fits k3 and k5, each with a quadrature part for AM-PM, from one sweep of
        the core driving the follower, and the detector's step as a polynomial curve in the
        squared peak (misfit at most 0.04 dB). ``make records`` checks the model's IIP3 against
-       the iip3 bench at tt before it writes the linearity records (doc/records.md).
+       the iip3 bench at tt before it writes the linearity records (doc/records.md). Since the
+       low gain was added, the core's terms (to the seventh order) come from a sweep of the core
+       alone with DRN held and the follower's from a sweep of sf_buffer alone, and the check runs
+       in both gains (doc/design_notes.md, "Model: one set of distortion terms for two gains").
    * - L4
      - An input network and noise fitted to the whole circuit's runs match S11 and NF by
        construction, so an error in the drive to M1's gate never shows.

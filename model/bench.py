@@ -229,7 +229,7 @@ def measure():
     follower = fit_follower(follower_frequency, follower_y, load)
     detector, detector_error_db = fit_detector(steps)
 
-    # third- and fifth-order terms, each block on its own
+    # odd-order terms, each block on its own
     follower_tone = blocks.follower_one_tone(context, op, core, loads)
     core.update(core_terms(core_tone, core))
     follower.update(follower_terms(follower_tone))

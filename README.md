@@ -8,8 +8,9 @@ that stands for the mixer input. A production test mode lets a tester check the 
 tone and a DC meter: the tone is injected through a 40 fF MIM coupler, and a squaring envelope
 detector reads first a tap of the tone and then the output, so the square law cancels in the
 ratio. It runs from 1.71 to 1.89 V over -40 to 85 C. Two control pins serve the radio: EN low
-puts the IP in power-down, where it draws a few nanoamps, and LG high shunts the load tank for a
-low gain about 12 dB under the normal one.
+puts the IP in power-down, where it draws 0.3 to 3 nA at the four corners, and LG high shunts the
+load tank for a low gain 12.0 dB under the normal one at tt (modes, sp and sp_lg benches,
+extracted).
 
 ```
  board (testbench)               |  easel_front
@@ -81,7 +82,8 @@ made on the extracted leaves, so the schematic's test error is offset by about -
 leaf's own row, on that leaf alone, is under "Layout". Two rows are out of reach after three
 recorded attempts and are printed as unmet, and they are the two rows in `signoff/pending`. The
 grounded-body stretch row is one (doc/design_notes.md). The other is the low-gain IM3 slope: IM3
-rises 3.4 dB a dB at every level that the transient resolves, so the low-gain intercept, which
+rises 3.4 dB a dB at every level that the transient resolves (scratch two-tone runs at tt on the
+schematic, and 3.40 in the iip3_lg bench, extracted), so the low-gain intercept, which
 meets its own row, is read where orders above the third still bend it (doc/attempts/ and
 doc/design_notes.md, "Low-gain IM3 slope"). doc/datasheet.md holds the same table by corner, with
 the runs named and the plots.

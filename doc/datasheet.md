@@ -71,13 +71,16 @@ the IP off (lna_bias's own row vbn_off). With the reference off, the IP draws 0.
 four corners and 178 nA at most, fast and hot at 1.89 V (modes bench, extracted, and
 doc/crossings.md).
 
-On waking, VG2 recovers within about 0.3 us, but RFG has to recharge the board's 10 pF DC block
-through RB and Rfilt (about 38 kohm in all), and its charging current holds VBN low meanwhile.
-The gain is within 0.5 dB of its settled value after 2.0 to 2.3 us (modes bench, table below). The LG pin switches a MIM, a 22 ohm
-resistor and an nfet from DRN to VSS. The tank falls from about 130 ohm to about 33 ohm, so S21
-drops by about 12 dB, while M1, M2, the input match and the bias stay as they are. The gain
-settles within about 1 ns of either LG edge. The node between the MIM and the switch keeps a DC
-path to VSS through about 19 kohm, so a strong tone cannot pump charge onto it.
+On waking, VG2 recovers within about 0.3 us (scratch run of the modes deck at tt, schematic), but
+RFG has to recharge the board's 10 pF DC block through RB and Rfilt (about 38 kohm in all), and
+its charging current holds VBN low meanwhile. The gain is within 0.5 dB of its settled value after
+2.0 to 2.3 us (modes bench, extracted, table below). The LG pin switches a MIM, a 22 ohm resistor
+and an nfet from DRN to VSS. The shunt adds 23.5 mS at DRN at tt (model bench fit, extracted),
+which takes the tank from about 130 ohm to about 32 ohm, so S21 drops by 12.0 dB (sp and sp_lg
+benches, extracted), while M1, M2, the input match and the bias stay as they are. The gain settles
+within 1.7 ns of either LG edge (modes bench, extracted). The node between the MIM and the switch
+keeps a DC path to VSS through about 19 kohm, so that charge pumped onto it by a tone drains away
+(row lg_settle, with a -20 dBm tone).
 
 The low gain raises the input compression point by about 10 dB. In high gain the follower
 compresses before M1's 3 mA is fully swung, and the low gain swings the follower a quarter as

@@ -429,3 +429,11 @@ compresses first. The model gives -20.5 and -9.8 dBm. It is about 2 dB optimisti
 where the follower compresses more than at the same DRN swing in high gain (0.93 against
 0.36 dB at 0.24 V). That extra compression was not traced. The datasheet gives the model's
 figures and this offset.
+
+## signoff and figures far under their unit
+
+signoff refused the first power-down current (a few nA printed in uA) and lna_bias's VG2 with EN
+low (microvolts printed in mV) as "not printed in" their units, and a row with `out_of_reach`
+took its entries as paths of records, not as words. Both benches list those figures under
+`as_printed`, because they are leakage figures that sit far under their limits, and the three
+attempts at the low-gain IM3 slope are files in doc/attempts/.
