@@ -51,7 +51,10 @@ xrt2 DRN VDD VSS sky130_fd_pr__res_high_po w=5.73 l=3.99
 * low-gain shunt on the tank
 * The MIM blocks DC, the resistor sets the low-gain tank and the switch closes
 * the path when LG is high.
+* about 4 pF, 16 ohm at 2.44 GHz
 xclg DRN LGC sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* 22 ohm, with the switch and the MIM, adds about 23.5 mS at DRN and takes the
+* tank to about 32 ohm, for S21 near 6 dB
 * six 5.73 um bars 1.05 um long, within 0.1 % of one 34 um bar 1 um long
 xrlg1 LGC LGS VSS sky130_fd_pr__res_high_po w=5.73 l=1.05
 xrlg2 LGC LGS VSS sky130_fd_pr__res_high_po w=5.73 l=1.05
@@ -59,6 +62,7 @@ xrlg3 LGC LGS VSS sky130_fd_pr__res_high_po w=5.73 l=1.05
 xrlg4 LGC LGS VSS sky130_fd_pr__res_high_po w=5.73 l=1.05
 xrlg5 LGC LGS VSS sky130_fd_pr__res_high_po w=5.73 l=1.05
 xrlg6 LGC LGS VSS sky130_fd_pr__res_high_po w=5.73 l=1.05
+* its on resistance adds to the 22 ohm, so it is sized with it for the S21 above
 * one row of 12 fingers with sources at both ends, so LGS has six strips
 xmlg LGS LG VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
 + ad=8.4 as=9.8 pd=63.36 ps=73.92
