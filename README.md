@@ -175,10 +175,10 @@ pending list):
     make test
 
 `.ci/run` installs numpy, scikit-rf, pytest and klayout into `build/venv` and then calls `make
-test`, which also compiles the model. A whole CI run from a clean clone of commit b233617, with an
-empty HOME, took 17 min 9 s on 8 cores (16 min 50 s in `make test`, the rest in installing). Of
-that, 634 s went to the spec check of easel_front, where every bench runs on the five extracted
-leaves and the model bench fits the model at each corner, and 304 s to its three faults. The
+test`, which also compiles the model. A whole CI run from a clean clone of commit a49fd21, with an
+empty HOME, took 16 min 43 s on 8 cores (16 min 25 s in `make test`, the rest in installing). Of
+that, 623 s went to the spec check of easel_front, where every bench runs on the five extracted
+leaves and the model bench fits the model at each corner, and 291 s to its three faults. The
 modes bench (a 3.1 us wake-up at each corner) and the model bench are the longest parts. 279
 pytest tests passed, the five leaves' configurations gave SIGNOFF PASS, and easel_front gave
 SIGNOFF OPEN, because the low-gain IM3 slope row is unmet and stands in `signoff/pending` beside
