@@ -4,8 +4,18 @@ BENCHES := sp noise power func testmode twin iip3 sp_testmode detector model sp_
 B ?= sp
 C ?= tt
 PYTHON ?= python3
+VENV := build/venv
+JOBS ?= $(shell nproc)
 
-.PHONY: test pytest signoff typical sim cal layout layout-png extract model
+.PHONY: test pytest signoff setup typical sim cal layout layout-png extract model
+
+# Python packages in a venv of the checkout, then the layout, its extraction and the model
+setup: export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+setup: $(VENV)/bin/activate extract model
+
+$(VENV)/bin/activate:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q numpy scikit-rf pytest klayout matplotlib
 
 # what CI runs
 test: extract model pytest signoff
@@ -51,11 +61,19 @@ model:
 	mkdir -p build/model
 	openvaf model/easel_front.va -o build/model/easel_front.osdi
 
-# every bench at the typical corner, no mismatch
-typical:
-	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep -v '^Not a sign-off' || exit 1; \
-	done
+# every bench at the typical corner, no mismatch, side by side on the machine's cores
+# signoff sim exits 1 on a missed row too, so the log decides: every bench must print its
+# line and no row may be left without a value.
+typical: export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+typical: $(VENV)/bin/activate extract model
+	@rm -rf build/typical
+	@signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/typical \
+		> build/typical.log 2>&1; rc=$$?; grep -v '^Not a sign-off' build/typical.log; \
+	if [ $$rc -gt 1 ]; then echo "typical: signoff sim failed (exit $$rc)"; exit 1; fi; \
+	for bench in $(BENCHES); do \
+		grep -q "^$$bench tt:" build/typical.log || { echo "typical: $$bench printed nothing"; exit 1; }; \
+	done; \
+	if grep -q 'not measured' build/typical.log; then echo "typical: a row has no value"; exit 1; fi
 
 # one bench at one corner, e.g. make sim B=noise C=ss_hot
 sim:

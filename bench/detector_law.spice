@@ -1,4 +1,5 @@
 * env_detector square law at its own input, driven from RFOUT through the output select
+.include ../spice/test_switch.spice
 .include ../spice/env_detector.spice
 .include board.spice
 
@@ -20,17 +21,15 @@ vlevel level 0 pwl(0 0 200n 0 200.5n {out_emf} 400n {out_emf} 400.5n {out_emf/2}
 xfollow rfout level tester_tone
 rport rfout 0 50
 
-* select switches as in test_switch
-* SEL_OUT is on. SEL_IN is off and leaves the tone tap on DET: its seven 50 fF units,
-* all at AC ground with the tone off, and its 50 um res_high_po.
-xselout det selout rfout 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
-+ ad=0.58 pd=4.58 as=0.58 ps=4.58
-xselin det selin tap 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
-+ ad=0.58 pd=4.58 as=0.58 ps=4.58
-xtap tap 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=7
-xtapdc tap 0 0 sky130_fd_pr__res_high_po w=0.35 l=50
+* output select, input select and tone tap: the drawn test_switch
+* SEL_OUT is on and SEL_IN off, which leaves the tone tap on DET. The tone and the
+* amplifier input are terminated in 50 ohm, as the tester and the board leave them.
+xsw tone rfg rfout det ten tenb selin selout vdd 0 test_switch
+rtone tone 0 50
+rrfg rfg 0 50
 xselout_pin selout vdd pin_high
 xselin_pin selin pin_low
+xenb tenb pin_low
 cw_det det 0 10f
 
 * test mode and the DC meter
