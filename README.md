@@ -243,6 +243,8 @@ These records run the benches' post scripts, so they need the venv's Python
 | noise_lg | .noise at 2.44 GHz in low gain | nf_db |
 | iip3_lg | .tran in low gain with two tones 10 MHz apart, at -33 and then -39 dBm a tone | iip3_dbm, the IM3 slope on each side and its distance from 3 |
 | modes | .tran: an enabled run at -40 dBm, then from the power-down operating point with the tone on, EN and the reference rising at 20 ns, then LG up and down with a -20 dBm tone | pd_current_ua, wake_us, lg_settle_ns and the gains they are read from |
+| stress | .tran at 1.89 V from the operating point: a -40 dBm probe, 100 ns of -10 dBm from 50 ns, then the probe to 1.2 us, 20 ps step ceiling | over every MOS on an RF node, the largest VDS, VGS and VGD (also as sizes) and the least and largest VBS, each with its device and time, the drift of RFG, VG2 and B2 across the burst, gain_before_db and recover_ns |
+| stress_lg | the same in low gain (LG high) | the same without recover_ns |
 | detector | test_switch and env_detector alone, with a second 50 ohm tone source on RFOUT: .op, then off, full and half tone on each input | IDET, the detector's other legs, its node voltages and headroom, the steps, law_in_db, law_out_db |
 | detector_noise | .noise of the detector output in test mode with the tone off, SEL_IN then SEL_OUT, 0.01 Hz to 10 MHz. No row uses it, so only `signoff sim` runs it, for tester/procedure.md | the noise of one reading step over the meter's 20 ms average |
 | model | a command (model/bench.py): block runs of the core between its coils, the follower, the test switch and the detector, the parameter fit, then .sp and .noise of the model and of the transistors | s21_err_db, the model's S21, S11 and NF beside the transistors' |

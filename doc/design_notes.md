@@ -437,3 +437,23 @@ low (microvolts printed in mV) as "not printed in" their units, and a row with `
 took its entries as paths of records, not as words. Both benches list those figures under
 `as_printed`, because they are leakage figures that sit far under their limits, and the three
 attempts at the low-gain IM3 slope are files in doc/attempts/.
+
+## Strong tone at 1.89 V
+
+The stress benches (extracted leaves, 1.89 V at every corner) miss three limits on the circuit as
+it stands. In high gain M2's VDS reaches 2.20 V at tt and 2.12 to 2.39 V over the corners, because
+M1 is voltage-biased and DRN swings from about 0.5 to 3.2 V until M2 leaves saturation at the
+trough. The node between the low-gain MIM and its off switch follows DRN through the MIM, and
+with its DC return at VSS it is driven 0.82 to 0.97 V below VSS, so the switch's drain junction
+conducts (VBS up to 0.97 V against +0.3 V). The LG pin, held low through the board's 1 kohm,
+moves by up to 0.35 V either way through the switch's overlap capacitance. In low gain the switch
+is on with its gate at VDD, and its drain dips up to 0.14 V below VSS while the LG pin rises up
+to 53 mV over VDD, so its VGS reads 1.96 to 1.99 V against 1.95 V. DRN's crest is to be bounded
+by a clamp to VDD and the switch's node returned to a bias near VG2. The probe's gain is back
+within 0.5 dB in the first 10 ns window after the burst at every corner, and RFG, VG2 and B2
+move by under 0.2 mV.
+
+The 20 ps step ceiling reads the swing a little low. At tt a 10 ps ceiling raised M2's largest
+VDS from 2.1985 to 2.2099 V and the probe's gain by 0.029 dB, and a 5 ps run of the first 200 ns
+read 2.2138 V. A trtol of 1 won back 9 mV of it but took the run to 2 min 58 s, so the benches
+keep ngspice's own tolerances.
