@@ -86,13 +86,17 @@ cal:
 
 # records outside CI, written to doc/
 # The benches' post scripts need scikit-rf, so run these with PYTHON=build/venv/bin/python.
-.PHONY: crossings mismatch plots datasheet records
+.PHONY: crossings mismatch plots datasheet records safe-input
 
 crossings:
 	$(PYTHON) -m sweeps.crossings
 
 mismatch:
 	$(PYTHON) -m sweeps.mismatch
+
+# the stress benches at ss_cold and 1.89 V from -20 to 0 dBm, in doc/safe_input.md (about 8 minutes)
+safe-input:
+	$(PYTHON) -m sweeps.safe_input
 
 # every bench at the four corners on the extracted core, then doc/*.png (about 6 minutes)
 # The test-error plot also reads the samples that make mismatch leaves in build/mismatch.

@@ -13,7 +13,9 @@ xref iref vdd reference
 
 * source: 6.325 mV EMF (-40 dBm) from the operating point, 200 mV (-10 dBm) from 50 to 150 ns
 * Both edges sit on zero crossings of the tone (122 and 366 periods), 100 ps long.
-venv env 0 pwl(0 6.325m 50n 6.325m 50.1n 200m 150n 200m 150.1n 6.325m)
+* burst_emf is swept for the largest safe input (sweeps/safe_input.py)
+.param burst_emf=200m
+venv env 0 pwl(0 6.325m 50n 6.325m 50.1n {burst_emf} 150n {burst_emf} 150.1n 6.325m)
 btone src 0 v = v(env) * sin(6.283185307e0 * 2.44e9 * time)
 rsource src p1 50
 xin p1 rfin board_input

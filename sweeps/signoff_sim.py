@@ -84,14 +84,17 @@ def parse_sim(stdout, bench, corner):
     for line in stdout.splitlines():
         if not line.strip():
             continue
-        if line.startswith(f"{bench} {corner} mismatch: "):
+        # a row with `at` values names them after the corner, e.g. "stress tt vdd=1.89: "
+        heading = re.match(rf"{re.escape(bench)} {re.escape(corner)}((?: [\w.]+=[^ :]+)*)"
+                           r"( mismatch)?: ", line)
+        if heading and heading.group(2):
             if mismatch is not None:
                 raise SweepError(f"two mismatch lines for {bench} at {corner}")
-            mismatch = line.split(": ", 1)[1]
-        elif line.startswith(f"{bench} {corner}: "):
+            mismatch = line[heading.end():]
+        elif heading:
             if nominal is not None:
                 raise SweepError(f"two figure lines for {bench} at {corner}")
-            nominal = line.split(": ", 1)[1]
+            nominal = line[heading.end():]
         elif (verdict := parse_verdict(line)) is not None:
             output.verdicts.append(verdict)
         elif (match := CLOSING.fullmatch(line)) and closing is None:

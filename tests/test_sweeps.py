@@ -6,6 +6,7 @@ import pytest
 from sweeps.crossings import CROSSINGS, choose_benches, corner_entries
 from sweeps.mismatch import check_against_summary, read_samples
 from sweeps.project import SweepError, describe_netlists
+from sweeps.safe_input import emf_volts, largest_safe, within_range
 from sweeps.signoff_sim import parse_sim, read_post_figures
 from sweeps.stats import spread
 
@@ -35,6 +36,17 @@ def test_figures_and_rows():
     assert (mu.value, mu.unit, mu.where) == ("1.1572", "", "ss_hot")
     assert s11.text == "s11, missed on the schematic: -5.3161 dB (at most -6) at ss_hot"
     assert output.schematic_cells == ["lna_core", "sf_buffer", "test_switch", "env_detector"]
+
+
+def test_figure_line_with_at_values():
+    stdout = ("stress_lg tt vdd=1.89: vds_max_v=1.4025, vbs_max_v=0.1743\n"
+              "row stress_lg_vds, met: 1.4025 V (at most 1.95) at tt vdd=1.89\n"
+              f"{CLOSING}\n")
+    output = parse_sim(stdout, "stress_lg", "tt")
+    assert output.figures == {"vds_max_v": "1.4025", "vbs_max_v": "0.1743"}
+    assert output.verdicts[0].where == "tt vdd=1.89"
+    with pytest.raises(SweepError):
+        parse_sim(stdout.replace("stress_lg tt", "stress_lg tt2", 1), "stress_lg", "tt")
 
 
 def test_failed_run_is_kept_as_printed():
@@ -198,3 +210,32 @@ def test_sample_without_seed_fails(tmp_path):
     (tmp_path / "tt_sample_2" / "run.sp").write_text("* run at tt\n")
     with pytest.raises(SweepError, match="seed"):
         read_samples(tmp_path, 2)
+
+
+# largest safe input
+
+def test_emf_of_minus_10_dbm_is_200_mv():
+    assert emf_volts(-10) == pytest.approx(0.2, rel=1e-9)
+    assert emf_volts(-16) == pytest.approx(0.1002, rel=1e-3)
+
+
+def test_range_names_each_broken_figure():
+    inside = {"vds_max_v": "1.9", "vgs_abs_max_v": "1.2", "vgd_abs_max_v": "1.5",
+              "vbs_max_v": "0.29", "vbs_min_v": "-1.9"}
+    assert within_range(inside) == []
+    outside = inside | {"vds_max_v": "2.1", "vbs_min_v": "-2.0"}
+    assert within_range(outside) == ["vds_max_v 2.100 V", "vbs_min_v -2.000 V"]
+    assert within_range(inside | {"vbs_max_v": "0.31"}) == ["vbs_max_v 0.310 V"]
+
+
+def test_range_fails_on_a_missing_figure():
+    with pytest.raises(SweepError):
+        within_range({"vds_max_v": "1.0"})
+
+
+def test_largest_safe_stops_at_the_first_broken_level():
+    levels = [-20, -16, -12, -8]
+    assert largest_safe(levels, {-20: [], -16: [], -12: ["vds"], -8: []}) == -16
+    assert largest_safe(levels, {-20: [], -16: ["vds"], -12: [], -8: []}) == -20
+    assert largest_safe(levels, {-20: ["vbs"], -16: [], -12: [], -8: []}) is None
+    assert largest_safe(levels, {level: [] for level in levels}) == -8
