@@ -164,9 +164,20 @@ with ngspice 45, OpenVAF and the SKY130 PDK under `$PDK_ROOT`. Only a run whose 
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
 list.
 
-Run every bench at the typical corner and print its figures and rows:
+Set up a fresh clone once. This makes a venv in `build/venv` with the Python packages that the
+post scripts and the layout need (numpy, scikit-rf, pytest, klayout, matplotlib), draws the
+leaves, extracts them and compiles the model:
+
+    make setup
+
+Then run every bench at the typical corner, side by side on the machine's cores, and print the
+figures and rows:
 
     make typical
+
+It draws, extracts and compiles again first, and exits non-zero when a bench prints nothing or a
+row is left without a value. A missed row alone does not fail it, because the rows that stand in
+`signoff/pending` are missed at tt too.
 
 Run the tests, as CI does (the layout and its extraction, pytest of the measurement and layout
 code, `signoff run` whole on the configuration of every leaf and of the whole circuit, then the
