@@ -1,7 +1,7 @@
 # easel-front: benches, tests and sign-off
 CONFIG := signoff/easel_front.toml
 BENCHES := sp noise power func testmode twin iip3 sp_testmode detector model sp_lg noise_lg iip3_lg modes \
-	stress stress_lg
+	package stress stress_lg
 B ?= sp
 C ?= tt
 PYTHON ?= python3

@@ -43,3 +43,11 @@ rdrive PIN VDD 1k
 btone EMF 0 v = v(ENV) * sin(6.283185307e0 * 2.44e9 * time)
 rsource EMF TONE 50
 .ends tester_tone
+
+* RF input of the IP in its QFN: board DC block and the gate coil, retuned
+* The 1 nH RFIN bond wire sits in series with the coil, and the VSS downbonds add to the
+* source inductance, so 7.0 nH centres S11 in the band at tt (package bench, extracted).
+.subckt board_input_package PORT RFIN
+cdc PORT GATE 10p
+xlg GATE RFIN coil l=7.0n q=30
+.ends board_input_package

@@ -37,6 +37,11 @@ BAND_GAP = 0.3          # between met2 bands; met2 wider than 3 um needs 0.28
 CAPM_ENCLOSURE = 0.14   # met3 round capm, and capm round via3
 WIRE = 0.3              # met1 and met2 routing
 MET3_TO_PLATE = 1.2     # other met3 to a MIM's bottom plate
+WIDE_W = 5.73           # the widest standard res_high_po
+RES_BAR_GAP = 0.5       # poly between the wide bars of a group, which share one rpm
+SLOT_W = 0.19           # licon slot of a resistor head, 2.0 um along the bar
+SLOT_SPACE = 0.52       # as Magic writes the slots of a wide head
+RES_TO_TAP = 0.7        # bar poly to a p-tap ring (psdm.1 between their implants)
 
 
 def nm(value):
@@ -308,6 +313,47 @@ def resistor(sheet, x, y, length, vertical):
         else:
             sheet.mcons(x + cut_low, y - CONTACT / 2, x + cut_high, y + CONTACT / 2)
             heads.append((x + slot[0] - 0.05, y - 0.2, x + slot[1] + 0.05, y + 0.2))
+    return heads
+
+
+def wide_bars(sheet, x, y, count, length, vertical):
+    """count res_high_po bars WIDE_W wide side by side from (x, y), in one rpm, npc and psdm.
+
+    Each head holds a row of licon slots under li and mcons. Returns the met1 over the first
+    end and over the second, each one box across every bar."""
+    pitch = WIDE_W + RES_BAR_GAP
+    span = count * WIDE_W + (count - 1) * RES_BAR_GAP
+    total = length + 2 * RES_HEAD
+
+    def place(s1, t1, s2, t2):
+        if vertical:
+            return (x + t1, y + s1, x + t2, y + s2)
+        return (x + s1, y + t1, x + s2, y + t2)
+
+    def put(layer, *corners):
+        sheet.box(layer, *place(*corners))
+
+    put("npc", -0.095, -0.095, total + 0.095, span + 0.095)
+    put("psdm", -0.11, -0.11, total + 0.11, span + 0.11)
+    put("rpm", -0.2, -0.2, total + 0.2, span + 0.2)
+    slots = int(round((WIDE_W - 0.16 + SLOT_SPACE) * 1000)) // int(round((SLOT_W + SLOT_SPACE) * 1000))
+    margin = (WIDE_W - slots * SLOT_W - (slots - 1) * SLOT_SPACE) / 2
+    ends = [(0.08, RES_HEAD), (total - RES_HEAD, total - 0.08)]
+    for bar in range(count):
+        low = bar * pitch
+        put("poly", 0, low, total, low + WIDE_W)
+        put("polyres", RES_HEAD, low, RES_HEAD + length, low + WIDE_W)
+        for start, end in ends:
+            put("li", start - 0.08, low, end + 0.08, low + WIDE_W)
+            for slot in range(slots):
+                edge = low + margin + slot * (SLOT_W + SLOT_SPACE)
+                put("licon", start, edge, end, edge + SLOT_W)
+            sheet.mcons(*place(start + 0.01, low + 0.1, end - 0.01, low + WIDE_W - 0.1))
+    heads = []
+    for start, end in ends:
+        head = place(start - 0.05, 0, end + 0.05, span)
+        sheet.box("met1", *head)
+        heads.append(head)
     return heads
 
 

@@ -2,9 +2,9 @@
 
 import os
 
-from layout.draw import (CAPM_ENCLOSURE, CONTACT, DIFF_TO_TAP, IMPLANT, MET3_TO_PLATE, OUTER_CLEAR,
-                         RES_HEAD, TAP_W, VIA, WIRE, Sheet, gate_bar, hwire, mim, resistor, ring, row,
-                         strip_vias, via_stack, vwire)
+from layout.draw import (CAPM_ENCLOSURE, CONTACT, DIFF_TO_TAP, IMPLANT, LICON_SPACE, MET3_TO_PLATE,
+                         OUTER_CLEAR, RES_HEAD, RES_TO_TAP, TAP_W, VIA, VIA_END, WIRE, Sheet, gate_bar, hwire,
+                         mim, resistor, ring, row, strip_vias, via_stack, vwire, wide_bars)
 
 # sizes
 GATE_L = 0.15
@@ -22,6 +22,14 @@ GATE_NETS = {"xpd": "ENB", "xpdn": "ENB", "xinvp": "EN", "xinvn": "EN"}
 
 OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "lna_bias.gds")
 
+# supply decap's MOS array and its damping bars
+MOS_L = 4.0
+MOS_W = 27.0            # a finger's middle stays within 15 um of a tap contact (Magic's latch-up check)
+MOS_FINGERS = 28        # a row
+MOS_ROWS = 2
+DAMP_BARS = 20
+DAMP_L = 1.05
+
 # floorplan, um
 PLATE_GAP = MET3_TO_PLATE + 2 * CAPM_ENCLOSURE  # capm to capm
 RES_X = 1.0             # xrg2bot's VSS end
@@ -36,6 +44,8 @@ PAD = 0.32              # met1 and met2 round a via1
 WELL = 0.18             # n-well past its tap ring
 # Magic wants a poly contact 0.235 um from p-diffusion (licon.9 with psdm.5a), more than the 0.19 of n
 P_CONTACT_TO_DIFF = 0.235
+BARS_DROP = 2.46        # cdd's bottom plate to the damping bars, room for the VDD stack between
+VDD_STACK_X = 27.0      # along cdd's lower edge
 
 
 def via1(sheet, x, y):
@@ -79,6 +89,94 @@ def ring_contact(sheet, x1, x2, y):
     """mcons and met1 over one horizontal side of a tap ring, centred on y."""
     sheet.mcons(x1 + 0.06, y - CONTACT / 2, x2 - 0.06, y + CONTACT / 2)
     sheet.box("met1", x1, y - 0.145, x2, y + 0.145)
+
+
+def vss_tab(sheet, cap, x):
+    """A tab on the lower edge of a bottom plate (VSS), with a via2 down to met2 at x. Returns its height."""
+    low = cap["bottom"][1]
+    sheet.box("met3", x - 0.6, low - 1.0, x + 0.6, low + 0.1)
+    y = low - 0.6
+    sheet.vias2(x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    sheet.box("met2", x - 0.35, y - 0.35, x + 0.35, y + 0.35)
+    return y
+
+
+def tap_strip(sheet, x1, x2, y):
+    """A contacted p-tap strip from x1 to x2 with its lower edge at y, joining the sides of a ring."""
+    sheet.box("tap", x1, y, x2, y + TAP_W)
+    sheet.box("li", x1, y, x2, y + TAP_W)
+    sheet.box("psdm", x1, y - IMPLANT, x2, y + TAP_W + IMPLANT)
+    margin = (TAP_W - CONTACT) / 2
+    sheet.cuts("licon", x1 + 0.2, y + margin, x2 - 0.2, y + TAP_W - margin, CONTACT, LICON_SPACE)
+
+
+def mos_array(sheet, x0, top, spine_x):
+    """The MOS capacitor: MOS_ROWS rows of MOS_FINGERS fingers in a VSS ring whose top is at top.
+
+    A p-tap strip lies between rows, so that no diffusion is more than 15 um from a tap. Every
+    gate is contacted at both ends, and every gate bar reaches left on met1 to a GD spine at
+    spine_x. Every strip is VSS, on a met2 band over its row. Returns the ring and the spine's
+    extent in y."""
+    span = (MOS_FINGERS + 1) * STRIP_W + MOS_FINGERS * MOS_L
+    row_height = 2 * OUTER_CLEAR + MOS_W
+    inner_top = top - TAP_W
+    inner_bottom = inner_top - MOS_ROWS * row_height - (MOS_ROWS - 1) * TAP_W
+    box = (x0 - DIFF_TO_TAP, inner_bottom, x0 + span + DIFF_TO_TAP, inner_top)
+    ring(sheet, *box, "p")
+
+    buses, rows = [], []
+    for index in range(MOS_ROWS):
+        y = inner_bottom + index * (row_height + TAP_W) + OUTER_CLEAR
+        drawn = row(sheet, x0, y, MOS_FINGERS, MOS_W, MOS_L, STRIP_W)
+        rows.append((y, drawn["strips"]))
+        buses.append(gate_bar(sheet, drawn["gates"], y, below=True)[0])
+        buses.append(gate_bar(sheet, drawn["gates"], y + MOS_W)[0])
+        if index:
+            tap_strip(sheet, box[0], box[2], y - OUTER_CLEAR - TAP_W)
+
+    # GD: every gate bar out to the spine
+    for bus in buses:
+        sheet.box("met1", spine_x[0], bus[1], bus[0] + 0.1, bus[3])
+    spine = (min(bus[1] for bus in buses), max(bus[3] for bus in buses))
+
+    # VSS: the strips up to a met2 band over each row, the bands and the ring's right side to a spine
+    vss_x = (box[2], box[2] + TAP_W + 0.8)
+    for y, strips in rows:
+        sheet.box("met2", x0, y + 0.1, vss_x[1], y + MOS_W - 0.1)
+        for x in strips:
+            strip_vias(sheet, x, y, y + MOS_W, y + 0.1, y + MOS_W - 0.1, STRIP_W)
+    side = (box[2], box[1] + 0.2, box[2] + TAP_W, box[3] - 0.2)
+    sheet.mcons(side[0] + 0.06, side[1], side[2] - 0.06, side[3])
+    sheet.box("met1", *side)
+    sheet.vias(side[0] + 0.07, side[1] + VIA_END, side[2] - 0.07, side[3] - VIA_END)
+    sheet.box("met2", vss_x[0], box[1] - TAP_W, vss_x[1], box[3] + TAP_W)
+    return {"ring": box, "spine": spine, "vss_x": vss_x}
+
+
+def supply_decap(sheet, cdd):
+    """The damping bars below the row of MIMs, and the MOS array below them.
+
+    The bars stand side by side, VDD heads up, fed from cdd's top plate, and GD heads down, on the
+    array's spine."""
+    total = DAMP_L + 2 * RES_HEAD
+    bars_x, bars_y = -0.5, cdd["bottom"][1] - BARS_DROP - total
+    gd, vdd = wide_bars(sheet, bars_x, bars_y, DAMP_BARS, DAMP_L, vertical=True)
+
+    # VDD: a met4 arm from cdd's top plate down to a stack clear of the bottom plate
+    stack_x, stack_y = cdd["capm"][0] + VDD_STACK_X, cdd["capm"][1] - STACK_CLEAR
+    sheet.box("met4", stack_x - 0.25, stack_y, stack_x + 0.25, cdd["top"][1] + 0.3)
+    via_stack(sheet, stack_x, stack_y)
+    sheet.box("met1", stack_x - 0.2, vdd[3] - 0.1, stack_x + 0.2, stack_y)
+
+    # MOS array, its GD spine down from the bars' lower heads
+    spine_x = (bars_x, bars_x + 1.0)
+    array = mos_array(sheet, spine_x[1] + 0.3 + TAP_W + DIFF_TO_TAP, bars_y - RES_TO_TAP, spine_x)
+    sheet.box("met1", spine_x[0], array["spine"][0], spine_x[1], gd[3])
+
+    # VSS: the array's spine up to a tab on cdd's bottom plate
+    vss_x = array["vss_x"]
+    tab_y = vss_tab(sheet, cdd, (vss_x[0] + vss_x[1]) / 2)
+    sheet.box("met2", vss_x[0], array["ring"][3], vss_x[1], tab_y + 0.35)
 
 
 def devices(sheet):
@@ -219,6 +317,8 @@ def draw():
     hwire(sheet, "met1", dev["en_x"], en_x, dev["en_y"])
     vwire(sheet, "met1", en_x, dev["en_y"], top_edge - 0.2)
     sheet.label("met1", "EN", en_x, top_edge - 0.3)
+
+    supply_decap(sheet, cdd)
 
     return sheet
 

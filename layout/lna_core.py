@@ -4,9 +4,9 @@ import os
 
 import klayout.db as db
 
-from layout.draw import (CAPM_ENCLOSURE, DIFF_TO_TAP, IMPLANT, MET3_TO_PLATE, OUTER_CLEAR, RES_HEAD, TAP_W,
-                         VIA_END, Sheet, finger_pairs, gate_bar, mim, nm, resistor, ring, row, strip, strip_vias,
-                         via_stack)
+from layout.draw import (CAPM_ENCLOSURE, DIFF_TO_TAP, IMPLANT, MET3_TO_PLATE, OUTER_CLEAR, RES_BAR_GAP, RES_HEAD,
+                         RES_TO_TAP, TAP_W, VIA_END, WIDE_W, Sheet, finger_pairs, gate_bar, mim, nm, resistor, ring,
+                         row, strip, strip_vias, via_stack, wide_bars)
 
 # sizes
 FINGER_W = 4.2          # um, every MOS finger
@@ -17,7 +17,6 @@ STRIP_W = 0.28          # source and drain strips of M1 and M2
 RB_L = 3.3
 RFEED_L = 36.0
 RFILT_L = 3.0
-WIDE_W = 5.73           # the widest standard res_high_po, for the bars of Rt and Rlg
 RT_BARS = 2
 RT_L = 3.99
 RLG_BARS = 6
@@ -33,54 +32,9 @@ OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build",
 NWELL_IN = 1.03         # n-well ring inside and outside the deep n-well edge
 NWELL_OUT = 0.4
 PTAP_TO_NWELL = 0.13
-BAR_GAP = 0.5           # poly between the bars of a group, which share one rpm
 GROUP_GAP = 1.34        # poly between two groups, whose rpm reach 0.2 past it (rpm.2 with margin)
-SLOT_W = 0.19           # licon slot of a resistor head, 2.0 um along the bar
-SLOT_SPACE = 0.52       # as Magic writes the slots of a wide head
 RES_TO_NWELL = 0.7      # bar poly to the tub's n-well and its ntap ring
-RES_TO_TAP = 0.7        # bar poly to a p-tap ring (psdm.1 between their implants)
 STRAP_W = 2.0           # DRN strap from M2 to Rt and Clg
-
-
-def wide_bars(sheet, x, y, count, length, vertical):
-    """count res_high_po bars WIDE_W wide side by side from (x, y), in one rpm, npc and psdm.
-
-    Each head holds a row of licon slots under li and mcons. Returns the met1 over the first
-    end and over the second, each one box across every bar."""
-    pitch = WIDE_W + BAR_GAP
-    span = count * WIDE_W + (count - 1) * BAR_GAP
-    total = length + 2 * RES_HEAD
-
-    def place(s1, t1, s2, t2):
-        if vertical:
-            return (x + t1, y + s1, x + t2, y + s2)
-        return (x + s1, y + t1, x + s2, y + t2)
-
-    def put(layer, *corners):
-        sheet.box(layer, *place(*corners))
-
-    put("npc", -0.095, -0.095, total + 0.095, span + 0.095)
-    put("psdm", -0.11, -0.11, total + 0.11, span + 0.11)
-    put("rpm", -0.2, -0.2, total + 0.2, span + 0.2)
-    slots = int(round((WIDE_W - 0.16 + SLOT_SPACE) * 1000)) // int(round((SLOT_W + SLOT_SPACE) * 1000))
-    margin = (WIDE_W - slots * SLOT_W - (slots - 1) * SLOT_SPACE) / 2
-    ends = [(0.08, RES_HEAD), (total - RES_HEAD, total - 0.08)]
-    for bar in range(count):
-        low = bar * pitch
-        put("poly", 0, low, total, low + WIDE_W)
-        put("polyres", RES_HEAD, low, RES_HEAD + length, low + WIDE_W)
-        for start, end in ends:
-            put("li", start - 0.08, low, end + 0.08, low + WIDE_W)
-            for slot in range(slots):
-                edge = low + margin + slot * (SLOT_W + SLOT_SPACE)
-                put("licon", start, edge, end, edge + SLOT_W)
-            sheet.mcons(*place(start + 0.01, low + 0.1, end - 0.01, low + WIDE_W - 0.1))
-    heads = []
-    for start, end in ends:
-        head = place(start - 0.05, 0, end + 0.05, span)
-        sheet.box("met1", *head)
-        heads.append(head)
-    return heads
 
 
 def tank_resistor(sheet, x, y, strap, rail):
@@ -280,9 +234,9 @@ def draw():
     # shunt and Rt above the tub, Clg over them
     nwell_top = dnwell[3] + NWELL_OUT
     rt_x, rt_y = left + 0.22, nwell_top + RES_TO_NWELL
-    rt_top = rt_y + RT_BARS * WIDE_W + (RT_BARS - 1) * BAR_GAP
+    rt_top = rt_y + RT_BARS * WIDE_W + (RT_BARS - 1) * RES_BAR_GAP
     rlg_x = rt_x + RT_L + res_len + GROUP_GAP
-    rlg_span = RLG_BARS * WIDE_W + (RLG_BARS - 1) * BAR_GAP
+    rlg_span = RLG_BARS * WIDE_W + (RLG_BARS - 1) * RES_BAR_GAP
     switch_span = (SWITCH_FINGERS + 1) * STRIP_W + SWITCH_FINGERS * GATE_L
     switch_x = rlg_x + (rlg_span - switch_span) / 2
     switch_y = nwell_top + 0.3 + TAP_W + OUTER_CLEAR

@@ -37,18 +37,32 @@ def band_indices(frequency, low, high):
     return np.flatnonzero(inside)
 
 
+def band_points(frequency, band):
+    """Grid indices inside the band, at least two of them."""
+    indices = band_indices(frequency, *band)
+    if len(indices) < 2:
+        raise MeasurementError(
+            f"band {band[0]:.6e} to {band[1]:.6e} Hz holds {len(indices)} grid points, need 2"
+        )
+    return indices
+
+
 def s21_db(network, f0=F0):
     index = point_index(network.f, f0)
     return db20(network.s[index, 1, 0], f"S21 at {f0:.6e} Hz")
 
 
+def least_s21_db(network, band=BAND):
+    """Smallest |S21| in dB over the band, with its frequency in Hz."""
+    indices = band_points(network.f, band)
+    magnitude = np.abs(network.s[indices, 1, 0])
+    least = indices[int(np.argmin(magnitude))]
+    return db20(network.s[least, 1, 0], "least S21"), float(network.f[least])
+
+
 def worst_s11_db(network, band=BAND):
     """Largest |S11| in dB over the band, with its frequency in Hz."""
-    indices = band_indices(network.f, *band)
-    if len(indices) < 2:
-        raise MeasurementError(
-            f"band {band[0]:.6e} to {band[1]:.6e} Hz holds {len(indices)} grid points, need 2"
-        )
+    indices = band_points(network.f, band)
     magnitude = np.abs(network.s[indices, 0, 0])
     worst = indices[int(np.argmax(magnitude))]
     return db20(network.s[worst, 0, 0], "worst S11"), float(network.f[worst])

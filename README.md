@@ -76,8 +76,14 @@ settling rows, which switch the two pins themselves (modes bench).
 | Gain settling after an LG edge (ns, own row) | at most 20 | 0.82 / 0.82 | 0.82 / 1.23 | 1.23 / 1.64 | 0.82 / 0.82 |
 | Verilog-A model S21 less the transistors' (dB) | within 0.5 | -0.11 | -0.17 | -0.14 | -0.04 |
 | Verilog-A model S21 less the transistors' in low gain (dB, own row) | within 0.5 | +0.09 | +0.05 | +0.07 | +0.15 |
+| mu in a QFN package, 0.1 to 10 GHz (own row) | above 1 | 1.19 / 1.20 | 1.27 / 1.29 | 1.22 / 1.24 | 1.11 / 1.11 |
+| Least S21 in the package, 2.40 to 2.48 GHz (dB, own row) | at least 10 | 16.93 / 16.74 | 17.13 / 16.93 | 17.74 / 17.50 | 17.60 / 17.50 |
+| S11 in the package, 2.40 to 2.48 GHz (dB, own row) | at most -6 | -11.7 / -13.3 | -11.3 / -12.4 | -12.6 / -13.0 | -12.2 / -15.7 |
 
-The schematics carry no gate resistance and no wiring inside the leaves, and the calibration is
+The package rows put the IP in a QFN with an exposed pad (package bench), and their figures come
+from `signoff sim` runs of that bench alone at each corner, not yet from the two runs named above
+(doc/design_notes.md, "Supply decap rings with the VDD bond wire"). The schematics carry no gate
+resistance and no wiring inside the leaves, and the calibration is
 made on the extracted leaves, so the schematic's test error is offset by about -0.5 dB. Each
 leaf's own row, on that leaf alone, is under "Layout". Two rows are out of reach after three
 recorded attempts and are printed as unmet, and they are the two rows in `signoff/pending`. The
@@ -129,7 +135,8 @@ Every on-chip device is drawn, each block by its own klayout.db script in layout
 three coils and the wiring between the blocks are models. From the left above: lna_core (46.8 um
 by 86.7 um, most of it the low-gain MIM), sf_buffer (143.4 um by 100.3 um, most of it the 20 pF
 Cout), test_switch (46.8 um by 33.3 um), env_detector (97.6 um by 43.5 um) and lna_bias
-(123.2 um by 50.3 um, most of it the three decaps). In the core, M1 is two rows of 36 fingers in
+(124.5 um by 116.1 um, most of it the supply decap, a MOS array behind twenty damping bars below
+the row of three MIMs). In the core, M1 is two rows of 36 fingers in
 the substrate, and M2 has the same pattern directly above it in its own p-well over deep n-well,
 joined to M1 by a short, wide MID strap. Rt and the low-gain shunt sit above M2, on a short DRN
 strap from its drain band. Every gate of M1, M2 and the
@@ -251,6 +258,7 @@ These records run the benches' post scripts, so they need the venv's Python
 | twin | .sp with B2 open and with B2 at VSS | delta_db |
 | iip3 | .tran with two -30 dBm tones 10 MHz apart | iip3_dbm |
 | sp_lg | .sp from 0.1 to 10 GHz in low gain (LG high) | s21_db, s11_db, mu_min, mu_min_ghz |
+| package | .sp from 0.1 to 10 GHz, normal mode, in a QFN: 1 nH and 0.1 ohm on VDD and RFIN, 0.2 nH on VSS, the board's 100 nF at the VDD pin, the gate coil retuned to 7.0 nH, port 2 on the die's VSS | s21_db, s11_db, mu_min, mu_min_ghz, s21_min_db, s21_min_ghz |
 | noise_lg | .noise at 2.44 GHz in low gain | nf_db |
 | iip3_lg | .tran in low gain with two tones 10 MHz apart, at -33 and then -39 dBm a tone | iip3_dbm, the IM3 slope on each side and its distance from 3 |
 | modes | .tran: an enabled run at -40 dBm, then from the power-down operating point with the tone on, EN and the reference rising at 20 ns, then LG up and down with a -20 dBm tone | pd_current_ua, wake_us, lg_settle_ns and the gains they are read from |

@@ -457,3 +457,85 @@ The 20 ps step ceiling reads the swing a little low. At tt a 10 ps ceiling raise
 VDS from 2.1985 to 2.2099 V and the probe's gain by 0.029 dB, and a 5 ps run of the first 200 ns
 read 2.2138 V. A trtol of 1 won back 9 mV of it but took the run to 2 min 58 s, so the benches
 keep ngspice's own tolerances.
+
+## Supply decap rings with the VDD bond wire
+
+The package bench puts the IP in a QFN with an exposed pad: 1 nH and 0.1 ohm in series with VDD
+and with RFIN, 0.2 nH of downbonds from the die's VSS to the board ground, and the board's
+100 nF at the VDD pin. Port 2 returns to the die's VSS, because RFOUT stands for a mixer input on
+the same die, while port 1 is referred to the board ground. The landed supply decap, one 50 um
+MIM of about 5 pF, resonates with the 1.2 nH loop of the VDD bond wire and the downbonds near
+2 GHz, so the die's supply is a high impedance there. Every AC current that the tank and the
+follower draw from VDD has to return through that loop, and the downbonds' part of its voltage
+lies in series with M1's source and with RFIN's capacitance to VSS, against the board ground of
+port 1. Near the resonance this feedback gives the input a negative resistance. The landed
+circuit read (package bench, extracted, gate coil 7.4 nH):
+
+| Corner | mu | at (GHz) | S21 at 2.44 GHz (dB) | S11 in the band (dB) |
+|---|---|---|---|---|
+| tt | -0.30 | 1.91 | 12.44 | -8.8 |
+| ss_hot | -0.40 | 1.85 | 13.93 | -9.5 |
+| ss_cold | -0.40 | 1.84 | 14.29 | -9.4 |
+| ff_cold | -0.21 | 1.94 | 11.23 | -8.2 |
+
+We found the loop with scratch copies of the tt run, each with one change and the 5 pF MIM in
+place:
+
+| Change | mu | at (GHz) |
+|---|---|---|
+| none | -0.30 | 1.91 |
+| downbonds at 0.2 pH | 1.03 | 2.60 |
+| Ls returned to the board ground | 0.57 | 1.75 |
+| follower's drain on an ideal supply | -1.19 | 2.03 |
+| Ld and Rt on an ideal supply | -0.95 | 1.91 |
+| an ideal 1 nF added on the die | 1.20 | 0.10 |
+
+So the path back to the input is VSS. The currents of the tank and of the follower partly cancel
+in the loop, which is why taking either block off the shared supply made it worse. A filter on one
+block's supply would do the same, so we sized the die's supply impedance itself. More scratch
+copies with an ideal capacitor behind a resistor beside the MIM showed that 20 pF falls short
+at ff_cold (mu 0.91 with 8 ohm, the most we tried), that 50 pF needs 3 ohm or more there, and that
+100 pF holds from 1 to 8 ohm. With kit devices, an nfet array of 6500 um2 behind res_high_po
+bars of 132 ohm each (5.73 um by 1.05 um), the least mu from 0.25 to 10 GHz at ff_cold was 1.11,
+1.18, 1.20, 1.20, 1.14 and 1.06 with 12, 16, 20, 24, 36 and 48 bars. The best damping is near
+sqrt(L / C) of the loop. A 90 um MIM in place of the 50 um one lowered each figure by up to 0.14,
+because it is the undamped part.
+
+The fix is the supply decap now in lna_bias: the 50 um MIM, which keeps VDD low at 2.44 GHz, and
+an nfet array of 56 fingers, 27 um by 4 um (6048 um2, about 48 pF with VDD on the gate), behind
+twenty of those bars in parallel (about 6.6 ohm). The resonance moves to about 0.63 GHz, where the
+bars damp it and the gain is low. The gate sees at most 1.89 V, within the 1.95 V of the thin
+oxide. The decap block is 124.5 um by 63.5 um (0.0079 mm2) below the row of MIMs, and the leaf
+grew from 123.2 um by 50.3 um to 124.5 um by 116.1 um. The gate coil on the board was retuned from
+7.4 to 7.0 nH, because the downbonds add to the source inductance as well, which moved S11 at tt
+from -11.9 to -13.3 dB. The package bench now reads, schematic / extracted:
+
+| Corner | mu | least mu from 0.25 to 10 GHz | least S21 in the band (dB) | S11 in the band (dB) |
+|---|---|---|---|---|
+| tt | 1.19 / 1.20 | 1.45 / 1.48 | 16.93 / 16.74 | -11.7 / -13.3 |
+| ss_hot | 1.27 / 1.29 | 1.58 / 1.54 | 17.13 / 16.93 | -11.3 / -12.4 |
+| ss_cold | 1.22 / 1.24 | 1.39 / 1.44 | 17.74 / 17.50 | -12.6 / -13.0 |
+| ff_cold | 1.11 / 1.11 | 1.19 / 1.19 | 17.60 / 17.50 | -12.2 / -15.7 |
+
+Every mu_min sits at 0.1 GHz, where the die alone has the same figure (1/|S22|). The die-alone
+sp bench reads as before (extracted: mu 1.20, 1.29, 1.24 and 1.12, S21 17.51 to 18.44 dB), as do
+NF (1.57 dB) and power (12.53 mW) at tt. The modes bench at ff_cold and 1.89 V reads 1.15 nA in
+power-down, 1.72 us to wake and 0.82 ns of LG settling (extracted).
+
+The models leave three things out, and each was checked by hand. The channel's own series
+resistance, about Ron / 12 per finger, comes to 0.5 ohm at ff_cold, 0.8 ohm at tt and 1.1 ohm at
+ss_hot for the array (from the kit's Ron of a 20 by 4 um nfet at VDS = 10 mV), and the gate
+poly, contacted at both ends, adds about 0.5 ohm. Both add to the bars, and a scratch copy with
+1 ohm more in series moved the least mu at ff_cold by 0.01. The kit's nfet_01v8 models have gate
+tunnelling off (igcmod and igbmod are 0), so the modes bench cannot see the array's gate leakage.
+The 1 uA power-down row would take 16.5 mA/cm2 through the array's 6048 um2 of oxide.
+
+## Device count of the MOS array
+
+The first drawing of the array had three pairs of rows of 28 fingers, 10 um by 4 um (168
+fingers, 6720 um2). It met every package row (mu 1.20, 1.29, 1.24 and 1.11, extracted, gate coil
+7.4 nH), but Magic's netlist holds one device a finger, and the power bench's deck took 7.8 s
+instead of 5.0 s at tt (the same deck run by hand with each leaf). Two rows of 27 um fingers
+with a tap strip between them keep every finger's middle within Magic's 15 um of a tap contact
+with 56 devices. The modes deck at ff_cold and 1.89 V now takes 321 s against 282 s with the
+landed leaf (both run by hand at once).

@@ -17,7 +17,7 @@ From the left: lna_core, sf_buffer, test_switch, env_detector and lna_bias.
 | sf_buffer | 143.4 um by 100.3 um | sf_buffer.py | signoff/sf_buffer.toml | gate resistance of the follower |
 | test_switch | 46.75 um by 33.27 um | test_switch.py | signoff/test_switch.toml | none, Magic's netlist as it is |
 | env_detector | 97.6 um by 43.5 um | env_detector.py | signoff/env_detector.toml | none, Magic's netlist as it is |
-| lna_bias | 123.24 um by 50.28 um | lna_bias.py | signoff/lna_bias.toml | none, Magic's netlist as it is |
+| lna_bias | 124.5 um by 116.05 um | lna_bias.py | signoff/lna_bias.toml | none, Magic's netlist as it is |
 
 `make extract` draws the leaves and writes the netlists that the configurations simulate into
 build/extracted/. Each leaf passes DRC in Magic's full rules and in the kit's KLayout deck and LVS
@@ -270,9 +270,10 @@ p-diffusion (licon.9 with psdm.5a), where draw.py's gate_bar keeps the n-side 0.
 
 ## lna_bias
 
-The bias leaf is mostly its three MIMs, which stand in a row with their bottoms aligned: cg2
-(40 um) on VG2, cbn (30 um) on VBN and the supply decap cdd (50 um). Every bottom plate is VSS, so
-the plates are joined by met3 bridges across the 1.2 um gaps between them (capm.2b).
+The bias leaf is mostly its supply decap and three MIMs. The MIMs stand in a row with their
+bottoms aligned: cg2 (40 um) on VG2, cbn (30 um) on VBN and cdd (50 um) on VDD. Every bottom plate
+is VSS, so the plates are joined by met3 bridges across the 1.2 um gaps between them (capm.2b).
+Below the row lie the damping bars and the MOS array of the supply decap, 124.5 um by 63.5 um.
 
 ### Floorplan
 
@@ -289,6 +290,15 @@ bottom-aligned, and every gate bar faces the 1 um gap between the rings, where E
 ENB on met2. Each gate reaches only its own net's rail, and `GATE_NETS` in `lna_bias.py` says
 which that is. The strips are 0.28 um, so the ad, as, pd and ps in `spice/lna_bias.spice` are those
 of the drawing.
+
+The supply decap's twenty res_high_po bars (5.73 um by 1.05 um) stand side by side in one rpm,
+just below the row. Their upper heads are VDD, fed by a met4 arm from cdd's top plate down to a
+via stack under its lower edge, and their lower heads are GD, which runs down a met1 spine on the
+left. The MOS array under them is two rows of 28 fingers, 27 um by 4 um, in a VSS ring with a
+p-tap strip between the rows, so that the middle of every finger is within 15 um of a tap
+contact, as Magic's latch-up check wants. Each gate is contacted at both ends, and every gate bar
+reaches the GD spine on met1. Every strip is VSS, on a met2 band over its row, and the bands and
+the ring meet a met2 spine on the right, which rises to a tab on cdd's bottom plate.
 
 Each top plate leaves on a met4 arm to a via stack that keeps 1.2 um from every bottom plate
 (capm.2b_a). VG2 comes up under the divider's middle, VBN under the pull-down's drain, and VDD
