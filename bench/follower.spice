@@ -17,9 +17,9 @@ xrfilt iref vbn 0 sky130_fd_pr__res_high_po w=0.35 l=3
 xcbn vbn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * load tank at DRN: Ld as in core_passives, and Rt's two bars as in lna_core
-xld in vdd coil l=6.5n q=10
-xrt1 in vdd 0 sky130_fd_pr__res_high_po w=5.73 l=3.99
-xrt2 in vdd 0 sky130_fd_pr__res_high_po w=5.73 l=3.99
+xld in vdd coil l=5.6n q=10
+xrt1 in vdd 0 sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrt2 in vdd 0 sky130_fd_pr__res_high_po w=5.73 l=3.4
 
 * cascode drain
 * M2 drives the tank as a current source with the core's output capacitance (about

@@ -42,7 +42,8 @@ set wr_singlescale
 * every net of the devices in rf/stress.py, and the source for the probe's gain
 save v(src) v(vdd) v(rfin) v(rfout) v(b2) v(lg) v(tone) v(ten) v(tenb) v(selin) v(selout)
 + v(xdut.ls) v(xdut.drn) v(xdut.vg2) v(xdut.vbn) v(xdut.det) v(xdut.xcore.mid)
-+ v(xdut.xcore.lgs) v(xdut.xbuf.src) v(xdut.xsw.tap) v(xdut.xsw.far)
++ v(xdut.xcore.lgs) v(xdut.xcore.lg_gate) v(xdut.xcore.clamp_body) v(xdut.xbuf.src)
++ v(xdut.xsw.tap) v(xdut.xsw.far)
 
 * 20 ps ceiling from the start
 * It reads the swing a little low: a 10 ps ceiling raised M2's largest VDS by 11 mV and the
@@ -50,6 +51,7 @@ save v(src) v(vdd) v(rfin) v(rfout) v(b2) v(lg) v(tone) v(ten) v(tenb) v(selin) 
 tran 20p 1.2u 0 20p
 wrdata stress.dat v(src) v(vdd) v(rfin) v(rfout) v(b2) v(lg) v(tone) v(ten) v(tenb)
 + v(selin) v(selout) v(xdut.ls) v(xdut.drn) v(xdut.vg2) v(xdut.vbn) v(xdut.det)
-+ v(xdut.xcore.mid) v(xdut.xcore.lgs) v(xdut.xbuf.src) v(xdut.xsw.tap) v(xdut.xsw.far)
++ v(xdut.xcore.mid) v(xdut.xcore.lgs) v(xdut.xcore.lg_gate) v(xdut.xcore.clamp_body)
++ v(xdut.xbuf.src) v(xdut.xsw.tap) v(xdut.xsw.far)
 .endc
 .end

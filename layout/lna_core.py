@@ -4,9 +4,9 @@ import os
 
 import klayout.db as db
 
-from layout.draw import (CAPM_ENCLOSURE, DIFF_TO_TAP, IMPLANT, MET3_TO_PLATE, OUTER_CLEAR, RES_BAR_GAP, RES_HEAD,
-                         RES_TO_TAP, TAP_W, VIA_END, WIDE_W, Sheet, finger_pairs, gate_bar, mim, nm, resistor, ring,
-                         row, strip, strip_vias, via_stack, wide_bars)
+from layout.draw import (BAND_GAP, CAPM_ENCLOSURE, CONTACT, DIFF_TO_TAP, IMPLANT, MET3_TO_PLATE, OUTER_CLEAR,
+                         RES_BAR_GAP, RES_HEAD, RES_TO_TAP, RES_W, TAP_W, VIA_END, WIDE_W, Sheet, finger_pairs,
+                         gate_bar, mim, nm, resistor, ring, row, strip, strip_vias, via_stack, wide_bars)
 
 # sizes
 FINGER_W = 4.2          # um, every MOS finger
@@ -18,10 +18,16 @@ RB_L = 3.3
 RFEED_L = 36.0
 RFILT_L = 3.0
 RT_BARS = 2
-RT_L = 3.99
+RT_L = 3.4
 RLG_BARS = 6
 RLG_L = 1.05
-RLGDC_L = 20.0
+BIAS_L = 21.0           # every bar of the LGC string and of the switch gate divider
+RETURN_BARS = 8         # LGC to VSS
+TAP_BARS = 6            # clamp body to LGC
+PULL_BARS = 9           # switch gate to VSS
+CLAMP_W = 5.0           # clamp fingers
+CREST_FINGERS = 40
+TROUGH_FINGERS = 10
 CLG_SIDE = 45.0
 SWITCH_FINGERS = 12
 SWITCH_W = 5.0
@@ -35,6 +41,9 @@ PTAP_TO_NWELL = 0.13
 GROUP_GAP = 1.34        # poly between two groups, whose rpm reach 0.2 past it (rpm.2 with margin)
 RES_TO_NWELL = 0.7      # bar poly to the tub's n-well and its ntap ring
 STRAP_W = 2.0           # DRN strap from M2 to Rt and Clg
+NARROW_GAP = 0.5        # poly between 0.35 um bars in one rpm (poly.9)
+CLAMP_ROW_GAP = 0.7     # crest to trough diffusion, so their nsdm stay 0.38 apart
+LVTN_OVER = 0.2         # lvtn past the clamp diffusion (lvtn.4b)
 
 
 def tank_resistor(sheet, x, y, strap, rail):
@@ -42,6 +51,94 @@ def tank_resistor(sheet, x, y, strap, rail):
     drn, vdd = wide_bars(sheet, x, y, RT_BARS, RT_L, vertical=False)
     sheet.vias(drn[0] + 0.1, drn[1] + VIA_END, strap[2] - 0.1, drn[3] - VIA_END)
     sheet.box("met1", vdd[0], rail[1], vdd[2], vdd[1])
+
+
+def narrow_bars(sheet, x, y, count, length):
+    """count vertical res_high_po bars 0.35 um wide from (x, y), the middle of the first one's lower end.
+
+    The bars share one npc, psdm and rpm. Returns each bar's lower and upper head met1."""
+    pitch = RES_W + NARROW_GAP
+    total = length + 2 * RES_HEAD
+    half = RES_W / 2
+    right = x + (count - 1) * pitch
+    sheet.box("npc", x - half - 0.095, y - 0.095, right + half + 0.095, y + total + 0.095)
+    sheet.box("psdm", x - half - 0.11, y - 0.11, right + half + 0.11, y + total + 0.11)
+    sheet.box("rpm", x - half - 0.2, y - 0.2, right + half + 0.2, y + total + 0.2)
+    bars = []
+    for bar in range(count):
+        centre = x + bar * pitch
+        sheet.box("poly", centre - half, y, centre + half, y + total)
+        sheet.box("polyres", centre - half, y + RES_HEAD, centre + half, y + RES_HEAD + length)
+        heads = []
+        for low, high in ((0.08, RES_HEAD), (total - RES_HEAD, total - 0.08)):
+            sheet.box("licon", centre - 0.095, y + low, centre + 0.095, y + high)
+            sheet.box("li", centre - half, y + low - 0.08, centre + half, y + high + 0.08)
+            sheet.mcons(centre - CONTACT / 2, y + low + 0.01, centre + CONTACT / 2, y + high - 0.01)
+            head = (centre - 0.2, y + low - 0.05, centre + 0.2, y + high + 0.05)
+            sheet.box("met1", *head)
+            heads.append(head)
+        bars.append(heads)
+    return bars
+
+
+def series(sheet, bars, first_end):
+    """Joins neighbouring bars head to head so that they form one resistor in series.
+
+    first_end (0 lower, 1 upper) is the free end of the first bar; returns the free end of the last."""
+    end = first_end
+    for left, right in zip(bars, bars[1:]):
+        end = 1 - end
+        sheet.box("met1", left[end][0], left[end][1], right[end][2], left[end][3])
+    return 1 - end
+
+
+def tub(sheet, inner):
+    """A p-tap ring round inner in its own p-well over deep n-well, with the n-well ring and its
+    n-tap ring round it. Returns the p-well, the deep n-well and the n-tap ring."""
+    ring(sheet, *inner, "p")
+    pwell = (inner[0] - TAP_W - PTAP_TO_NWELL, inner[1] - TAP_W - PTAP_TO_NWELL,
+             inner[2] + TAP_W + PTAP_TO_NWELL, inner[3] + TAP_W + PTAP_TO_NWELL)
+    dnwell = (pwell[0] - NWELL_IN, pwell[1] - NWELL_IN, pwell[2] + NWELL_IN, pwell[3] + NWELL_IN)
+    sheet.box("dnwell", *dnwell)
+    outer = db.Box(*(nm(v) for v in (dnwell[0] - NWELL_OUT, dnwell[1] - NWELL_OUT, dnwell[2] + NWELL_OUT,
+                                     dnwell[3] + NWELL_OUT)))
+    sheet.region("nwell", db.Region(outer) - db.Region(db.Box(*(nm(v) for v in pwell))))
+    margin = (NWELL_IN + NWELL_OUT - TAP_W) / 2
+    ntap_ring = (pwell[0] - margin, pwell[1] - margin, pwell[2] + margin, pwell[3] + margin)
+    ring(sheet, *ntap_ring, "n")
+    return pwell, dnwell, ntap_ring
+
+
+def clamps(sheet, x0, y0):
+    """Crest and trough clamps side by side in one lvt region, strips VDD DRN ... VDD and DRN VDD ... DRN.
+
+    The crest gates join on a bar above their row and the trough gates on a bar below theirs.
+    DRN and its gate bar lie under the upper met2 band, VDD and its gate bar under the lower one.
+    Returns the bands and the extent of both rows."""
+    crest = row(sheet, x0, y0, CREST_FINGERS, CLAMP_W, GATE_L, STRIP_W)
+    trough_x = crest["box"][2] + CLAMP_ROW_GAP
+    trough = row(sheet, trough_x, y0, TROUGH_FINGERS, CLAMP_W, GATE_L, STRIP_W)
+    top = y0 + CLAMP_W
+    right = trough["box"][2]
+    sheet.box("lvtn", x0 - LVTN_OVER, y0 - LVTN_OVER, right + LVTN_OVER, top + LVTN_OVER)
+
+    crest_bus = gate_bar(sheet, crest["gates"], top)[0]
+    trough_bus = gate_bar(sheet, trough["gates"], y0, below=True)[0]
+    reach = 0.55
+    drn_band = (y0 + CLAMP_W / 2 + BAND_GAP / 2, top + reach)
+    vdd_band = (y0 - reach, y0 + CLAMP_W / 2 - BAND_GAP / 2)
+
+    # each bus one via high, under its band
+    for bus, low, high in ((crest_bus, crest_bus[1], crest_bus[3] + 0.09),
+                           (trough_bus, trough_bus[1] - 0.09, trough_bus[3])):
+        sheet.box("met1", bus[0], low, bus[2], high)
+        sheet.vias(bus[0] + 0.1, low + VIA_END, bus[2] - 0.1, high - VIA_END)
+
+    # sources at both ends of each row
+    for strips, source, drain in ((crest["strips"], vdd_band, drn_band), (trough["strips"], drn_band, vdd_band)):
+        for index, x in enumerate(strips):
+            strip_vias(sheet, x, y0, top, *(source if index % 2 == 0 else drain), STRIP_W)
+    return {"x0": x0, "x1": right, "y0": y0, "y1": top, "drn": drn_band, "vdd": vdd_band}
 
 
 def mirror(sheet, x0, y0):
@@ -124,16 +221,7 @@ def draw():
     m2_y0 = b2_ring_low + OUTER_CLEAR
     m2 = finger_pairs(sheet, 0.0, m2_y0, FINGERS_PER_ROW, ROWS, FINGER_W, GATE_L, STRIP_W, inner_source=False)
     b2_ring = (m2["x0"] - DIFF_TO_TAP, m2["y0"] - OUTER_CLEAR, m2["x1"] + DIFF_TO_TAP, m2["y1"] + OUTER_CLEAR)
-    ring(sheet, *b2_ring, "p")
-    pwell = (b2_ring[0] - TAP_W - PTAP_TO_NWELL, b2_ring[1] - TAP_W - PTAP_TO_NWELL,
-             b2_ring[2] + TAP_W + PTAP_TO_NWELL, b2_ring[3] + TAP_W + PTAP_TO_NWELL)
-    dnwell = (pwell[0] - NWELL_IN, pwell[1] - NWELL_IN, pwell[2] + NWELL_IN, pwell[3] + NWELL_IN)
-    sheet.box("dnwell", *dnwell)
-    nwell_outer = db.Box(*(nm(v) for v in (dnwell[0] - NWELL_OUT, dnwell[1] - NWELL_OUT, dnwell[2] + NWELL_OUT, dnwell[3] + NWELL_OUT)))
-    sheet.region("nwell", db.Region(nwell_outer) - db.Region(db.Box(*(nm(v) for v in pwell))))
-    ntap_margin = (NWELL_IN + NWELL_OUT - TAP_W) / 2
-    ntap_ring = (pwell[0] - ntap_margin, pwell[1] - ntap_margin, pwell[2] + ntap_margin, pwell[3] + ntap_margin)
-    ring(sheet, *ntap_ring, "n")
+    pwell, dnwell, ntap_ring = tub(sheet, b2_ring)
 
     # MID strap and trunk
     trunk = (m1_ring[2] + TAP_W + 0.3, m1["y0"], m1_ring[2] + TAP_W + 3.3, m2["y1"])
@@ -283,10 +371,6 @@ def draw():
         strip_vias(sheet, x, switch_y, switch_y + SWITCH_W, *drain_band, STRIP_W)
     sheet.box("met2", drains[0], drain_band[0], drains[-1] + STRIP_W, lgs_bus[1])
 
-    # LG along the gate bus and out to the right edge
-    sheet.box("met1", lg_bus[0], lg_bus[1], edge, lg_bus[3])
-    sheet.label("met1", "LG", edge - 0.3, (lg_bus[1] + lg_bus[3]) / 2)
-
     # Clg, its bottom plate (LGC) reaching down over Rlg's upper heads
     clg = mim(sheet, left + CAPM_ENCLOSURE, clg_y, CLG_SIDE, CLG_SIDE)
     sheet.box("met3", rlg_lgc[0], rlg_lgc[1], edge, clg["bottom"][1] + 0.5)
@@ -294,20 +378,90 @@ def draw():
     sheet.vias(rlg_lgc[0] + 0.1, rlg_lgc[1] + VIA_END, rlg_lgc[2] - 0.1, rlg_lgc[3] - VIA_END)
     sheet.vias2(rlg_lgc[0] + 0.1, rlg_lgc[1] + 0.1, rlg_lgc[2] - 0.1, rlg_lgc[3] - 0.1)
 
-    # DC return of LGC beside the switch, VSS end down at the level of the mirror
-    rlgdc_x = switch_ring[2] + TAP_W + RES_TO_TAP + 1.0
-    rlgdc_top = lg_bus[1] - 0.7
-    rlgdc = resistor(sheet, rlgdc_x, rlgdc_top - (RLGDC_L + res_len), RLGDC_L, vertical=True)
-    lgc_y = (rlgdc[1][1] + rlgdc[1][3]) / 2
-    via_stack(sheet, rlgdc_x, lgc_y, high="met3")
-    sheet.box("met3", rlgdc_x - 0.5, lgc_y - 0.25, rlgdc_x + 0.5, rlg_lgc[1] + 0.5)
-
-    # VSS from the switch rail and Rlgdc down to the mirror's ring
+    # VSS from the switch rail down to the mirror's ring
     vss_x = switch_ring[0] + 0.6
     sheet.box("met1", vss_x, pair_ring[3], vss_x + 1.0, rail[3])
     sheet.mcons(vss_x + 0.06, pair_ring[3] + 0.06, vss_x + 0.94, pair_ring[3] + TAP_W - 0.06)
-    vss_y = (rlgdc[0][1] + rlgdc[0][3]) / 2
-    sheet.box("met1", vss_x, vss_y - 0.25, rlgdc[0][2], vss_y + 0.25)
+
+    # switch gate divider right of the switch, VSS end low, LG_GATE end high
+    pull_x = switch_ring[2] + TAP_W + RES_TO_TAP + 4.0
+    pull_y = lg_bus[1] - 0.36 - (BIAS_L + res_len)
+    pull = narrow_bars(sheet, pull_x, pull_y, PULL_BARS + 1, BIAS_L)
+    gate_end = series(sheet, pull[:PULL_BARS], 0)
+    vss_y = (pull[0][0][1] + pull[0][0][3]) / 2
+    sheet.box("met1", vss_x, vss_y - 0.25, pull[0][0][2], vss_y + 0.25)
+    gate_head, feed_head = pull[PULL_BARS - 1][gate_end], pull[PULL_BARS][gate_end]
+    sheet.box("met1", gate_head[0], gate_head[1], feed_head[2], lg_bus[3])
+    sheet.box("met1", lg_bus[0], lg_bus[1], feed_head[2], lg_bus[3])
+    pin = pull[PULL_BARS][1 - gate_end]
+    sheet.box("met1", pin[0], pin[1], edge, pin[1] + 0.4)
+    sheet.label("met1", "LG", edge - 0.3, pin[1] + 0.2)
+
+    # LGC string under Clg: VSS, eight bars, LGC, six bars, clamp body, one bar, VG2
+    string_x = rlg_x + 0.5
+    string_y = rlg_y + RLG_L + res_len + GROUP_GAP
+    string = narrow_bars(sheet, string_x, string_y, RETURN_BARS + TAP_BARS + 1, BIAS_L)
+    lgc_end = series(sheet, string[:RETURN_BARS], 0)
+    body_end = series(sheet, string[RETURN_BARS:RETURN_BARS + TAP_BARS], lgc_end)
+    lgc = string[RETURN_BARS - 1][lgc_end]
+    sheet.box("met1", lgc[0], lgc[1], string[RETURN_BARS][lgc_end][2], lgc[3])
+    sheet.box("met2", lgc[0], rlg_lgc[3] - 0.3, string[RETURN_BARS][lgc_end][2], lgc[3])
+    sheet.vias(lgc[0] + 0.06, lgc[1] + 0.1, string[RETURN_BARS][lgc_end][2] - 0.06, lgc[3] - 0.1)
+    body = string[RETURN_BARS + TAP_BARS - 1][body_end]
+    body_bar = string[RETURN_BARS + TAP_BARS]
+    sheet.box("met1", body[0], body[1], body_bar[body_end][2], body[3])
+    vg2_head = body_bar[1 - body_end]
+
+    # VSS up between Rt and Rlg to the string's first bar
+    rt_end = rt_x + RT_L + res_len
+    channel = (rt_end + 0.4, rail[1] - 0.15, rt_end + 0.8, string[0][0][3])
+    sheet.box("met1", channel[0], rail[1], rail[0], rail[3])
+    sheet.box("met1", channel[0], channel[1], channel[2], rail[3] + 0.15)
+    sheet.vias(channel[0] + 0.085, channel[1] + 0.085, channel[2] - 0.085, rail[3] + 0.065)
+    sheet.box("met2", *channel)
+    low = string[0][0]
+    sheet.box("met2", channel[0], low[3] - 0.5, low[2], low[3])
+    sheet.vias(low[0] + 0.06, low[3] - 0.45, low[2] - 0.06, low[3] - 0.05)
+
+    # clamps in their own tub over the string
+    clamp_y = string_y + BIAS_L + res_len + 0.2 + RES_TO_NWELL + OUTER_CLEAR + TAP_W + PTAP_TO_NWELL \
+        + NWELL_IN + NWELL_OUT
+    clamp = clamps(sheet, 0.0, clamp_y)
+    clamp_ring = (clamp["x0"] - DIFF_TO_TAP, clamp["y0"] - OUTER_CLEAR, clamp["x1"] + DIFF_TO_TAP,
+                  clamp["y1"] + OUTER_CLEAR)
+    _, _, clamp_ntap = tub(sheet, clamp_ring)
+    sheet.box("met2", strap[0], clamp["drn"][0], clamp["x1"], clamp["drn"][1])
+    sheet.box("met2", strap[0], rt_top, strap[2], clamp["drn"][0] + 0.5)
+    sheet.box("met2", clamp["x0"], clamp["vdd"][0], clamp["x1"], clamp["vdd"][1])
+
+    # VDD up from the tub's rail over Rt's heads to the lower band, tied to the n-tap ring on the way
+    riser = (rt_end - 1.6, vdd_rail[1] - 0.15, rt_end - 0.4, clamp["vdd"][1])
+    sheet.box("met2", *riser)
+    sheet.box("met1", riser[0], riser[1], riser[2], vdd_rail[3] + 0.15)
+    sheet.vias(riser[0] + 0.06, riser[1] + 0.085, riser[2] - 0.06, vdd_rail[3] + 0.065)
+    tap_low = clamp_ntap[1] - TAP_W
+    sheet.mcons(riser[0] + 0.06, tap_low + 0.06, riser[2] - 0.06, clamp_ntap[1] - 0.06)
+    sheet.box("met1", riser[0], tap_low - 0.03, riser[2], clamp_ntap[1] + 0.03)
+    sheet.vias(riser[0] + 0.06, tap_low + 0.02, riser[2] - 0.06, clamp_ntap[1] - 0.02)
+
+    # clamp body from the string up the tub's right side to its p-tap ring
+    body_x = clamp_ring[2]
+    sheet.box("met2", body[0], body[3] - 0.5, body_x + TAP_W, body[3])
+    sheet.vias(body[0] + 0.06, body[3] - 0.45, body_bar[body_end][2] - 0.06, body[3] - 0.05)
+    body_y = (clamp["y0"] + clamp["y1"]) / 2
+    sheet.box("met2", body_x, body[3] - 0.5, body_x + TAP_W, body_y + 1.0)
+    sheet.box("met1", body_x, body_y - 1.0, body_x + TAP_W, body_y + 1.0)
+    sheet.mcons(body_x + 0.06, body_y - 0.94, body_x + TAP_W - 0.06, body_y + 0.94)
+    sheet.vias(body_x + 0.07, body_y - 0.9, body_x + TAP_W - 0.07, body_y + 0.9)
+
+    # VG2 up the left edge and over the string to its last bar
+    vg2_x = left - 0.7
+    top_bus = m2["buses"][-1]
+    vg2_y = vg2_head[3] + 0.4
+    sheet.box("met1", vg2_x, top_bus[1], left + 0.4, top_bus[3])
+    sheet.box("met1", vg2_x, top_bus[1], vg2_x + 0.4, vg2_y + 0.3)
+    sheet.box("met1", vg2_x, vg2_y, vg2_head[2], vg2_y + 0.3)
+    sheet.box("met1", vg2_head[0], vg2_head[1], vg2_head[2], vg2_y + 0.3)
 
     return sheet
 

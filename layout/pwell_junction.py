@@ -9,6 +9,9 @@ OVERLAP_F_PER_UM2 = 0.12e-15
 # GDS layers
 DNWELL = (64, 18)
 NWELL = (64, 20)
+# from a tap up to met1, with the labels on li and met1
+CONDUCTORS = [(65, 44), (66, 44), (67, 20), (67, 44), (68, 20)]
+LABELS = {(67, 5): (67, 20), (68, 5): (68, 20)}
 
 BODY = "B2"
 SUPPLY = "VDD"
@@ -21,8 +24,11 @@ class JunctionError(Exception):
     pass
 
 
-def tub_geometry(gds_path, top="lna_core"):
-    """Area (um2) and perimeter (um) of the p-well inside the deep n-well, from the drawing."""
+def tub_geometry(gds_path, top="lna_core", body=BODY):
+    """Area (um2) and perimeter (um) of the p-well inside a deep n-well whose tap is on the body net.
+
+    The core has a second tub (the clamps'), whose overlap Magic's netlist keeps, so the tub is
+    found by its tap's net and not taken as every p-well over deep n-well."""
     import klayout.db as db
 
     from layout.draw import read_cell
@@ -36,9 +42,34 @@ def tub_geometry(gds_path, top="lna_core"):
             return db.Region()
         return db.Region(cell.begin_shapes_rec(index)).merged()
 
-    tub = region(DNWELL) - region(NWELL)
-    if tub.is_empty():
+    tubs = region(DNWELL) - region(NWELL)
+    if tubs.is_empty():
         raise JunctionError(f"{path}: no p-well inside a deep n-well")
+
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    def layer(pair):
+        index = layout.find_layer(*pair)
+        return l2n.make_layer(layout.layer(*pair) if index is None else index, f"layer_{pair[0]}_{pair[1]}")
+
+    conductors = {pair: layer(pair) for pair in CONDUCTORS}
+    chain = list(conductors.values())
+    for lower, upper in zip(chain, chain[1:]):
+        l2n.connect(lower)
+        l2n.connect(lower, upper)
+    l2n.connect(chain[-1])
+    for label, carrier in LABELS.items():
+        index = layout.find_layer(*label)
+        if index is not None:
+            l2n.connect(conductors[carrier], l2n.make_text_layer(index, f"label_{label[0]}"))
+    l2n.extract_netlist()
+    net = l2n.netlist().circuit_by_name(top).net_by_name(body)
+    if net is None:
+        raise JunctionError(f"{path}: no net labelled {body}")
+    taps = l2n.shapes_of_net(net, conductors[CONDUCTORS[0]], True)
+    tub = tubs.interacting(taps)
+    if tub.count() != 1:
+        raise JunctionError(f"{path}: {tub.count()} p-wells over deep n-well hold a tap of {body}, not one")
     unit = layout.dbu
     return tub.area() * unit * unit, tub.perimeter() * unit
 

@@ -11,9 +11,10 @@
 xls LS VSS coil l=0.7n q=10
 
 * load coil
-* resonates DRN at 2.44 GHz with the core's output, Rt, the off low-gain shunt
-* and the follower's gate
-xld DRN VDD coil l=6.5n q=10
+* resonates DRN near the band with the core's output and clamps, Rt, the off
+* low-gain shunt and the follower's gate. The extracted tank peaks at 2.29 GHz,
+* and S21 at 2.44 GHz is 0.2 dB under that peak.
+xld DRN VDD coil l=5.6n q=10
 
 * p-well to deep n-well junction of M2
 * Magic does not extract it as a device, so it stands here with the drawn tub's

@@ -9,11 +9,12 @@ xinvn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.28 pd=2.56 as=0.28 ps=2.56
 
 * cascode gate divider, opened at the top in power-down
-* 35 kohm at 50 uA puts VG2 near 0.75 VDD; at ss_cold and 1.71 V M1 still has
-* 0.35 V above VDSAT and M2 1.2 V. The switch's 0.8 kohm is taken out of the top leg.
+* VG2 sits near 0.87 VDD, so that under a -10 dBm tone MID rides high enough to
+* hold M2's VDS under 1.95 V against the clamped crest of DRN (1.76 V at ss_cold,
+* 1.89 V). The top leg with the switch's 0.8 kohm is about 2.6 kohm.
 xpd VDDG ENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2
 + ad=0.56 pd=4.56 as=1.12 ps=9.12
-xrg2top VDDG VG2 VSS sky130_fd_pr__res_high_po w=0.35 l=7.8
+xrg2top VDDG VG2 VSS sky130_fd_pr__res_high_po w=0.35 l=2
 xrg2bot VG2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=28
 
 * bias decaps

@@ -72,19 +72,34 @@ def test_drop_fails_on_garbled_capacitor():
 
 # drawn geometry
 
-def write_tub(path, ring):
+def draw_tub(layout, top, x, width, height, ring, label):
+    """A deep n-well at x with an n-well ring ring nm wide, and a labelled p-tap in the middle."""
+    import klayout.db as db
+
+    dnwell, nwell = layout.layer(64, 18), layout.layer(64, 20)
+    top.shapes(dnwell).insert(db.Box(x, 0, x + width, height))
+    outer = db.Region(db.Box(x - 500, -500, x + width + 500, height + 500))
+    if ring is not None:
+        outer -= db.Region(db.Box(x + ring, ring, x + width - ring, height - ring))
+    top.shapes(nwell).insert(outer)
+    if label is not None:
+        middle = (x + width // 2, height // 2)
+        for pair, half in (((65, 44), 400), ((66, 44), 85), ((67, 20), 300), ((67, 44), 85), ((68, 20), 300)):
+            top.shapes(layout.layer(*pair)).insert(
+                db.Box(middle[0] - half, middle[1] - half, middle[0] + half, middle[1] + half))
+        top.shapes(layout.layer(68, 5)).insert(db.Text(label, *middle))
+
+
+def write_tub(path, ring, tubs=((0, "B2"),)):
     import klayout.db as db
 
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("lna_core")
-    dnwell = layout.layer(64, 18)
-    nwell = layout.layer(64, 20)
-    top.shapes(dnwell).insert(db.Box(0, 0, 10000, 20000))
-    outer = db.Region(db.Box(-500, -500, 10500, 20500))
-    if ring is not None:
-        outer -= db.Region(db.Box(ring, ring, 10000 - ring, 20000 - ring))
-    top.shapes(nwell).insert(outer)
+    sizes = {0: (10000, 20000), 1: (6000, 8000)}
+    for index, (size, label) in enumerate(tubs):
+        width, height = sizes[size]
+        draw_tub(layout, top, index * 30000, width, height, ring, label)
     layout.write(str(path))
 
 
@@ -96,6 +111,18 @@ def test_tub_geometry(tmp_path):
     assert perimeter == pytest.approx(2 * (8 + 18))
 
 
+@pytest.mark.parametrize("tubs, area", [
+    (((0, "B2"), (1, "CLAMP")), 8 * 18),
+    (((1, "CLAMP"), (0, "B2")), 8 * 18),
+    (((0, "CLAMP"), (1, "B2")), 4 * 6),
+    (((1, "B2"), (0, "CLAMP")), 4 * 6),
+])
+def test_tub_geometry_takes_the_body_tub(tmp_path, tubs, area):
+    gds = tmp_path / "tubs.gds"
+    write_tub(gds, ring=1000, tubs=tubs)
+    assert tub_geometry(gds)[0] == pytest.approx(area)
+
+
 def test_tub_geometry_fails_without_gds(tmp_path):
     with pytest.raises(JunctionError, match="not found"):
         tub_geometry(tmp_path / "missing.gds")
@@ -105,6 +132,32 @@ def test_tub_geometry_fails_without_tub(tmp_path):
     gds = tmp_path / "tub.gds"
     write_tub(gds, ring=None)
     with pytest.raises(JunctionError, match="no p-well"):
+        tub_geometry(gds)
+
+
+def test_tub_geometry_fails_without_body_label(tmp_path):
+    gds = tmp_path / "tub.gds"
+    write_tub(gds, ring=1000, tubs=((0, "CLAMP"),))
+    with pytest.raises(JunctionError, match="no net labelled B2"):
+        tub_geometry(gds)
+
+
+def test_tub_geometry_fails_when_no_tub_holds_the_body(tmp_path):
+    gds = tmp_path / "tub.gds"
+    write_tub(gds, ring=1000, tubs=((0, None), (1, "B2")))
+    # the labelled tap sits in the second tub, so remove that tub's wells
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    for pair in ((64, 18), (64, 20)):
+        shapes = top.shapes(layout.layer(*pair))
+        for shape in list(shapes.each()):
+            if shape.bbox().left >= 29000:
+                shapes.erase(shape)
+    layout.write(str(gds))
+    with pytest.raises(JunctionError, match="0 p-wells"):
         tub_geometry(gds)
 
 

@@ -43,6 +43,7 @@ def stressed_run(recover_after=20e-9):
         "xdut.vbn": constant(time, 0.7),
         "xdut.xbuf.src": constant(time, 0.9),
         "xdut.xcore.lgs": np.where(burst, 0.6, 0.0) * tone,
+        "xdut.xcore.clamp_body": constant(time, 1.0),
         "tenb": constant(time, 1.0),
     })
     return nets

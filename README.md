@@ -132,18 +132,18 @@ specification's 10 dB.
 ![The drawn leaves](doc/layout.png)
 
 Every on-chip device is drawn, each block by its own klayout.db script in layout/, and only the
-three coils and the wiring between the blocks are models. From the left above: lna_core (46.8 um
+three coils and the wiring between the blocks are models. From the left above: lna_core (46.9 um
 by 86.7 um, most of it the low-gain MIM), sf_buffer (143.4 um by 100.3 um, most of it the 20 pF
 Cout), test_switch (46.8 um by 33.3 um), env_detector (97.6 um by 43.5 um) and lna_bias
 (124.5 um by 116.1 um, most of it the supply decap, a MOS array behind twenty damping bars below
 the row of three MIMs). In the core, M1 is two rows of 36 fingers in
 the substrate, and M2 has the same pattern directly above it in its own p-well over deep n-well,
 joined to M1 by a short, wide MID strap. Rt and the low-gain shunt sit above M2, on a short DRN
-strap from its drain band. Every gate of M1, M2 and the
-follower is contacted at both ends of its finger. The tone tap's seven units form a
-common-centroid array inside a ring of dummy units, and the detector's pair and replica form one
-common-centroid quad with dummies. Each leaf passes DRC in Magic and in the kit's KLayout deck
-and LVS in netgen, with its own row on the block alone, through `signoff run
+strap from its drain band, and the DRN clamps sit under the MIM in a second tub of their own.
+Every gate of M1, M2 and the follower is contacted at both ends of its finger. The tone tap's
+seven units form a common-centroid array inside a ring of dummy units, and the detector's pair
+and replica form one common-centroid quad with dummies. Each leaf passes DRC in Magic and in the
+kit's KLayout deck and LVS in netgen, with its own row on the block alone, through `signoff run
 signoff/NAME.toml`:
 
 | Leaf | Own row | Limit | tt | ss_hot | ss_cold | ff_cold |

@@ -252,7 +252,7 @@ the 2.40 to 2.48 GHz band is shaded.
 
 ![The drawn leaves](layout.png)
 
-The five drawn leaves side by side, from the left lna_core (46.8 um by 86.7 um), sf_buffer
+The five drawn leaves side by side, from the left lna_core (46.9 um by 86.7 um), sf_buffer
 (143.4 um by 100.3 um), test_switch (46.8 um by 33.3 um), env_detector (97.6 um by 43.5 um) and
 lna_bias (123.2 um by 50.3 um),
 rendered from build/gds/ by `make layout-png` (layout/plot.py). layout/README.md describes them.

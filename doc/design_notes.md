@@ -539,3 +539,92 @@ instead of 5.0 s at tt (the same deck run by hand with each leaf). Two rows of 2
 with a tap strip between them keep every finger's middle within Magic's 15 um of a tap contact
 with 56 devices. The modes deck at ff_cold and 1.89 V now takes 321 s against 282 s with the
 landed leaf (both run by hand at once).
+
+## Strong tone on DRN
+
+A -10 dBm tone (0.2 V EMF) at 1.89 V swung DRN from 0.52 to 3.24 V at ss_cold, and M2's VDS
+reached 2.52 V against the 1.95 V to which the kit's 1.8 V models hold (scratch strong-tone run, a
+copy of the func deck with a 100 ns burst, schematic). M1 is voltage-biased, so its mean current
+grows with the tone. Near the crest M1 is almost off, the coil's current flows into Rt and DRN
+rises to about VDD plus Rt times that mean current. At the trough M1 and M2 go into triode near
+0.5 V. The node between the low-gain MIM and its switch (LGC) had its DC return to VSS and
+followed the whole swing, so the off switch's drain went to -0.97 V and its junction conducted.
+In low gain the switch's drain swings 0.10 to 0.14 V below VSS, and with its gate at the full
+1.89 V of LG it saw a VGS of 1.96 to 1.99 V (extracted leaves).
+
+The attempts, at ss_cold and 1.89 V on the schematic:
+
+| Attempt | DRN (V) | M2 VDS (V) |
+|---|---|---|
+| the circuit as it was, VG2 at 0.75 VDD | 0.52 to 3.24 | 2.52 |
+| VG2 at 0.83 and 0.88 VDD (top leg of the divider 4 and 2 um) | 0.48 to 3.30 | 2.43, 2.36 |
+| nfet diode from DRN to VDD, body on VSS, 50 to 200 um | up to 2.97 | 2.38 to 2.27 |
+| the same in lvt | up to 2.85 | 2.30 to 2.16 |
+| ideal clamp at VDD + 0.6 V, VG2 at 0.75 and 0.88 VDD | 0.54 to 2.50 | 1.91, 1.70 |
+| nfet from VDD to DRN with its gate on VDD (trough only), 100 um | 0.81 to 3.08 | 2.37 |
+| clamp gate coupled to DRN and pumped above VDD by a diode, lvt, VG2 at 0.88 VDD | 0.49 to 2.82 | 1.95 |
+| lvt clamps with a coupled body biased from VG2, VG2 at 0.88 VDD (kept) | 0.85 to 2.69 | 1.81 |
+
+A higher cascode gate lifts MID at the crest but also lets M1 swing further. A clamp with its body
+on VSS has 1.89 V of back bias at the crest, and its threshold near 0.9 V leaves it weak even at
+200 um. The ideal clamp needed 15 mA peaks and still left M2 at 1.91 V with VG2 where it was.
+The pumped gate charges only over the first tens of ns of a burst.
+
+The kept design has two lvt clamps in their own p-well over deep n-well: a crest clamp (gate and
+drain on DRN, source on VDD, 200 um) and a trough clamp (gate and drain on VDD, source on DRN,
+50 um). Their body rests at 14/15 of VG2 through a resistor string and follows DRN through the
+junctions and the crest clamp's gate, so at the crest it stands up to 0.12 V above VDD and the
+threshold falls. The trough clamp is there for the low-gain switch. Through the 4 pF MIM the off
+switch sees its DC level plus DRN's swing, which must stay between -0.3 V (the drain junction)
+and 1.95 V (its VDS). That window of 2.25 V was less than DRN's 2.2 to 2.3 V peak to peak with
+the crest clamp alone at ss_cold. The same string sets LGC at 8/15 of VG2 (0.88 V at 1.89 V), and
+the switch's gate takes 0.9 of LG from a 22 kohm over 197 kohm divider.
+
+The core needs VG2 at about 0.87 VDD. With the old divider (0.75 VDD) the extracted core still
+reached 2.00 V of M2 VDS at ss_cold and 1.85 V at tt, so lna_bias's top leg (xrg2top) went from
+7.8 um to 2.0 um over the 28 um bottom leg. That gives VG2 of 1.57 V at tt and 1.8 V, and 1.65 V
+at 1.89 V. The string loads VG2 with 330 kohm, and with 150 kohm while LG grounds LGC, which moves
+VG2 by 18 mV between the gains (1.652 and 1.634 V at tt, 1.89 V). The runs below took lna_bias as
+a schematic with that top leg and the other four leaves extracted.
+
+Largest voltages over a 100 ns burst at 1.89 V (scratch strong-tone runs, every MOS on an RF node
+and both clamps):
+
+| Corner, gain | DRN (V) | M2 VDS (V) | Switch drain (V) | Largest VDS | Largest VGS and VGD | VBS (V) |
+|---|---|---|---|---|---|---|
+| tt, high | 0.94 to 2.61 | 1.61 | -0.01 to 1.62 | 1.62 (switch) | 1.89 (coupler shunt) | -1.51 to 0.22 |
+| ss_hot, high | 0.90 to 2.65 | 1.66 | -0.06 to 1.65 | 1.66 (M2) | 1.89 (coupler shunt) | -1.51 to 0.22 |
+| ss_cold, high | 0.87 to 2.69 | 1.76 | -0.09 to 1.68 | 1.76 (M2) | 1.89 (coupler shunt) | -1.51 to 0.22 |
+| ff_cold, high | 0.98 to 2.59 | 1.56 | 0.02 to 1.60 | 1.60 (switch) | 1.89 (coupler shunt) | -1.54 to 0.23 |
+| tt, low | 1.44 to 2.08 | 1.22 | -0.13 to 0.10 | 1.22 (M2) | 1.89 (coupler shunt), switch 1.77 | -1.11 to 0.18 |
+| ss_hot, low | 1.41 to 2.10 | 1.24 | -0.16 to 0.12 | 1.24 (M2) | 1.89 (coupler shunt), switch 1.78 | -1.09 to 0.17 |
+| ss_cold, low | 1.42 to 2.08 | 1.30 | -0.13 to 0.10 | 1.30 (M2) | 1.89 (coupler shunt), switch 1.77 | -1.05 to 0.18 |
+| ff_cold, low | 1.44 to 2.08 | 1.21 | -0.11 to 0.08 | 1.21 (M2) | 1.89 (coupler shunt), switch 1.75 | -1.16 to 0.20 |
+
+The coupler's shunt switch holds VGS at VDD with its gate on TEST_ENB, whatever the tone. The
+clamps' body stays between -0.47 and +0.12 V of their sources.
+
+VG2 alone gave 0.6 dB more S21 and 0.1 dB less NF, because M1's VDS rose from 0.55 to about
+0.75 V and its current from 3.0 to 3.4 mA, and it cost IIP3 about as much as it gave in gain. Rt
+went from 3.99 to 3.4 um (149 to 133 ohm a pair) to give back most of the gain and the intercept.
+The clamps moved the extracted tank peak from 2.35 to 2.21 GHz, and Ld went from 6.5 to 5.6 nH,
+which puts it at 2.29 GHz. The cost at tt, extracted leaves:
+
+| Figure | Before | After | Bench |
+|---|---|---|---|
+| S21 (dB) | 17.51 | 17.16 | sp |
+| S11, worst in band (dB) | -14.9 | -17.7 | sp |
+| NF (dB) | 1.57 | 1.51 | noise |
+| IIP3 (dBm) | -11.76 | -11.64 | iip3 |
+| S21 in low gain (dB) | 5.51 | 5.93 | sp_lg |
+| NF in low gain (dB) | 3.28 | 3.07 | noise_lg |
+| IIP3 in low gain (dBm) | -2.70 | -2.78 | iip3_lg |
+| Supply power (mW) | 12.53 | 13.31 | power |
+| Wake-up (us) | 2.02 | 1.97 | modes |
+| Gain settling after an LG edge (ns) | 0.82 | 4.10 | modes |
+
+Before is the tree at eac20e1 with every leaf extracted. The LG settling grows because the
+switch's gate is now fed through the divider. At the other corners S21 reads 17.38, 18.03 and
+18.10 dB and NF 1.94, 1.19 and 0.98 dB (ss_hot, ss_cold, ff_cold), against 17.86, 18.44, 18.19 dB
+and 1.98, 1.23, 1.04 dB before. core_nf on the core alone, with lna_bias as it is, reads 1.54 dB
+at tt (1.50 dB before).

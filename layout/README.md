@@ -13,7 +13,7 @@ From the left: lna_core, sf_buffer, test_switch, env_detector and lna_bias.
 
 | Leaf | Size | Script | Configuration | Own netlist step |
 |---|---|---|---|---|
-| lna_core | 46.8 um by 86.7 um | lna_core.py | signoff/lna_core.toml | gate resistance of M1 and M2, p-well overlap dropped |
+| lna_core | 46.9 um by 86.7 um | lna_core.py | signoff/lna_core.toml | gate resistance of M1 and M2, p-well overlap dropped |
 | sf_buffer | 143.4 um by 100.3 um | sf_buffer.py | signoff/sf_buffer.toml | gate resistance of the follower |
 | test_switch | 46.75 um by 33.27 um | test_switch.py | signoff/test_switch.toml | none, Magic's netlist as it is |
 | env_detector | 97.6 um by 43.5 um | env_detector.py | signoff/env_detector.toml | none, Magic's netlist as it is |
@@ -59,8 +59,25 @@ down over the upper heads of Rlg, six 5.73 um bars side by side, and their lower
 met2 bus with the drains of the switch below them. The switch is one row of 12 fingers of 5 um
 in its own VSS ring under the middle of Rlg, so every bar is within about 15 um of bus from it.
 Its sources drop to a met1 rail over the bottom of the ring, and a met1 strap joins the rail to
-the mirror's ring. Rlgdc stands beside the switch with its LGC end on a met3 drop from the bottom
-plate and its VSS end on that strap.
+the mirror's ring.
+
+The switch's gate divider stands to the right of the switch: ten res_high_po bars 0.35 um wide
+and 21 um long in one rpm, joined head to head. The nine on the left run from the VSS strap at
+the bottom up to LG_GATE, which the switch's gate bar reaches along the top, and the tenth runs
+from there down to the LG pin at the bottom right.
+
+Under Clg, where only met1 and met2 may run beneath the bottom plate, sit the LGC string and the
+DRN clamps. The string is fifteen bars like the divider's, straight above Rlg: eight from VSS to
+LGC, six from LGC to the clamp body and one from the clamp body to VG2. Its VSS end comes up a
+met2 channel between Rt and Rlg from a met1 wire off the switch rail, its LGC joint drops on met2
+onto Rlg's upper bus, and VG2 comes up a met1 wire outside the left edge and across the tops of
+the bars. The crest clamp (40 fingers of 5 um) and the trough clamp (10 fingers) are two rows side
+by side in one lvtn region, inside their own tub like M2's. The crest gates join on a bar above
+their row and the trough gates on a bar below theirs. The upper met2 band over both rows and the
+crest bar is DRN, fed by the DRN strap, which runs on up the left edge on met2. The lower band and
+the trough bar are VDD, fed by a met2 riser from the rail over M2's tub that passes over Rt's VDD
+heads and ties the clamps' n-tap ring on the way. The clamp body leaves the string at the top of
+its last bar and climbs the tub's right side on met2 to its p-tap ring.
 
 The source and drain strips of M1 and M2 are 0.28 um wide, a 0.17 um licon with 0.055 um to each
 gate (licon.11). They are kept at the minimum because the floating body of M2 depends on its
@@ -80,7 +97,7 @@ Every port is a label on the metal named here, in the top cell.
 | IREF | met2 | right of the mirror, lower band |
 | VBN | met1 | drop to the VBN ends of Rfilt and RB |
 | IDET | met2 | right of the mirror, upper band |
-| LG | met1 | right edge, from the switch's gate bar |
+| LG | met1 | right edge near the bottom, from the lower head of the divider's last bar |
 | VDD | met1 | rail over the top of the n-well ring, under Rt's VDD heads |
 | VSS | met1 | bottom of the M1 ring, and the rail under the low-gain switch |
 
@@ -96,7 +113,9 @@ and 0.4 um outside. Its ntap ring carries VDD.
 
 Magic carries the p-well over deep n-well overlap as a capacitance from B2 to VDD (23.3 fF of
 it in the extracted core), so a pw2dn diode on B2 at the level above must not count that area
-again.
+again. The clamps' tub is drawn the same way round its two rows. No diode stands for it, so its
+overlap stays in the core's netlist as Magic writes it, and pwell_junction.py finds M2's tub by
+the net of its tap ring.
 
 ### Checks
 
@@ -127,8 +146,9 @@ The sheet values are the slow corners' (poly 53.52 ohm a square, licon 213.88 oh
 | RFG (M1) | 72 | 180 | 168 | 218.4 ohm | 3.03 ohm |
 | VG2 (M2) | 72 | 180 | 168 | 218.4 ohm | 3.03 ohm |
 
-LG is not given to the step. The switch's gate (12 fingers contacted at one end) works out at
-66 ohm, which is in series with the 1 kohm that drives the pin, and it only holds a DC level.
+LG_GATE is not given to the step. The switch's gate (12 fingers contacted at one end) works out
+at 66 ohm, which is in series with the divider's 20 kohm, and it only holds a DC level. Neither
+are the clamps' gates, which carry no small signal.
 
 The fault `tests/faults/b2_link_on_vss_end.patch` draws the B2 link at Rb's VSS end, and LVS must
 report B2 shorted to VSS. The fault `tests/faults/no_tank_resistor.patch`, run by
@@ -142,8 +162,9 @@ constants at the top of `lna_core.py`. Rows come in pairs around a gate bar, and
 upwards with their outer bands merged. The mirror is drawn for two fingers each. After a resize,
 the ad, as, pd and ps in `spice/lna_core.spice` must follow the new strip count (each strip is
 0.28 um by the finger width, counted with its full perimeter). Rt and Rlg are groups of 5.73 um
-bars drawn by `wide_bars`, with their count and length among those constants, and the schematic
-has one instance for each bar.
+bars drawn by `wide_bars`, and the LGC string and the switch's gate divider are 0.35 um bars
+drawn by `narrow_bars`, with their counts and lengths among those constants. The schematic has
+one instance for each bar.
 
 ## sf_buffer
 
