@@ -53,7 +53,7 @@ xdetector det idet ten vdetp vdetn vdd_detector 0 env_detector
 
 * The step is a few mV of rectified DC on a node near 0.3 V, and ngspice's default 1 uV
 * vntol lets the time step bias it by 5% and the law by up to 0.13 dB (ss_hot).
-.options reltol=1e-4 vntol=1e-8
+.options reltol=1e-4 vntol=1e-8 klu
 
 .control
 * bias, from the bench's own sources and the detector's nets

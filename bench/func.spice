@@ -32,6 +32,9 @@ xlgpin lg pin_low
 
 xdut vdd 0 rfin rfout iref tone ten tenb selin selout vdetp vdetn b2 en lg easel_front
 
+* KLU, a quarter faster than the default solver on these transients
+.options klu
+
 .control
 * A 5 ps step limit from the start, because a free step can stride over a growing
 * GHz mode in the quiet window and report it as quiet.

@@ -32,7 +32,7 @@ xlgpin lg pin_low
 
 xdut vdd 0 rfin rfout iref tone ten tenb selin selout vdetp vdetn b2 en lg easel_front
 
-.options reltol=1e-4
+.options reltol=1e-4 klu
 .control
 * 200 ns holds whole periods of both tones and of their 10 MHz spacing
 tran 5p 220n 20n 5p

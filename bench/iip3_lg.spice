@@ -36,7 +36,7 @@ xdut vdd 0 rfin rfout iref tone ten tenb selin selout vdetp vdetn b2 en lg easel
 
 * IM3 sits about 80 dB under the tones at the lower level. These tolerances read it there
 * within 0.2 dB of a run at reltol 1e-8, vntol 1e-11 and a 1.25 ps step.
-.options reltol=1e-6 vntol=1e-9
+.options reltol=1e-6 vntol=1e-9 klu
 .control
 set wr_vecnames
 * 200 ns holds whole periods of both tones and of their 10 MHz spacing

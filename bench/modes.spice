@@ -39,6 +39,9 @@ rmeter vdetp vdetn 10meg
 
 xdut vdd_ip 0 rfin rfout iref tone ten tenb selin selout vdetp vdetn b2 en lg easel_front
 
+* KLU, a quarter faster than the default solver on these transients
+.options klu
+
 .control
 * 16 samples a period of the tone for the post script's phasors
 set wr_vecnames

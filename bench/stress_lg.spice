@@ -35,6 +35,9 @@ xlgpin lg vdd pin_high
 
 xdut vdd 0 rfin rfout iref tone ten tenb selin selout vdetp vdetn b2 en lg easel_front
 
+* KLU, a quarter faster than the default solver on these transients
+.options klu
+
 .control
 set wr_vecnames
 set wr_singlescale

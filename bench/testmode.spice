@@ -41,7 +41,7 @@ xdut vdd 0 rfin rfout iref tone ten tenb selin selout vdetp vdetn b2 en lg easel
 
 * The steps are a few mV of rectified DC on nodes near 0.3 V, and the default vntol lets the
 * time step bias them: 0.11 dB of test gain at tt.
-.options reltol=1e-4 vntol=1e-8
+.options reltol=1e-4 vntol=1e-8 klu
 
 .control
 * readings

@@ -230,7 +230,47 @@ names.
        fail as planned.
      - a row that checks nothing
      - The limit is 20 ns. LG toggles only once the gain has settled, with a -20 dBm tone on, and
-       the node between the shunt's MIM and its switch keeps a DC path to VSS through about
-       19 kohm.
-     - modes (signoff run, row lg_settle): 0.82 ns at tt and ff_cold, 1.23 ns at ss_hot and
-       1.64 ns at ss_cold, for the worse of the two edges.
+       the node between the shunt's MIM and its switch keeps a DC path, now to a tap of VG2
+       (P5).
+     - modes (signoff run, row lg_settle): LG_SETTLE, for the worse of the two edges. It grew
+       from under 1.7 ns once the switch's gate was fed through its divider (P5).
+   * - P1
+     - In a QFN, the 5 pF supply MIM resonates with the 1 nH VDD bond wire at 2.25 GHz, and the
+       tank's and follower's supply currents return through that loop and the downbonds in series
+       with M1's source: mu fell to -0.30 at tt and -0.39 at ss_hot near 1.9 GHz.
+     - unstable in the package
+     - A package bench and rows (mu, least S21 and worst S11 in the band) at every corner. An
+       nfet capacitor array of about 48 pF behind twenty 5.73 um bars (about 6.6 ohm) in lna_bias
+       moves the resonance to about 0.63 GHz and damps it, with the MIM kept for the band.
+     - package (signoff run, rows package_mu, package_s21, package_s11): PACKAGE.
+   * - P2
+     - Under -10 dBm at 1.89 V in high gain, M1's current grows with the tone and DRN swung from
+       0.52 to 3.24 V, so M2's VDS reached 2.2 to 2.5 V against the 1.95 V range of the kit's
+       1.8 V nfet models.
+     - devices outside their model range
+     - Strong-tone rows at 1.89 V over every MOS on an RF node, in both gains. Two lvt clamps in
+       their own tub bound DRN's crest and trough, their body biased from VG2 and following DRN,
+       and VG2 rose from 0.75 to 0.87 VDD. Rt and Ld were retuned (doc/design_notes.md, "Strong
+       tone on DRN").
+     - stress and stress_lg (signoff run, rows stress_*): STRESS.
+   * - P3
+     - A strong tone followed by nothing leaves no gain to recover, only bias drift.
+     - a row that checks nothing
+     - A -40 dBm probe runs before and after the 100 ns burst, its gain is compared in 10 ns
+       windows with the window before the burst, and the run reaches 1.2 us with a 20 ps step
+       ceiling. The drift of RFG, VG2 and B2 is printed.
+     - stress (signoff run, row stress_recover): RECOVER.
+   * - P5
+     - The node between the low-gain MIM and its off switch returned to VSS and followed DRN, so
+       the switch's drain went to -0.97 V and its junction conducted. In low gain the on switch
+       saw 1.96 to 1.99 V of VGS with its gate at the full LG level.
+     - devices outside their model range
+     - The node's DC path goes to 8/15 of VG2 through a resistor string, so it falls to VSS in
+       power-down, and the switch's gate takes 0.9 of LG from a 22 over 197 kohm divider.
+     - stress and stress_lg (signoff run): the switch is among the devices of every stress row.
+   * - G4
+     - bench/detector_law.spice typed the output select, input select and tone tap again from
+       kit devices, so a change to the drawn switch would not reach the detector's own row.
+     - a row that misses a change
+     - The deck instances test_switch, extracted, beside env_detector.
+     - detector_law (signoff run of env_detector, row square_law): LAW.

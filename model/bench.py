@@ -4,6 +4,7 @@ transistors on S21, S11 and NF in both gains. Run by signoff as the command of b
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -216,10 +217,13 @@ def measure():
     frequency, core_y = blocks.core_y(context, op)
     lg_frequency, core_lg = blocks.core_y(context, op, low_gain=True)
     follower_frequency, follower_y, i_follower = blocks.follower_y(context, op)
-    switch_y = blocks.switch_y(context, op, loads)
-    core_tone = blocks.core_one_tone(context, op)
-    steps = blocks.detector_steps(context, op, loads)
-    core_inoise = blocks.core_noise(context)
+    # The two long transients run beside the short runs, which halves the bench's time.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tone_run = pool.submit(blocks.core_one_tone, context, op)
+        steps_run = pool.submit(blocks.detector_steps, context, op, loads)
+        switch_y = blocks.switch_y(context, op, loads)
+        core_inoise = blocks.core_noise(context)
+        core_tone, steps = tone_run.result(), steps_run.result()
 
     # linear parts
     switch = fit_switch(switch_y)

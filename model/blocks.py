@@ -253,7 +253,7 @@ xenpin en vdd pin_high
 xbias en vg2 vbn vdd 0 lna_bias
 xcore rfg ls drn vg2 b2 iref vbn 0 lg vdd 0 lna_core
 xlgpin lg pin_low
-.options reltol=1e-4
+.options reltol=1e-4 klu
 .control
 save v(rfg) i(vsense_d)
 tran {step:.6e} {stop:.6e} 0 {step:.6e}
@@ -327,7 +327,7 @@ ccore drn 0 {core["c_out"]:.8g}
 cw_drn drn 0 {loads["DRN"]:.6e}
 xbuf drn out vbn vdd 0 sf_buffer
 rload out 0 50
-.options reltol=1e-4
+.options reltol=1e-4 klu
 .control
 save v(drn) v(out) i(vsense)
 tran {step:.6e} {stop:.6e} 0 {step:.6e}
@@ -463,7 +463,7 @@ vselin selin_drive 0 pwl(0 {vdd} {half:.6e} {vdd} {half + 0.2e-9:.6e} 0)
 vselout selout_drive 0 pwl(0 0 {half + 0.3e-9:.6e} 0 {half + 0.5e-9:.6e} {vdd})
 .include {context.root / "spice/coil.spice"}
 * A step is a few mV on a node near 0.3 V, which the default vntol would bias.
-.options reltol=1e-4 vntol=1e-8
+.options reltol=1e-4 vntol=1e-8 klu
 .control
 save v(vdetp) v(vdetn) v(det) v(tone) v(rfout)
 tran {step:.6e} {2 * half:.6e} 0 {step:.6e}

@@ -82,10 +82,10 @@ LINEARITY_PLOTS = {gain: [f"records_{name}{SUFFIX[gain]}.png" for name in ("comp
 
 # low-gain decks from the high gain's
 LG_PIN = r"^xlgpin lg pin_low[ \t]*$"
-OPTIONS_LINE = r"^\.options reltol=1e-4[ \t]*$"
+OPTIONS_LINE = r"^\.options reltol=1e-4( klu)?[ \t]*$"
 # IM3 sits about 11 dB lower in low gain, where reltol=1e-4 reads the model's intercept up to
 # 0.5 dB low at -45 dBm a tone. These are within 0.03 dB of the iip3_lg bench's tolerances.
-LOW_GAIN_OPTIONS = ".options reltol=1e-6 vntol=1e-9"
+LOW_GAIN_OPTIONS = ".options reltol=1e-6 vntol=1e-9 klu"
 
 HEADER_PARAMETER = r"^\.param {name}=(\S+)[ \t]*$"
 TONE_LINE = r"^\.param test_mode=1 tone_emf=(\S+)[ \t]*$"

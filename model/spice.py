@@ -30,7 +30,11 @@ def run_deck(folder, name, text, osdi=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     init = SPICEINIT + ([f"osdi {osdi}"] if osdi else [])
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    # Block runs share a folder and may run side by side, so an equal file is left alone.
+    spiceinit = folder / ".spiceinit"
+    text_init = "\n".join(init) + "\n"
+    if not spiceinit.exists() or spiceinit.read_text() != text_init:
+        spiceinit.write_text(text_init)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
