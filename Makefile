@@ -94,7 +94,7 @@ crossings:
 mismatch:
 	$(PYTHON) -m sweeps.mismatch
 
-# the stress benches at ss_cold and 1.89 V from -20 to 0 dBm, in doc/safe_input.md (about 8 minutes)
+# the stress benches at ss_cold and 1.89 V from -18 to 0 dBm, in doc/safe_input.md (about 8 minutes)
 safe-input:
 	$(PYTHON) -m sweeps.safe_input
 

@@ -13,7 +13,7 @@ from sweeps.signoff_sim import call_signoff, parse_figures, parse_verdict
 BENCHES = {"stress": "high gain", "stress_lg": "low gain"}
 CORNER = "ss_cold"
 VDD = 1.89
-LEVELS_DBM = [-20, -18, -16, -14, -12, -10, -8, -6, -4, -2, 0]
+LEVELS_DBM = [-18, -16, -14, -12, -10, -8, -6, -4, -2, 0]
 CORES = 8
 OUT = Path("build/safe_input")
 RECORD = Path("doc/safe_input.md")

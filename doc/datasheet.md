@@ -79,8 +79,11 @@ and an nfet from DRN to VSS. The shunt adds 23.5 mS at DRN at tt (model bench fi
 which takes the tank from about 130 ohm to about 32 ohm, so S21 drops by 12.0 dB (sp and sp_lg
 benches, extracted), while M1, M2, the input match and the bias stay as they are. The gain settles
 within 1.7 ns of either LG edge (modes bench, extracted). The node between the MIM and the switch
-keeps a DC path to VSS through about 19 kohm, so that charge pumped onto it by a tone drains away
-(row lg_settle, with a -20 dBm tone).
+keeps a DC path to 8/15 of VG2 through a resistor string, so that charge pumped onto it by a
+tone drains away (row lg_settle, with a -20 dBm tone) and the off switch stays inside its range
+under a strong tone. In power-down VG2 falls to VSS, and the node with it. The switch's gate
+takes 0.9 of LG through a 22 over 197 kohm divider, which draws about 9 uA from the radio's LG
+driver while LG is high.
 
 The low gain raises the input compression point by about 10 dB. In high gain the follower
 compresses before M1's 3 mA is fully swung, and the low gain swings the follower a quarter as
@@ -184,7 +187,10 @@ and limits are in tester/procedure.md.
 - Magic counts the overlap of each MIM's met4 top plate on its met3 bottom plate again as wiring
   (about 84 aF/um2), although the capm screens it: 1.9 fF across the 40 fF coupler and about
   0.84 pF across the 20 pF Cout. We simulate Magic's netlist as it is.
-- No pad, ESD device or bond wire appears in any bench.
+- No pad or ESD device appears in any bench. Only the package bench has bond wires, and its
+  QFN is a lumped model (below).
+- The kit's nfet models have gate tunnelling switched off, so the power-down current leaves
+  out the gate leakage of the supply decap's MOS array (about 6000 um2 of thin oxide).
 - Power-down is not modelled. The model's EN pin draws nothing and changes nothing, so the
   power-down current and the wake-up come from the transistors only (modes bench).
 

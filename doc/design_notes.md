@@ -628,3 +628,22 @@ switch's gate is now fed through the divider. At the other corners S21 reads 17.
 18.10 dB and NF 1.94, 1.19 and 0.98 dB (ss_hot, ss_cold, ff_cold), against 17.86, 18.44, 18.19 dB
 and 1.98, 1.23, 1.04 dB before. core_nf on the core alone, with lna_bias as it is, reads 1.54 dB
 at tt (1.50 dB before).
+
+## CI time with the strong-tone benches
+
+With the two stress benches, the MOS decap array and the clamps, the spec check of easel_front
+took 1030 s and its faults 382 s on 8 cores (signoff run at 255f229), which would have taken CI
+past 20 minutes. The decap's device count was not the cause: the array drawn as 28 fingers 8 um
+long instead of 56 fingers 4 um long ran the stress bench at tt in 220 s against 224 s (scratch
+runs side by side, extracted). KLU as the linear solver took the same run to 165 s with every
+figure within 1 mV, so the transient benches (func, iip3, iip3_lg, testmode, detector, modes,
+stress, stress_lg) and the model bench's one-tone and detector block runs now set `.options
+klu`. The noise and S-parameter benches keep the default solver, because KLU breaks `.noise`. The
+model bench also runs its core one-tone and detector block runs side by side, which took it from
+178 s to 109 s at tt. That matters most in the fault check, where signoff gives each fault two
+cores and the follower_drain_on_tank fault runs the model bench at four corners.
+
+The low-gain IM3 slope moved with these changes. It read 0.40 from 3 before the clamps, 0.32
+after them (signoff run at 255f229), and 0.29 with KLU (iip3_lg at tt, extracted, scratch
+run at 7aafa14's sources), which meets the 0.3 of its row. The solver alone moved it by 0.03, so the row is
+met with about that much margin and no more.
