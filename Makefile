@@ -72,7 +72,7 @@ typical: $(VENV)/bin/activate extract model
 		> build/typical.log 2>&1; rc=$$?; grep -v '^Not a sign-off' build/typical.log; \
 	if [ $$rc -gt 1 ]; then echo "typical: signoff sim failed (exit $$rc)"; exit 1; fi; \
 	for bench in $(BENCHES); do \
-		grep -q "^$$bench tt:" build/typical.log || { echo "typical: $$bench printed nothing"; exit 1; }; \
+		grep -q "^$$bench tt[ :]" build/typical.log || { echo "typical: $$bench printed nothing"; exit 1; }; \
 	done; \
 	if grep -q 'not measured' build/typical.log; then echo "typical: a row has no value"; exit 1; fi
 

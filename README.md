@@ -8,8 +8,8 @@ that stands for the mixer input. A production test mode lets a tester check the 
 tone and a DC meter: the tone is injected through a 40 fF MIM coupler, and a squaring envelope
 detector reads first a tap of the tone and then the output, so the square law cancels in the
 ratio. It runs from 1.71 to 1.89 V over -40 to 85 C. Two control pins serve the radio: EN low
-puts the IP in power-down, where it draws 0.3 to 3 nA at the four corners, and LG high shunts the
-load tank for a low gain 12.0 dB under the normal one at tt (modes, sp and sp_lg benches,
+puts the IP in power-down, where it draws 0.4 to 3.1 nA at the four corners, and LG high shunts the
+load tank for a low gain 11.2 dB under the normal one at tt (modes, sp and sp_lg benches,
 extracted).
 
 ```
@@ -41,58 +41,73 @@ sf_buffer, test_switch and env_detector), with the gate resistance of M1, M2 and
 their netlists, and a Verilog-A model of the whole IP, fitted at each corner from block runs on the
 extracted leaves, stands beside them. Each cell gives the schematic figure, the extracted one and,
 where the model gives it, the model's. The schematic figures come from the schematic run of
-`make datasheet`, and the extracted ones from `make test` (the clean-clone CI run named under
-"Using it"), which takes them from each run's spec/values.csv. The model's S21, S11, NF and mu
+`make datasheet`, and the extracted ones from the extracted run of `make plots`, which gave the
+same values, value for value, as the clean-clone CI run named under "Using it" (each run's
+spec/values.csv). The model's S21, S11, NF and mu
 come from its bench `model`, and its test error and IIP3 from `make records`
 (doc/records.md), whose test error uses the model's own one-point calibration at tt. The rows
 marked "own row" are the project's own, beyond the specification. The low-gain rows run with LG
 high and every other row with LG low, all with EN high, except the power-down, wake-up and LG
-settling rows, which switch the two pins themselves (modes bench).
+settling rows, which switch the two pins themselves (modes bench). The schematic run of the modes
+bench at ss_cold stopped at its start with a time step too small in the tub diode under KLU, so
+those cells read failed. The extracted runs, which signoff judges, converge at every corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | at least 10 | 17.35 / 17.51 / 17.40 | 17.63 / 17.86 / 17.70 | 18.26 / 18.44 / 18.29 | 18.01 / 18.19 / 18.15 |
-| NF at 2.44 GHz (dB) | at most 4.5 | 1.36 / 1.57 / 1.51 | 1.72 / 1.98 / 1.92 | 1.05 / 1.23 / 1.19 | 0.91 / 1.04 / 1.01 |
-| S11, 2.40 to 2.48 GHz (dB) | at most -6 | -13.1 / -14.9 / -16.6 | -12.9 / -14.0 / -15.7 | -14.0 / -14.8 / -16.5 | -12.9 / -16.9 / -19.1 |
-| mu, 0.1 to 10 GHz | above 1 | 1.19 / 1.20 / 1.07 | 1.27 / 1.29 / 1.07 | 1.23 / 1.24 / 1.08 | 1.11 / 1.12 / 1.07 |
-| Normal-mode supply power (mW) | at most 15, tt | 12.53 / 12.53 |  |  |  |
-| Test gain less S21, after calibration (dB) | within 2 | -0.55 / -0.00 / 0.06 | 0.49 / 0.86 / 1.04 | 0.57 / 0.93 / 1.08 | -1.77 / -1.06 / -1.08 |
-| Test gain less S21, 8 mismatch samples (dB) | within 2 | -0.024 to 0.028, extracted | | | |
-| Tone gain in transient, function (dB) | at least 10 | 17.35 / 17.50 | 17.63 / 17.85 | 18.25 / 18.42 | 18.00 / 18.18 |
-| Idle output peak-to-peak after a kick (uV) | at most 1000 | 1.7 / 1.7 | 1.5 / 1.5 | 1.6 / 1.6 | 1.7 / 1.8 |
-| mu in test mode (own row) | above 1 | 1.19 / 1.21 | 1.27 / 1.29 | 1.23 / 1.24 | 1.11 / 1.12 |
-| Detector square law, tone tap (dB, own row) | 6.02 +/- 0.2 | 6.08 / 6.07 | 6.08 / 6.07 | 6.04 / 6.04 | 6.07 / 6.06 |
-| Detector square law, RFOUT (dB, own row) | 6.02 +/- 0.2 | 6.07 / 6.06 | 6.07 / 6.07 | 6.05 / 6.04 | 6.06 / 6.06 |
-| S21 over the grounded-body twin (stretch, dB) | at least 1, tt | -0.23 / -0.29 |  |  |  |
-| IIP3 (stretch, dBm) | at least -12, tt | -10.95 / -11.76 / -10.95 |  |  |  |
-| S21 in low gain (dB, own row) | 3 to 9 | 6.08 / 5.51 / 5.60 | 6.50 / 5.85 / 5.89 | 6.56 / 5.92 / 5.99 | 6.79 / 6.35 / 6.49 |
-| NF in low gain (dB, own row) | at most 4.5 | 2.94 / 3.28 / 2.06 | 3.51 / 3.93 / 2.52 | 2.33 / 2.65 / 1.65 | 1.91 / 2.13 / 1.40 |
-| S11 in low gain, 2.40 to 2.48 GHz (dB, own row) | at most -6 | -12.7 / -16.4 / -17.1 | -12.8 / -15.9 / -16.7 | -13.6 / -17.3 / -18.0 | -11.9 / -16.2 / -16.5 |
-| mu in low gain (own row) | above 1 | 1.19 / 1.20 | 1.27 / 1.29 | 1.23 / 1.24 | 1.11 / 1.12 |
-| IIP3 in low gain (dBm, own row) | at least -5, tt | -2.39 / -2.70 |  |  |  |
-| Low-gain IM3 slope, distance from 3 (dB/dB, own row) | at most 0.3, tt | 0.47 / 0.40 |  |  |  |
-| Supply current in power-down (nA, own row) | at most 1000 | 1.23 / 0.33 | 4.96 / 2.97 | 0.03 / 2.34 | 0.31 / 1.15 |
-| Wake-up from power-down (us, own row) | at most 3 | 2.00 / 2.02 | 2.26 / 2.30 | 2.22 / 2.26 | 1.71 / 1.72 |
-| Gain settling after an LG edge (ns, own row) | at most 20 | 0.82 / 0.82 | 0.82 / 1.23 | 1.23 / 1.64 | 0.82 / 0.82 |
-| Verilog-A model S21 less the transistors' (dB) | within 0.5 | -0.11 | -0.17 | -0.14 | -0.04 |
-| Verilog-A model S21 less the transistors' in low gain (dB, own row) | within 0.5 | +0.09 | +0.05 | +0.07 | +0.15 |
-| mu in a QFN package, 0.1 to 10 GHz (own row) | above 1 | 1.19 / 1.20 | 1.27 / 1.29 | 1.22 / 1.24 | 1.11 / 1.11 |
-| Least S21 in the package, 2.40 to 2.48 GHz (dB, own row) | at least 10 | 16.93 / 16.74 | 17.13 / 16.93 | 17.74 / 17.50 | 17.60 / 17.50 |
-| S11 in the package, 2.40 to 2.48 GHz (dB, own row) | at most -6 | -11.7 / -13.3 | -11.3 / -12.4 | -12.6 / -13.0 | -12.2 / -15.7 |
+| S21 at 2.44 GHz (dB) | at least 10 | 17.08 / 17.18 / 17.14 | 17.26 / 17.40 / 17.32 | 17.93 / 18.05 / 17.99 | 17.99 / 18.13 / 18.16 |
+| NF at 2.44 GHz (dB) | at most 4.5 | 1.31 / 1.51 / 1.42 | 1.68 / 1.94 / 1.84 | 1.02 / 1.19 / 1.14 | 0.85 / 0.98 / 0.94 |
+| Worst S11, 2.40 to 2.48 GHz (dB) | at most -6 | -13.8 / -17.7 / -19.7 | -13.4 / -16.0 / -17.9 | -14.6 / -17.5 / -19.4 | -13.4 / -20.6 / -21.9 |
+| Least mu, 0.1 to 10 GHz | at least 1 | 1.19 / 1.21 / 1.07 | 1.27 / 1.29 / 1.07 | 1.23 / 1.24 / 1.08 | 1.11 / 1.12 / 1.07 |
+| Least mu in test mode, 0.1 to 10 GHz (own row) | at least 1 | 1.19 / 1.21 | 1.27 / 1.29 | 1.23 / 1.24 | 1.11 / 1.12 |
+| Normal-mode supply power (mW) | at most 15, tt only | 13.31 / 13.31 | 12.15 / 11.92 | 11.39 / 11.13 | 15.79 / 16.17 |
+| Tone gain in transient (dB) | at least 10 | 17.08 / 17.17 | 17.26 / 17.39 | 17.92 / 18.03 | 17.98 / 18.12 |
+| Idle output peak-to-peak (uV) | at most 1000 | 1.7 / 1.7 | 1.6 / 1.5 | 1.7 / 1.6 | 1.7 / 1.8 |
+| Test gain less S21, after calibration (dB) | -2 to 2 | -0.55 / -0.00 / 0.06 | 0.52 / 0.89 / 1.05 | 0.58 / 0.94 / 1.10 | -1.78 / -1.07 / -1.09 |
+| Test gain less S21, 8 mismatch samples (dB) | -2 to 2, tt only | -0.045 to 0.031, extracted | | | |
+| Detector square law, tone tap (own row, dB) | 5.82 to 6.22 | 6.08 / 6.07 | 6.08 / 6.07 | 6.04 / 6.04 | 6.07 / 6.06 |
+| Detector square law, RFOUT (own row, dB) | 5.82 to 6.22 | 6.07 / 6.06 | 6.07 / 6.07 | 6.05 / 6.04 | 6.06 / 6.06 |
+| S21 over the grounded-body twin (dB) | at least 1, stretch, tt only | -0.19 / -0.20 | -0.23 / -0.22 | -0.24 / -0.25 | -0.16 / -0.17 |
+| IIP3 (dBm) | at least -12, stretch, tt only | -10.6 / -11.6 / -10.7 | -11.2 / -12.7 / -12.0 | -12.4 / -13.8 / -13.1 | -10.9 / -11.6 / -10.2 |
+| S21 in low gain (own row, dB) | 3 to 9 | 6.53 / 5.94 | 6.89 / 6.24 | 7.00 / 6.36 | 7.47 / 6.99 |
+| NF in low gain (own row, dB) | at most 4.5 | 2.74 / 3.07 | 3.33 / 3.73 | 2.18 / 2.48 | 1.72 / 1.93 |
+| Worst S11 in low gain, 2.40 to 2.48 GHz (own row, dB) | at most -6 | -12.9 / -17.3 | -12.9 / -16.5 | -13.7 / -18.1 | -11.7 / -16.0 |
+| Least mu in low gain, 0.1 to 10 GHz (own row) | at least 1 | 1.19 / 1.20 | 1.27 / 1.29 | 1.23 / 1.24 | 1.11 / 1.12 |
+| IIP3 in low gain (own row, dBm) | at least -5, tt only | -2.5 / -2.8 | -3.1 / -3.2 | -4.4 / -4.6 | -4.1 / -4.4 |
+| Low-gain IM3 slope, distance from 3 (own row, dB/dB) | at most 0.3, tt only | 0.31 / 0.29 | 0.30 / 0.15 | 0.33 / 0.30 | 0.15 / 0.17 |
+| Supply current in power-down (own row, nA) | at most 1000 | 1.40 / 0.45 | 5.21 / 3.11 | failed / 1.11 | 0.41 / 0.59 |
+| Wake-up from power-down (own row, us) | at most 3 | 1.96 / 1.98 | 2.23 / 2.26 | failed / 2.21 | 1.66 / 1.66 |
+| Gain settling after an LG edge (own row, ns) | at most 20 | 3.3 / 4.1 | 4.1 / 4.9 | failed / 4.5 | 2.5 / 3.3 |
+| Least mu in the package, 0.1 to 10 GHz (own row) | at least 1 | 1.19 / 1.20 | 1.27 / 1.29 | 1.22 / 1.24 | 1.11 / 1.11 |
+| Least S21 in the package, 2.40 to 2.48 GHz (own row, dB) | at least 10 | 16.73 / 16.47 | 16.83 / 16.56 | 17.49 / 17.19 | 17.65 / 17.48 |
+| Worst S11 in the package, 2.40 to 2.48 GHz (own row, dB) | at most -6 | -12.5 / -16.5 | -11.9 / -15.0 | -13.4 / -16.1 | -13.1 / -20.7 |
+| Largest VDS under -10 dBm at 1.89 V (own row, V) | at most 1.95 | 1.69 / 1.62 | 1.74 / 1.66 | 1.83 / 1.75 | 1.64 / 1.60 |
+| Largest VGS size under -10 dBm at 1.89 V (own row, V) | at most 1.95 | 1.89 / 1.89 | 1.89 / 1.89 | 1.89 / 1.89 | 1.89 / 1.89 |
+| Largest VGD size under -10 dBm at 1.89 V (own row, V) | at most 1.95 | 1.89 / 1.89 | 1.89 / 1.89 | 1.89 / 1.89 | 1.89 / 1.89 |
+| Largest VBS under -10 dBm at 1.89 V (own row, V) | -1.95 to 0.3 | 0.24 / 0.22 | 0.24 / 0.22 | 0.23 / 0.22 | 0.24 / 0.23 |
+| Least VBS under -10 dBm at 1.89 V (own row, V) | -1.95 to 0.3 | -1.53 / -1.51 | -1.52 / -1.51 | -1.53 / -1.51 | -1.56 / -1.54 |
+| Probe gain recovery after -10 dBm at 1.89 V (own row, ns) | at most 1000 | 10 / 10 | 10 / 10 | 10 / 10 | 10 / 10 |
+| Largest VDS under -10 dBm in low gain at 1.89 V (own row, V) | at most 1.95 | 1.22 / 1.23 | 1.23 / 1.24 | 1.29 / 1.30 | 1.21 / 1.21 |
+| Largest VGS size under -10 dBm in low gain at 1.89 V (own row, V) | at most 1.95 | 1.89 / 1.89 | 1.89 / 1.89 | 1.89 / 1.89 | 1.89 / 1.89 |
+| Largest VGD size under -10 dBm in low gain at 1.89 V (own row, V) | at most 1.95 | 1.89 / 1.89 | 1.89 / 1.89 | 1.89 / 1.89 | 1.89 / 1.89 |
+| Largest VBS under -10 dBm in low gain at 1.89 V (own row, V) | -1.95 to 0.3 | 0.18 / 0.18 | 0.18 / 0.17 | 0.19 / 0.18 | 0.20 / 0.20 |
+| Least VBS under -10 dBm in low gain at 1.89 V (own row, V) | -1.95 to 0.3 | -1.11 / -1.11 | -1.10 / -1.09 | -1.05 / -1.05 | -1.16 / -1.16 |
+| Verilog-A model S21 less the transistors' (dB) | -0.5 to 0.5 | -0.04 | -0.08 | -0.06 | +0.02 |
+| Verilog-A model S21 less the transistors' in low gain (own row, dB) | -0.5 to 0.5 | +0.14 | +0.09 | +0.12 | +0.22 |
 
-The package rows put the IP in a QFN with an exposed pad (package bench), and their figures come
-from `signoff sim` runs of that bench alone at each corner, not yet from the two runs named above
-(doc/design_notes.md, "Supply decap rings with the VDD bond wire"). The schematics carry no gate
-resistance and no wiring inside the leaves, and the calibration is
-made on the extracted leaves, so the schematic's test error is offset by about -0.5 dB. Each
-leaf's own row, on that leaf alone, is under "Layout". Two rows are out of reach after three
-recorded attempts and are printed as unmet, and they are the two rows in `signoff/pending`. The
-grounded-body stretch row is one (doc/design_notes.md). The other is the low-gain IM3 slope: IM3
-rises 3.4 dB a dB at every level that the transient resolves (scratch two-tone runs at tt on the
-schematic, and 3.40 in the iip3_lg bench, extracted), so the low-gain intercept, which
-meets its own row, is read where orders above the third still bend it (doc/attempts/ and
-doc/design_notes.md, "Low-gain IM3 slope"). doc/datasheet.md holds the same table by corner, with
+The package rows put the IP in a QFN with an exposed pad (package bench), and the strong-tone
+rows run a 100 ns burst at -10 dBm at 1.89 V in each gain (stress and stress_lg benches). Their
+figures are from the extracted run of `make plots`, not from a schematic run. The schematics carry
+no gate resistance and no wiring inside the leaves, and the calibration is made on the extracted
+leaves, so the schematic's test error is offset by about -0.5 dB. Each leaf's own row, on that
+leaf alone, is under "Layout". One row is out of reach after three recorded attempts and is
+printed as unmet: the grounded-body stretch row, the one row in `signoff/pending`
+(doc/design_notes.md). The low-gain IM3 slope, out of reach before, now meets its row, with about
+0.01 dB/dB of margin, and its figure moved by 0.03 when the solver changed (doc/design_notes.md,
+"CI time with the strong-tone benches"). doc/datasheet.md holds the same table by corner, with
 the runs named and the plots.
+
+The largest input that keeps every device on an RF node within its model's range, at ss_cold and
+1.89 V, is -8 dBm in both gains, 2 dB above the -10 dBm of the stress rows (doc/safe_input.md, `make safe-input`).
 
 The corners were also crossed once outside CI (slow and cold with low passives, fast and hot at
 1.71 V, fast and cold with high passives, slow and hot with low passives, and fast and hot at
@@ -103,7 +118,10 @@ power-down current of 178 nA, fast and hot at 1.89 V. The record is doc/crossing
 crossings`). A 30-sample mismatch run of the test mode at tt, with the tone tap's and the
 detector mirror's units each drawing its own mismatch, gave a test error from -0.024 to
 +0.028 dB and S21 from 17.0 to 17.9 dB, extracted leaves (doc/mismatch.md, `make
-mismatch`).
+mismatch`). Both records were made at commit 95d5114, before the package decap, the clamps and
+the higher VG2, and were not run again on this circuit, so they hold neither the package nor the
+stress benches. `make crossings` picks those benches up by itself, because they have binding
+rows. CI's eight-sample row test_gain_mismatch covers mismatch on the present circuit.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
@@ -184,7 +202,11 @@ figures and rows:
 
 It draws, extracts and compiles again first, and exits non-zero when a bench prints nothing or a
 row is left without a value. A missed row alone does not fail it, because the rows that stand in
-`signoff/pending` are missed at tt too.
+`signoff/pending` are missed at tt too. In the main checkout at 643c797's sources, on 8 cores, it
+took 6 min 8 s, layout, extraction and model included, and every bench printed its figures. That
+run still exited 2, because its check looked for "stress tt:" where signoff prints "stress tt
+vdd=1.89:". The check now accepts the supply after the corner, and reading that run's log with it
+finds every bench and no row without a value.
 
 Run the tests, as CI does (the layout and its extraction, pytest of the measurement and layout
 code, `signoff run` whole on the configuration of every leaf and of the whole circuit, then the
@@ -193,23 +215,18 @@ pending list):
     make test
 
 `.ci/run` installs numpy, scikit-rf, pytest and klayout into `build/venv` and then calls `make
-test`, which also compiles the model. A whole CI run from a clean clone of commit a49fd21, with an
-empty HOME, took 16 min 43 s on 8 cores (16 min 25 s in `make test`, the rest in installing). Of
-that, 623 s went to the spec check of easel_front, where every bench runs on the five extracted
-leaves and the model bench fits the model at each corner, and 291 s to its three faults. The
-modes bench (a 3.1 us wake-up at each corner) and the model bench are the longest parts. 279
-pytest tests passed, the five leaves' configurations gave SIGNOFF PASS, and easel_front gave
-SIGNOFF OPEN, because the low-gain IM3 slope row is unmet and stands in `signoff/pending` beside
-the grounded-body stretch row. Its figures are the same, value for value, as those of the
-extracted run of `make plots` named in doc/datasheet.md.
+test`, which also compiles the model. A whole CI run from a clean clone of commit 643c797, with an
+empty HOME, took 19 min 55 s on 8 cores (19 min 37 s in `make test`, the rest in installing), so
+it sits just under 20 minutes. Of that, 855 s went to the spec check of easel_front, where every
+bench runs on the five extracted leaves and the model bench fits the model at each corner, and
+236 s to its three faults. The transient benches run with KLU as the linear solver, which took a
+quarter off them (doc/design_notes.md, "CI time with the strong-tone benches"). 321 pytest tests
+passed, and the five leaves' configurations and easel_front each gave SIGNOFF PASS. The
+grounded-body stretch row, which gates nothing, still stands in `signoff/pending`.
 
-The release check, `signoff run --release` on each configuration, also compares the locked
-copies where the lock exists. Run in the main checkout at commit b758217, it gave SIGNOFF PASS on
-the five leaves and SIGNOFF OPEN on easel_front, with the lock check passing on all six. The two
-rows that stand are the grounded-body stretch row (-0.29 dB against at least 1 dB at tt,
-extracted), which gates nothing, and the low-gain IM3 slope row (0.40 against at most 0.3 at tt),
-which signoff reports as recorded out of reach. Both are out of reach after three recorded
-attempts.
+The release check, `signoff run --release` on each configuration, was not run at this commit. At
+commit b758217, before the package and strong-tone work, it gave SIGNOFF PASS on the five leaves
+and SIGNOFF OPEN on easel_front, with the lock check passing on all six.
 
 Other targets:
 

@@ -10,13 +10,13 @@ The core carries its own third-, fifth- and seventh-order terms and the follower
 
 | Run | Command | Netlists | Verdicts printed by signoff |
 |---|---|---|---|
-| model bench, four corners | `signoff sim signoff/easel_front.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records/model` | env_detector extracted layout, lna_bias extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | model_s21, met: -0.165 dB (at least -0.5, at most 0.5) at ss_hot; 4 values from -0.165 to -0.0442<br>model_s21_lg, met: 0.149 dB (at least -0.5, at most 0.5) at ff_cold; 4 values from 0.0464 to 0.149 |
-| iip3 and iip3_lg benches, tt | `signoff sim signoff/easel_front.toml iip3 iip3_lg --corner tt --samples 0 --out build/records/iip3` | env_detector extracted layout, lna_bias extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | iip3, met: -11.7588 dBm (at least -12) at tt<br>iip3_lg, met: -2.701 dBm (at least -5) at tt<br>iip3_lg_slope, missed: 0.3981 dB/dB (at most 0.3) at tt |
+| model bench, four corners | `signoff sim signoff/easel_front.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records/model` | env_detector extracted layout, lna_bias extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | model_s21, met: -0.0835 dB (at least -0.5, at most 0.5) at ss_hot; 4 values from -0.0835 to 0.0237<br>model_s21_lg, met: 0.2231 dB (at least -0.5, at most 0.5) at ff_cold; 4 values from 0.0905 to 0.2231 |
+| iip3 and iip3_lg benches, tt | `signoff sim signoff/easel_front.toml iip3 iip3_lg --corner tt --samples 0 --out build/records/iip3` | env_detector extracted layout, lna_bias extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout | iip3, met: -11.6351 dBm (at least -12) at tt<br>iip3_lg, met: -2.8169 dBm (at least -5) at tt<br>iip3_lg_slope, met: 0.2885 dB/dB (at most 0.3) at tt |
 | model decks | `make records` | the model, with each corner's cards from the model bench run | none, decks in build/records/runs |
 
-The model decks are bench/iip3.spice, bench/iip3_lg.spice and bench/testmode.spice as model.blocks.bench_deck turns them into model decks, edited as each section says, and run through model.spice.run_deck with build/model/easel_front.osdi, one ngspice thread each. The two signoff runs were made afresh for this record. The runs were made from commit 95d5114 with these files changed or added: bench/bias.spice, bench/follower.spice, model/bench.py, model/blocks.py, model/easel_front.va, model/fit.py, model/records.py, signoff/easel_front.toml, tester/calibration.toml, tester/procedure.md.
+The model decks are bench/iip3.spice, bench/iip3_lg.spice and bench/testmode.spice as model.blocks.bench_deck turns them into model decks, edited as each section says, and run through model.spice.run_deck with build/model/easel_front.osdi, one ngspice thread each. The two signoff runs were made afresh for this record. The runs were made from commit 643c797, with no change to bench, spice, rf, model, tester, signoff/*.toml, layout.
 
-The model bench's own check of the model's S21 against the transistors' gave tt -0.1076 dB, ss_hot -0.1650 dB, ss_cold -0.1425 dB, ff_cold -0.0442 dB in high gain, and tt +0.0872 dB, ss_hot +0.0464 dB, ss_cold +0.0676 dB, ff_cold +0.1490 dB in low gain.
+The model bench's own check of the model's S21 against the transistors' gave tt -0.0359 dB, ss_hot -0.0835 dB, ss_cold -0.0638 dB, ff_cold +0.0237 dB in high gain, and tt +0.1435 dB, ss_hot +0.0905 dB, ss_cold +0.1177 dB, ff_cold +0.2231 dB in low gain.
 
 ## IIP3 check at tt
 
@@ -24,8 +24,8 @@ Before the linearity records of a gain count, the model's IIP3 in that gain must
 
 | Gain | Bench | Transistors (dBm, at dBm a tone) | Model (dBm, at dBm a tone) | Model less transistors (dB) | Check |
 |---|---|---|---|---|---|
-| high | iip3 | -11.76 (-30) | -10.95 (-30) | +0.81 | passed |
-| low | iip3_lg | -2.70 (-33) | -2.35 (-39) | +0.35 | passed |
+| high | iip3 | -11.64 (-30) | -10.73 (-30) | +0.91 | passed |
+| low | iip3_lg | -2.82 (-33) | -2.90 (-39) | -0.09 | passed |
 
 Both checks passed.
 
@@ -35,10 +35,10 @@ The model bench runs bench/sp.spice on the transistors and on the model at each 
 
 | Corner | Transistors S21, high gain (dB) | Model S21, high gain (dB) | Model less transistors, high gain (dB) | Transistors S21, low gain (dB) | Model S21, low gain (dB) | Model less transistors, low gain (dB) |
 |---|---|---|---|---|---|---|
-| tt | 17.51 | 17.40 | -0.11 | 5.51 | 5.60 | +0.09 |
-| ss_hot | 17.86 | 17.70 | -0.17 | 5.85 | 5.89 | +0.05 |
-| ss_cold | 18.44 | 18.29 | -0.14 | 5.92 | 5.99 | +0.07 |
-| ff_cold | 18.19 | 18.15 | -0.04 | 6.35 | 6.49 | +0.15 |
+| tt | 17.18 | 17.14 | -0.04 | 5.94 | 6.09 | +0.14 |
+| ss_hot | 17.40 | 17.32 | -0.08 | 6.24 | 6.33 | +0.09 |
+| ss_cold | 18.05 | 17.99 | -0.06 | 6.36 | 6.48 | +0.12 |
+| ff_cold | 18.13 | 18.16 | +0.02 | 6.99 | 7.22 | +0.22 |
 
 ![Model against transistors](records_model.png)
 
@@ -48,10 +48,10 @@ The table sums up the two sections below it for each gain whose IIP3 check passe
 
 | Corner | Input P1dB, high gain (dBm) | Input P1dB, low gain (dBm) | IIP3, high gain (dBm) | IIP3, low gain (dBm) |
 |---|---|---|---|---|
-| tt | -20.5 | -9.8 | -10.95 | -2.21 |
-| ss_hot | -21.6 | -11.9 | -12.34 | -3.01 |
-| ss_cold | -22.7 | -12.5 | -13.42 | -3.81 |
-| ff_cold | above -20.5 | -10.1 | -10.04 | -3.27 |
+| tt | above -20.5 | -10.7 | -10.73 | -2.78 |
+| ss_hot | -21.4 | -11.6 | -11.99 | -3.18 |
+| ss_cold | -22.4 | -12.7 | -13.13 | -4.25 |
+| ff_cold | above -20.5 | -11.8 | -10.16 | -3.64 |
 
 ## Gain compression
 
@@ -59,17 +59,17 @@ One tone at 2.44 GHz steps through the levels below in a single transient of ben
 
 | Available input power (dBm) | tt (dB) | ss_hot (dB) | ss_cold (dB) | ff_cold (dB) |
 |---|---|---|---|---|
-| -40.0 | 0.009 | 0.013 | 0.016 | 0.006 |
-| -35.0 | 0.028 | 0.042 | 0.054 | 0.019 |
-| -30.0 | 0.095 | 0.140 | 0.178 | 0.066 |
-| -27.0 | 0.191 | 0.279 | 0.357 | 0.138 |
-| -25.0 | 0.314 | 0.449 | 0.575 | 0.237 |
-| -23.0 | 0.515 | 0.718 | 0.922 | 0.411 |
-| -22.0 | 0.668 | 0.913 | 1.174 | 0.553 |
-| -21.0 | 0.869 | 1.160 | 1.497 | 0.750 |
-| -20.5 | 1.007 | 1.324 | 1.711 | 0.890 |
-| small-signal gain (dB) | 17.39 | 17.69 | 18.29 | 18.14 |
-| input at 1 dB compression (dBm) | -20.5 | -21.6 | -22.7 | above -20.5, beyond the fit |
+| -40.0 | 0.008 | 0.012 | 0.015 | 0.006 |
+| -35.0 | 0.026 | 0.038 | 0.049 | 0.019 |
+| -30.0 | 0.088 | 0.127 | 0.163 | 0.068 |
+| -27.0 | 0.178 | 0.254 | 0.327 | 0.142 |
+| -25.0 | 0.296 | 0.411 | 0.531 | 0.246 |
+| -23.0 | 0.491 | 0.662 | 0.862 | 0.430 |
+| -22.0 | 0.641 | 0.847 | 1.108 | 0.582 |
+| -21.0 | 0.842 | 1.085 | 1.428 | 0.793 |
+| -20.5 | 0.981 | 1.243 | 1.644 | 0.944 |
+| small-signal gain (dB) | 17.14 | 17.31 | 17.98 | 18.15 |
+| input at 1 dB compression (dBm) | above -20.5, beyond the fit | -21.4 | -22.4 | above -20.5, beyond the fit |
 
 The 1 dB point is interpolated between the steps inside the fit's range. A corner whose compression stays under 1 dB up to -20.5 dBm has its point beyond the fit, and the dashed part of the plot is no estimate of it.
 
@@ -81,13 +81,13 @@ bench/iip3.spice is run with both tones set to each level and reduced by rf.iip3
 
 | Power of each tone (dBm) | tt (dBm) | ss_hot (dBm) | ss_cold (dBm) | ff_cold (dBm) |
 |---|---|---|---|---|
-| -45.0 | -10.60 | -12.23 | -13.29 | -9.08 |
-| -40.0 | -10.62 | -12.24 | -13.30 | -9.15 |
-| -36.0 | -10.67 | -12.25 | -13.32 | -9.31 |
-| -33.0 | -10.76 | -12.28 | -13.35 | -9.56 |
-| -30.0 | -10.95 | -12.34 | -13.42 | -10.04 |
-| -28.0 | -11.18 | -12.41 | -13.52 | -10.57 |
-| -26.5 | -11.44 | -12.50 | -13.63 | -11.13 |
+| -45.0 | -10.25 | -11.82 | -12.89 | -9.02 |
+| -40.0 | -10.28 | -11.83 | -12.91 | -9.11 |
+| -36.0 | -10.35 | -11.85 | -12.94 | -9.30 |
+| -33.0 | -10.48 | -11.90 | -13.00 | -9.60 |
+| -30.0 | -10.73 | -11.99 | -13.13 | -10.16 |
+| -28.0 | -11.02 | -12.11 | -13.30 | -10.76 |
+| -26.5 | -11.36 | -12.26 | -13.51 | -11.38 |
 
 At the lowest levels the IIP3 tends to the intercept of the third-order terms alone, and it falls as the fifth-order products start to count.
 
@@ -95,27 +95,27 @@ At the lowest levels the IIP3 tends to the intercept of the third-order terms al
 
 ## Gain compression in low gain
 
-One tone at 2.44 GHz steps through the levels below in a single transient of bench/iip3.spice, with its two tone sources replaced by one. In low gain the deck drives LG high, and its tolerances are tightened to `.options reltol=1e-6 vntol=1e-9`, because the products there sit about 11 dB lower. The gain in each step is read from 16 whole periods after 8 ns of settling, as the model bench's one-tone fit reads them. The small-signal gain is the gain of a first step at -50 dBm, which must agree with the model's S21 in the same gain from the model bench's sp run within 0.05 dB. The table gives the gain compression (the small-signal gain less the gain) from the model with the cards that the model bench fitted at each corner from its block runs, env_detector extracted layout, lna_bias extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout. It was made by `make records` from the cards of `signoff sim signoff/easel_front.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records/model`.
+One tone at 2.44 GHz steps through the levels below in a single transient of bench/iip3.spice, with its two tone sources replaced by one. In low gain the deck drives LG high, and its tolerances are tightened to `.options reltol=1e-6 vntol=1e-9 klu`, because the products there sit about 11 dB lower. The gain in each step is read from 16 whole periods after 8 ns of settling, as the model bench's one-tone fit reads them. The small-signal gain is the gain of a first step at -50 dBm, which must agree with the model's S21 in the same gain from the model bench's sp run within 0.05 dB. The table gives the gain compression (the small-signal gain less the gain) from the model with the cards that the model bench fitted at each corner from its block runs, env_detector extracted layout, lna_bias extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout. It was made by `make records` from the cards of `signoff sim signoff/easel_front.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records/model`.
 
 | Available input power (dBm) | tt (dB) | ss_hot (dB) | ss_cold (dB) | ff_cold (dB) |
 |---|---|---|---|---|
 | -40.0 | 0.001 | 0.001 | 0.003 | 0.002 |
-| -35.0 | 0.004 | 0.004 | 0.007 | 0.005 |
-| -30.0 | 0.012 | 0.016 | 0.021 | 0.015 |
-| -25.0 | 0.039 | 0.053 | 0.064 | 0.050 |
-| -20.0 | 0.120 | 0.166 | 0.199 | 0.153 |
-| -17.0 | 0.233 | 0.327 | 0.386 | 0.291 |
-| -15.0 | 0.357 | 0.509 | 0.594 | 0.436 |
-| -13.0 | 0.537 | 0.787 | 0.902 | 0.633 |
-| -12.0 | 0.654 | 0.974 | 1.104 | 0.750 |
-| -11.0 | 0.794 | 1.201 | 1.344 | 0.878 |
-| -10.0 | 0.963 | 1.475 | 1.628 | 1.020 |
-| -9.0 | 1.172 | 1.806 | 1.962 | 1.184 |
-| -8.0 | 1.444 | 2.202 | 2.360 | 1.409 |
-| -7.0 | 1.822 | 2.680 | 2.843 | 1.780 |
-| -6.5 | 2.079 | 2.965 | 3.138 | 2.079 |
-| small-signal gain (dB) | 5.59 | 5.89 | 5.99 | 6.49 |
-| input at 1 dB compression (dBm) | -9.8 | -11.9 | -12.5 | -10.1 |
+| -35.0 | 0.004 | 0.005 | 0.007 | 0.006 |
+| -30.0 | 0.015 | 0.017 | 0.023 | 0.019 |
+| -25.0 | 0.046 | 0.054 | 0.070 | 0.060 |
+| -20.0 | 0.143 | 0.168 | 0.217 | 0.186 |
+| -17.0 | 0.277 | 0.326 | 0.416 | 0.358 |
+| -15.0 | 0.423 | 0.500 | 0.632 | 0.545 |
+| -13.0 | 0.636 | 0.758 | 0.938 | 0.807 |
+| -12.0 | 0.773 | 0.927 | 1.132 | 0.969 |
+| -11.0 | 0.937 | 1.129 | 1.356 | 1.154 |
+| -10.0 | 1.132 | 1.374 | 1.620 | 1.363 |
+| -9.0 | 1.373 | 1.674 | 1.939 | 1.609 |
+| -8.0 | 1.694 | 2.055 | 2.353 | 1.934 |
+| -7.0 | 2.158 | 2.562 | 2.928 | 2.438 |
+| -6.5 | 2.488 | 2.891 | 3.317 | 2.822 |
+| small-signal gain (dB) | 6.08 | 6.33 | 6.47 | 7.21 |
+| input at 1 dB compression (dBm) | -10.7 | -11.6 | -12.7 | -11.8 |
 
 The 1 dB point is interpolated between the steps inside the fit's range. A corner whose compression stays under 1 dB up to -6.5 dBm has its point beyond the fit, and the dashed part of the plot is no estimate of it.
 
@@ -123,17 +123,17 @@ The 1 dB point is interpolated between the steps inside the fit's range. A corne
 
 ## IIP3 against input power in low gain
 
-bench/iip3.spice is run with both tones set to each level and reduced by rf.iip3 (the worse of the two sides), from the model with the cards that the model bench fitted at each corner from its block runs, env_detector extracted layout, lna_bias extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout. In low gain the deck drives LG high, and its tolerances are tightened to `.options reltol=1e-6 vntol=1e-9`, because the products there sit about 11 dB lower. It was made by `make records` from the cards of `signoff sim signoff/easel_front.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records/model`. The plot marks the transistors' figure from the iip3_lg bench at -33 dBm a tone. The iip3_lg row binds at tt only.
+bench/iip3.spice is run with both tones set to each level and reduced by rf.iip3 (the worse of the two sides), from the model with the cards that the model bench fitted at each corner from its block runs, env_detector extracted layout, lna_bias extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout. In low gain the deck drives LG high, and its tolerances are tightened to `.options reltol=1e-6 vntol=1e-9 klu`, because the products there sit about 11 dB lower. It was made by `make records` from the cards of `signoff sim signoff/easel_front.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records/model`. The plot marks the transistors' figure from the iip3_lg bench at -33 dBm a tone. The iip3_lg row binds at tt only.
 
 | Power of each tone (dBm) | tt (dBm) | ss_hot (dBm) | ss_cold (dBm) | ff_cold (dBm) |
 |---|---|---|---|---|
-| -45.0 | -2.10 | -3.20 | -3.87 | -3.42 |
-| -39.0 | -2.35 | -3.11 | -3.90 | -3.40 |
-| -33.0 | -2.28 | -3.01 | -3.82 | -3.32 |
-| -30.0 | -2.21 | -3.01 | -3.81 | -3.27 |
-| -24.0 | -2.02 | -2.94 | -3.67 | -3.00 |
-| -18.0 | -1.09 | -2.55 | -3.06 | -1.70 |
-| -12.5 | -0.22 | -1.73 | -1.86 | -0.01 |
+| -45.0 | -2.79 | -3.32 | -4.28 | -3.79 |
+| -39.0 | -2.90 | -3.30 | -4.38 | -3.74 |
+| -33.0 | -2.83 | -3.20 | -4.30 | -3.68 |
+| -30.0 | -2.78 | -3.18 | -4.25 | -3.64 |
+| -24.0 | -2.58 | -3.03 | -4.03 | -3.44 |
+| -18.0 | -1.68 | -2.32 | -3.09 | -2.48 |
+| -12.5 | -1.03 | -1.65 | -2.15 | -1.42 |
 
 At the lowest levels the IIP3 tends to the intercept of the third-order terms alone, and it falls as the fifth-order products start to count.
 
@@ -141,18 +141,18 @@ At the lowest levels the IIP3 tends to the intercept of the third-order terms al
 
 ## Test error against tone level
 
-bench/testmode.spice is run with `tone_emf` set to each level, and the readings are reduced by rf.testmode as the testmode bench reduces them. The one-point calibration is taken from the model itself, at tt with the bench's 0.35 V tone, and gives K = 19.7251 dB. tester/calibration.toml holds 19.5952 dB from the transistors. The model's own K takes out the model's offset at tt, so the table shows how the error moves with level and corner. The table is from the model with the cards that the model bench fitted at each corner from its block runs, env_detector extracted layout, lna_bias extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout, made by `make records` from the cards of `signoff sim signoff/easel_front.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records/model`.
+bench/testmode.spice is run with `tone_emf` set to each level, and the readings are reduced by rf.testmode as the testmode bench reduces them. The one-point calibration is taken from the model itself, at tt with the bench's 0.35 V tone, and gives K = 19.7157 dB. tester/calibration.toml holds 19.5872 dB from the transistors. The model's own K takes out the model's offset at tt, so the table shows how the error moves with level and corner. The table is from the model with the cards that the model bench fitted at each corner from its block runs, env_detector extracted layout, lna_bias extracted layout, lna_core extracted layout (build/extracted/lna_core.own.spice), sf_buffer extracted layout (build/extracted/sf_buffer.own.spice), test_switch extracted layout, made by `make records` from the cards of `signoff sim signoff/easel_front.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records/model`.
 
 | Tone (V peak EMF) | tt (dB) | ss_hot (dB) | ss_cold (dB) | ff_cold (dB) | Amplifier input, highest corner (dBm available) |
 |---|---|---|---|---|---|
-| 0.2 | +0.16 | +1.21 | +1.29 | -1.02 | -30.6 |
-| 0.25 | +0.12 | +1.13 | +1.20 | -1.05 | -28.8 |
-| 0.3 | +0.06 | +1.04 | +1.08 | -1.08 | -27.4 |
-| 0.35 | -0.00 | +0.94 | +0.95 | -1.11 | -26.2 |
-| 0.4 | -0.08 | +0.81 | +0.79 | -1.16 | -25.2 |
-| 0.45 (tap beyond the detector fit) | -0.16 | +0.67 | +0.62 | -1.21 | -24.4 |
+| 0.2 | +0.15 | +1.20 | +1.29 | -1.03 | -30.6 |
+| 0.25 | +0.11 | +1.13 | +1.21 | -1.06 | -28.8 |
+| 0.3 | +0.06 | +1.05 | +1.10 | -1.09 | -27.4 |
+| 0.35 | +0.00 | +0.95 | +0.97 | -1.13 | -26.2 |
+| 0.4 | -0.07 | +0.83 | +0.83 | -1.17 | -25.2 |
+| 0.45 (tap beyond the detector fit) | -0.16 | +0.70 | +0.66 | -1.23 | -24.3 |
 
-The last column is the source power at RFIN that would give the same RFOUT peak in normal mode. It reaches -24.4 dBm, which is inside the amplifier's one-tone fit in high gain (-20.5 dBm). The detector curve was fitted with tap tones up to 0.4 V, and a larger tone reads the curve beyond that range. The largest error is +1.29 dB at ss_cold with a 0.2 V tone, against the test_gain row's limits of -2 to 2 dB. The sweep starts at 0.2 V because the output step falls as the square of the tone, and at tt it would pass under the 1 mV that rf/detector.py takes as the least step near 0.18 V.
+The last column is the source power at RFIN that would give the same RFOUT peak in normal mode. It reaches -24.3 dBm, which is inside the amplifier's one-tone fit in high gain (-20.5 dBm). The detector curve was fitted with tap tones up to 0.4 V, and a larger tone reads the curve beyond that range. The largest error is +1.29 dB at ss_cold with a 0.2 V tone, against the test_gain row's limits of -2 to 2 dB. The sweep starts at 0.2 V because the output step falls as the square of the tone, and at tt it would pass under the 1 mV that rf/detector.py takes as the least step near 0.19 V.
 
 ![Test error against tone level](records_test_level.png)
 
@@ -172,8 +172,8 @@ The c_c of the ef_switch card (fitted 42.09 fF at tt) is scaled by the kit's rat
 |---|---|---|---|
 | cap_low | 35.88 | -14.8 | -1.30 |
 | between | 38.99 | -7.4 | -0.62 |
-| cap_nom | 42.09 | +0.0 | -0.00 |
+| cap_nom | 42.09 | +0.0 | +0.00 |
 | between | 45.52 | +8.2 | +0.63 |
-| cap_high | 48.96 | +16.3 | +1.20 |
+| cap_high | 48.96 | +16.3 | +1.21 |
 
 ![Test error against coupler capacitance](records_test_coupler.png)
