@@ -61,10 +61,11 @@ class Row:
     name: str
     digits: int = 2
     scale: float = 1.0
-    at: str = ""
 
     def where(self, corner):
-        return f"{corner} {self.at}" if self.at else corner
+        """The corner as values.csv names it, with the row's `at` values after it."""
+        at = spec_row(self.name).get("at", {})
+        return " ".join([corner, *(f"{name}={value}" for name, value in sorted(at.items()))])
 
 
 ROWS = [
@@ -94,21 +95,17 @@ ROWS = [
     Row("Least mu in the package, 0.1 to 10 GHz", "package_mu"),
     Row("Least S21 in the package, 2.40 to 2.48 GHz (dB)", "package_s21"),
     Row("Worst S11 in the package, 2.40 to 2.48 GHz (dB)", "package_s11", digits=1),
-    Row("Largest VDS under -10 dBm at 1.89 V (V)", "stress_vds", at="vdd=1.89"),
-    Row("Largest VGS size under -10 dBm at 1.89 V (V)", "stress_vgs", at="vdd=1.89"),
-    Row("Largest VGD size under -10 dBm at 1.89 V (V)", "stress_vgd", at="vdd=1.89"),
-    Row("Largest VBS under -10 dBm at 1.89 V (V)", "stress_vbs_high", at="vdd=1.89"),
-    Row("Least VBS under -10 dBm at 1.89 V (V)", "stress_vbs_low", at="vdd=1.89"),
-    Row("Probe gain recovery after -10 dBm at 1.89 V (ns)", "stress_recover", digits=0,
-        at="vdd=1.89"),
-    Row("Largest VDS under -10 dBm in low gain at 1.89 V (V)", "stress_lg_vds", at="vdd=1.89"),
-    Row("Largest VGS size under -10 dBm in low gain at 1.89 V (V)", "stress_lg_vgs",
-        at="vdd=1.89"),
-    Row("Largest VGD size under -10 dBm in low gain at 1.89 V (V)", "stress_lg_vgd",
-        at="vdd=1.89"),
-    Row("Largest VBS under -10 dBm in low gain at 1.89 V (V)", "stress_lg_vbs_high",
-        at="vdd=1.89"),
-    Row("Least VBS under -10 dBm in low gain at 1.89 V (V)", "stress_lg_vbs_low", at="vdd=1.89"),
+    Row("Largest VDS under -10 dBm at 1.89 V (V)", "stress_vds"),
+    Row("Largest VGS size under -10 dBm at 1.89 V (V)", "stress_vgs"),
+    Row("Largest VGD size under -10 dBm at 1.89 V (V)", "stress_vgd"),
+    Row("Largest VBS under -10 dBm at 1.89 V (V)", "stress_vbs_high"),
+    Row("Least VBS under -10 dBm at 1.89 V (V)", "stress_vbs_low"),
+    Row("Probe gain recovery after -10 dBm at 1.89 V (ns)", "stress_recover", digits=0),
+    Row("Largest VDS under -10 dBm in low gain at 1.89 V (V)", "stress_lg_vds"),
+    Row("Largest VGS size under -10 dBm in low gain at 1.89 V (V)", "stress_lg_vgs"),
+    Row("Largest VGD size under -10 dBm in low gain at 1.89 V (V)", "stress_lg_vgd"),
+    Row("Largest VBS under -10 dBm in low gain at 1.89 V (V)", "stress_lg_vbs_high"),
+    Row("Least VBS under -10 dBm in low gain at 1.89 V (V)", "stress_lg_vbs_low"),
 ]
 
 
@@ -144,7 +141,7 @@ def failed_runs(run):
 
 def check_printed(stdout, run):
     """Every bench printed figures at every corner; returns the verdicts that missed, and the
-    runs that failed. A failed run fails the extracted run, which is what signoff judges, and
+    runs that failed. A failed run stops the extracted run, which is what signoff judges, and
     shows as a failed cell in the schematic columns."""
     printed, missed, failed, closed = set(), [], [], False
     for line in stdout.splitlines():

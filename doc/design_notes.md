@@ -647,3 +647,10 @@ The low-gain IM3 slope moved with these changes. It read 0.40 from 3 before the 
 after them (signoff run at 255f229), and 0.29 with KLU (iip3_lg at tt, extracted, scratch
 run at 7aafa14's sources), which meets the 0.3 of its row. The solver alone moved it by 0.03, so the row is
 met with about that much margin and no more.
+
+With KLU, the schematic run of the modes bench at ss_cold stopped at the start of its wake-up
+transient, with a time step too small in the tub diode xdpw (build/plots/schematic, make
+datasheet at 643c797). The extracted runs converge at every corner and at the five crossings of
+an earlier, stopped crossings run, so the benches keep KLU, and the datasheet shows the schematic
+cells as failed and says why. A start from an operating point that the default solver takes
+first is one way to make the schematic run converge, and it has not been tried.
