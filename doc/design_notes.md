@@ -650,7 +650,7 @@ met with about that much margin and no more.
 
 With KLU, the schematic run of the modes bench at ss_cold stopped at the start of its wake-up
 transient, with a time step too small in the tub diode xdpw (build/plots/schematic, make
-datasheet at 643c797). The extracted runs converge at every corner and at the five crossings of
-an earlier, stopped crossings run, so the benches keep KLU, and the datasheet shows the schematic
+datasheet at 643c797). The extracted runs converge at every corner (make plots and the CI run), so
+the benches keep KLU, and the datasheet shows the schematic
 cells as failed and says why. A start from an operating point that the default solver takes
 first is one way to make the schematic run converge, and it has not been tried.
